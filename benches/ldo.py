@@ -1,0 +1,140 @@
+# ==============================================================================
+# ldo.py  deck, ngspice runs and trim search of the command benches
+# ==============================================================================
+"""Shared parts of the command benches (trim, regulation, wake).
+
+Every run of one bench uses the same netlist text, so ngspice draws the same
+mismatch sample for it in each run; only the .control part differs. Codes are
+stepped with alter on the TRIM sources, never alterparam and reset, and code 8
+is read again at the end of the search to show that the draw did not change.
+"""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from benches.measure import MeasureError, read_values
+from model.trim import checked_outputs
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_VOLTS = 27.0, 1.8
+TRIM_LOAD = 1e-3
+REPEAT_TOLERANCE = 10e-6
+FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
+                     r"unable to open|could not find a valid modelname|singular matrix|iteration limit reached")
+
+
+class BenchError(RuntimeError):
+    """A run that gives no figure: ngspice failed, or its output was not what was asked for."""
+
+
+@dataclass(frozen=True)
+class Run:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+    corner: str
+
+    @classmethod
+    def from_environment(cls):
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"run under signoff: {', '.join(missing)} not set")
+        values = {name: os.environ[name] for name in names}
+        return cls(Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"]), Path(values["SIGNOFF_DIR"]),
+                   float(values["SIGNOFF_VDD"]), float(values["SIGNOFF_TEMP"]), values["SIGNOFF_CORNER"])
+
+
+def netlist(run):
+    """The macro, its load and its drivers; identical text in every run of a bench."""
+    return f"""\
+.include "{run.header}"
+.include "{run.netlist}"
+.include "{ROOT}/top/orrtrimwake.spice"
+.include "{ROOT}/benches/fixture.spice"
+
+* supply and enable
+vdd   vdd   0 dc {run.vdd}
+ven   en_in 0 dc 0 pwl(0 0 1u 0 1.001u {run.vdd})
+xen   vdd 0 en_in en en_driver
+
+* trim pins through 10 kOhm
+vt0   t0_in 0 dc 0
+vt1   t1_in 0 dc 0
+vt2   t2_in 0 dc 0
+vt3   t3_in 0 dc 0
+rt0   t0_in trim0 10k
+rt1   t1_in trim1 10k
+rt2   t2_in trim2 10k
+rt3   t3_in trim3 10k
+
+* macro and load
+xdut  vdd 0 en trim0 trim1 trim2 trim3 vout orrtrimwake
+xcl   vout 0 load_cap
+iload vout 0 dc 0
+rload vout 0 1e12
+"""
+
+
+def code_lines(code, vdd):
+    """alter lines that set the TRIM sources to a code."""
+    if not 0 <= code <= 15:
+        raise BenchError(f"code {code} is outside 0..15")
+    return [f"alter vt{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4)]
+
+
+def conditions_lines(temp, vdd, load):
+    return [f"option temp={temp}", f"alter vdd dc={vdd}", f"alter iload dc={load}"]
+
+
+def ngspice(run, name, control, minutes=30):
+    """Run the bench netlist with a .control part; return ngspice's output, or raise BenchError."""
+    deck = run.folder / f"{name}.sp"
+    log = run.folder / f"{name}.log"
+    deck.write_text(f"* orrtrimwake {name}\n{netlist(run)}\n.control\nset wr_singlescale\n"
+                    + "\n".join(control) + "\n.endc\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, capture_output=True, text=True,
+                              timeout=60 * minutes)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice run {name} took over {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice run {name} exited with {done.returncode}; see {log}")
+    if bad := FAILURE.search(text):
+        raise BenchError(f"ngspice run {name} failed: {bad.group(0).strip()}; see {log}")
+    return text
+
+
+def values(text, names, run_name):
+    try:
+        return read_values(text, names)
+    except MeasureError as error:
+        raise BenchError(f"run {run_name}: {error}") from None
+
+
+def trim_search(run, temp=TRIM_VOLTS[0], vdd=TRIM_VOLTS[1], load=TRIM_LOAD):
+    """VOUT at all sixteen codes, EN high, one mismatch draw; code 8 is read twice."""
+    control = conditions_lines(temp, vdd, load) + [f"alter ven dc={vdd}"]
+    for code, label in [*((code, f"vout_c{code}") for code in range(16)), (8, "vout_c8_again")]:
+        control += code_lines(code, vdd) + ["op", f"let {label} = v(vout)", f"print {label}"]
+    text = ngspice(run, "trim_search", control)
+    found = values(text, [f"vout_c{code}" for code in range(16)] + ["vout_c8_again"], "trim_search")
+    if abs(found["vout_c8_again"] - found["vout_c8"]) > REPEAT_TOLERANCE:
+        raise BenchError(f"code 8 read {found['vout_c8']:.6f} V, then {found['vout_c8_again']:.6f} V: "
+                         "the search did not see one circuit")
+    return checked_outputs({code: found[f"vout_c{code}"] for code in range(16)})
+
+
+def report(figures):
+    """Print figures as 'name = number' lines, the form the sign-off reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
