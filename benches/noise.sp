@@ -6,7 +6,7 @@
 .include fixture.spice
 .options sparse
 
-vdd   vdd   0 dc {vdd}
+vdd   vdd   0 dc {vdd} ac 1
 ven   en    0 dc {vdd}
 
 * code 8 through 10 kOhm
