@@ -22,13 +22,12 @@ xdut  vdd 0 en trim0 trim1 trim2 trim3 vout orrtrimwake
 xcl   vout 0 load_cap
 
 * power-down from the settled operating point, then enabled with no load
-.tran 10n 120u 0 20n
-.meas tran ipd_avg avg i(vdd) from=10u to=45u
-.meas tran iq_avg  avg i(vdd) from=100u to=120u
-.meas tran vout_on find v(vout) at=120u
-
 .control
-run
+save i(vdd) v(vout)
+tran 10n 120u 0 20n
+meas tran ipd_avg avg i(vdd) from=10u to=45u
+meas tran iq_avg avg i(vdd) from=100u to=120u
+meas tran vout_on find v(vout) at=120u
 let ipd_na = -ipd_avg*1e9
 let iq_ua = -iq_avg*1e6
 print ipd_na

@@ -18,6 +18,7 @@ from pathlib import Path
 DEVICES = {
     "nfet_01v8": {"polarity": 1, "width": 1.0, "lengths": [0.15, 0.5, 1, 2, 4, 8], "vds": 0.9},
     "pfet_01v8": {"polarity": -1, "width": 1.0, "lengths": [0.15, 0.5, 1, 2, 4, 8], "vds": 0.9},
+    "pfet_01v8_lvt": {"polarity": -1, "width": 1.0, "lengths": [0.35, 0.5, 1, 2], "vds": 0.9},
     "nfet_03v3_nvt": {"polarity": 1, "width": 4.0, "lengths": [0.5, 0.9], "vds": 0.6},
 }
 VGS_STEP = 0.01
