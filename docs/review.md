@@ -1,0 +1,19 @@
+# orrtrimwake design review table
+
+## 1. Findings of the plan review
+
+Each finding of the plan review is listed with the run or test that covers it now. "Not built
+yet" names the part that will cover it. Bench names are those of signoff/orrtrimwake.toml, and
+"sign-off run" means `signoff run signoff/orrtrimwake.toml` as CI calls it.
+
+| # | failing case | severity | fix in the design | covered by |
+|---|---|---|---|---|
+| R1 | one native at W = 0.42 um gives sigma(VOUT) of 45-75 mV, beyond the trim range | high | M1 is a chain of repeated nfet_03v3_nvt, gates at VREF; M2/M3 sized to track its corner shift | bench trim at tt, slow and fast with 20 mismatch samples (rows trim_residual_mc, untrimmed_error); spread, range and steps in notes/first-measurement.md |
+| R2 | tap k = code made code 0 the highest output | high | the tree selects tap k = 15 - code | bench trim prints vout_c0..vout_c15 and monotonic at every corner and sample; tests/test_trim.py |
+| R3 | off tree switches leak into a picoampere ladder and break monotonicity at fast | high | long-channel tree switches; ladder current >= 100x the tree's off current at ff, 70 C | bench trim at fast (monotonic); bench regulation at fast |
+| R4 | GATE can't rise close enough to VDD at no load, fast | high | un-cascoded PMOS load in the amplifier (GATE reaches VDD - 0.04 V); pass L = 0.18 um | bench regulation at fast, 0 mA (err_0ma_mv); bench stability prints pm_0ma_deg |
+| R5 | the amplifier input's gate charge kicks VREF on enable | high | input n-well on VDD; a dummy on VREF switched by ENBI; wake final value from an operating point with EN high | bench wake (vref_kick_mv, vref_shift_mv, rows function_tt, function, wake_settle) |
+| R6 | the slew budget left out the pass gate's travel and Cc's swing | high | Cc to the cascode node; 8 uA tail pulls GATE down at wake | bench wake at slow (row wake_settle) |
+| R7 | PSRR under 24 dB with Cc from VOUT to GATE | high | Cc into the folded cascode node; 0.3 pF from GATE to VOUT for damping (notes/ea-first-cut.md) | bench psrr (row psrr_100k); bench stability (row phase_margin) |
+| R8 | ready rose while the reference was still settling | high | not built yet | the logic block trimreg and its bench (rows logic_bench, logic_reset) |
+| R9 | a deep n-well on VDD lifted M2's p-well above its source on a supply step | high | deep n-well and its ring on VREF | supply step 1.6 -> 1.95 V outside CI: not run yet, listed in signoff/pending |
