@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# vref_netlist.py  types out the regular parts of cells/vref.spice
+# ==============================================================================
+"""Write cells/vref.spice (and the probed copy benches/vref_probe.spice).
+
+The native chain, ladder and tree are regular, so they are typed out here;
+the sizes and the reasons for them are the constants below.
+"""
+import math
+import sys
+from pathlib import Path
+
+# native chain
+CHAIN_SEGMENTS = 72
+CHAIN_W = 2.0
+CHAIN_L = 0.9
+
+# stack
+M2_W, M2_L, M2_NF = 28.0, 1.0, 4
+M3_W, M3_L, M3_NF = 1.0, 4.0, 1
+
+# ladder
+LADDER_W, LADDER_L, LADDER_NF = 2.0, 0.15, 1
+
+# tree switches and trim inverters
+TG_NW, TG_NL = 0.42, 4.0
+TG_PW, TG_PL = 0.42, 4.0
+INV_NW, INV_NL = 0.42, 1.0
+INV_PW, INV_PL = 0.42, 1.0
+
+# wells: M2's p-well, the deep n-well under it (ring included)
+PWELL_AREA, PWELL_PERIM = 100.0, 40.0
+DNWELL_AREA, DNWELL_PERIM = 400.0, 80.0
+
+DIFF = 0.29
+
+
+def junctions(w, nf):
+    wf = w / nf
+    nd = math.ceil(nf / 2)
+    ns = nf // 2 + 1
+    return (f"ad={nd * wf * DIFF:.4g} as={ns * wf * DIFF:.4g} "
+            f"pd={2 * nd * (wf + DIFF):.4g} ps={2 * ns * (wf + DIFF):.4g}")
+
+
+def fet(name, d, g, s, b, model, w, l, nf, comment=""):
+    line = (f"{name:<8} {d:<7} {g:<7} {s:<7} {b:<7} sky130_fd_pr__{model:<11} "
+            f"w={w:<5g} l={l:<5g} nf={nf:<2d} {junctions(w, nf)}")
+    return line + (f"  $ {comment}" if comment else "")
+
+
+def netlist(probe=False):
+    name = "vref_probe" if probe else "vref"
+    out = []
+    out.append("* " + "=" * 78)
+    if probe:
+        out.append("* vref_probe.spice  vref with current probes on ladder and taps")
+    else:
+        out.append("* vref.spice  picowatt reference, trimmed by body bias")
+    out.append("* " + "=" * 78)
+    out.append("* typed out by cells/vref_netlist.py; edit the script, not this file")
+    out.append(f".subckt {name} VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF")
+    out.append("")
+
+    out.append("* native chain, one long native at VGS = 0")
+    out.append(f"* {CHAIN_SEGMENTS} x w={CHAIN_W:g} l={CHAIN_L:g}: ~0.4 nA at tt, sigma(Vth) of the chain"
+               " ~1 mV (kit bins stop at l=0.908)")
+    nodes = ["VDD"] + [f"chain{i}" for i in range(1, CHAIN_SEGMENTS)] + ["VREF"]
+    for i in range(CHAIN_SEGMENTS):
+        out.append(fet(f"xchain{i}", nodes[i], "VREF", nodes[i + 1], "VSS",
+                       "nfet_03v3_nvt", CHAIN_W, CHAIN_L, 1))
+    out.append("")
+
+    out.append("* diode stack")
+    out.append(fet("xm2", "VREF", "VREF", "VMID", "PW", "nfet_01v8", M2_W, M2_L, M2_NF,
+                   "body trimmed; own p-well over deep n-well"))
+    out.append(fet("xm3", "VMID", "VMID", "VSS", "VSS", "nfet_01v8", M3_W, M3_L, M3_NF,
+                   "VMID = VGS3 sets the trim range"))
+    out.append("")
+
+    out.append("* wells of M2, deep n-well and its ring on VREF")
+    out.append("* The p-well to deep n-well junction (pw2dn, 100 um^2, ~2 fA) is left out: with")
+    out.append("* its anode off ground the kit's level-3 diode loses current in ngspice-45, and the")
+    out.append("* operating point lands on a false state with every tap at VSS")
+    out.append(f"xdnwell  VSS     VREF     sky130_fd_pr__model__parasitic__diode_ps2dn "
+               f"area={DNWELL_AREA:g} perim={DNWELL_PERIM:g}  $ deep n-well to substrate")
+    out.append("")
+
+    out.append("* ladder, tap k at k/16 of VMID; each PMOS in its own n-well on its source")
+    taps = ["VSS"] + [f"tap{k}" for k in range(1, 16)] + ["VMID"]
+    for k in range(16):
+        upper, lower = taps[k + 1], taps[k]
+        if probe:
+            # sense source in series with each ladder device
+            out.append(f"vladder{k} {upper} ladder_s{k} 0")
+            upper = f"ladder_s{k}"
+        out.append(fet(f"xladder{k}", lower, lower, upper, upper, "pfet_01v8",
+                       LADDER_W, LADDER_L, LADDER_NF))
+    out.append("")
+
+    out.append("* trim inverters, one gate load on each pin")
+    for bit in range(4):
+        pin, low, high = f"TRIM{bit}", f"trim{bit}_low", f"trim{bit}_high"
+        out.append(fet(f"xinvp{bit}a", low, pin, "VDD", "VDD", "pfet_01v8", INV_PW, INV_PL, 1))
+        out.append(fet(f"xinvn{bit}a", low, pin, "VSS", "VSS", "nfet_01v8", INV_NW, INV_NL, 1))
+        out.append(fet(f"xinvp{bit}b", high, low, "VDD", "VDD", "pfet_01v8", INV_PW, INV_PL, 1))
+        out.append(fet(f"xinvn{bit}b", high, low, "VSS", "VSS", "nfet_01v8", INV_NW, INV_NL, 1))
+    out.append("")
+
+    out.append("* tap tree, code = TRIM3..TRIM0 selects tap k = 15 - code")
+    out.append("* l=4 switches; the PMOS n-well sits on VMID, above every tap, because on VDD")
+    out.append("* its gate-induced drain leakage (~1 pA at ss, 0 C) would swamp the ladder")
+
+    def tg(name, a, b, bit, when_high):
+        on_n = f"trim{bit}_high" if when_high else f"trim{bit}_low"
+        on_p = f"trim{bit}_low" if when_high else f"trim{bit}_high"
+        return [fet(f"{name}n", a, on_n, b, "VSS", "nfet_01v8", TG_NW, TG_NL, 1),
+                fet(f"{name}p", a, on_p, b, "VMID", "pfet_01v8", TG_PW, TG_PL, 1)]
+
+    # level inputs: code c uses tap 15 - c
+    level = []
+    for c in range(16):
+        tap = taps[15 - c]
+        if probe:
+            out.append(f"vtap{15 - c} {tap} tree_tap{15 - c} 0")
+            tap = f"tree_tap{15 - c}"
+        level.append(tap)
+    for bit in range(4):
+        nxt = []
+        for m in range(len(level) // 2):
+            node = "PW" if len(level) == 2 else f"level{bit + 1}_{m}"
+            out += tg(f"xtg{bit}_{m}a", level[2 * m], node, bit, False)
+            out += tg(f"xtg{bit}_{m}b", level[2 * m + 1], node, bit, True)
+            nxt.append(node)
+        level = nxt
+    out.append("")
+    out.append(f".ends {name}")
+    return "\n".join(out) + "\n"
+
+
+if __name__ == "__main__":
+    root = Path(__file__).resolve().parent.parent
+    (root / "cells" / "vref.spice").write_text(netlist())
+    (root / "benches" / "vref_probe.spice").write_text(netlist(probe=True))
