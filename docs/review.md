@@ -17,3 +17,14 @@ yet" names the part that will cover it. Bench names are those of signoff/orrtrim
 | R7 | PSRR under 24 dB with Cc from VOUT to GATE | high | Cc into the folded cascode node; 0.3 pF from GATE to VOUT for damping (notes/ea-first-cut.md) | bench psrr (row psrr_100k); bench stability (row phase_margin) |
 | R8 | ready rose while the reference was still settling | high | not built yet | the logic block trimreg and its bench (rows logic_bench, logic_reset) |
 | R9 | a deep n-well on VDD lifted M2's p-well above its source on a supply step | high | deep n-well and its ring on VREF | supply step 1.6 -> 1.95 V outside CI: not run yet, listed in signoff/pending |
+
+## 2. Cases of the second plan review
+
+The second review worked three cases through the plan by reading. Each is listed with what a
+run showed and where the design or the open list now holds it.
+
+| # | failing case | severity | fix or reason for none | covered by |
+|---|---|---|---|---|
+| 1 | a trim search that steps codes with alterparam and reset draws a new die at each code, so the mismatch trim row passes on dies that can't be trimmed | high | ngspice-45 kept the draw across reset in a one-device run (notes/trim-search-one-draw.md). The benches step the TRIM sources with alter, read code 8 again after code 15 and fail on a change of more than 10 uV; a second run of a bench uses the same netlist and rereads the trimmed code | benches trim, regulation and wake (benches/ldo.py) |
+| 2 | after power-on, ready rises while VREF is still charging, since five time constants of the stack are far shorter than the charge from 0 V through the chain | high | not built yet: REF_SETTLE_CYCLES is to come from the longest simulated settling at slow, power-on from VREF = 0 and full-scale trim steps both ways, p-well charging included | signoff/pending, row logic; the trimreg bench |
+| 3 | ready can be high while en = 0, after reset or after a disable | high | not built yet: ready is 0 whenever en = 0 and drops on the same clock edge as en | signoff/pending, row logic; the trimreg bench is to check the idle state after reset and the disable sequence |
