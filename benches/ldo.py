@@ -12,6 +12,7 @@ is read again at the end of the search to show that the draw did not change.
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -132,6 +133,28 @@ def trim_search(run, temp=TRIM_VOLTS[0], vdd=TRIM_VOLTS[1], load=TRIM_LOAD):
         raise BenchError(f"code 8 read {found['vout_c8']:.6f} V, then {found['vout_c8_again']:.6f} V: "
                          "the search did not see one circuit")
     return checked_outputs({code: found[f"vout_c{code}"] for code in range(16)})
+
+
+def trimmed_lines(code):
+    """Set the picked code at the trim conditions and read VOUT again as vout_trimmed."""
+    temp, vdd = TRIM_VOLTS
+    return code_lines(code, vdd) + conditions_lines(temp, vdd, TRIM_LOAD) + [
+        f"alter ven dc={vdd}", "op", "let vout_trimmed = v(vout)", "print vout_trimmed"]
+
+
+def check_same_circuit(searched, again, code):
+    """The trimmed code must read the same in a later run, or the runs saw different circuits."""
+    if abs(again - searched) > REPEAT_TOLERANCE:
+        raise BenchError(f"code {code} read {searched:.6f} V in the search and {again:.6f} V after it: "
+                         "the two runs did not see one circuit")
+
+
+def main(bench, name):
+    """Run a bench's main and turn a BenchError into a failing exit with its reason."""
+    try:
+        bench()
+    except BenchError as error:
+        sys.exit(f"{name}: {error}")
 
 
 def report(figures):

@@ -1,8 +1,6 @@
 # ==============================================================================
 # regulation.py  regulation bench: trim at 27 C, then temperature, supply, load
 # ==============================================================================
-import sys
-
 from benches import ldo
 from model.trim import TARGET_VOLTS, pick_code
 
@@ -14,9 +12,7 @@ def main():
     outputs = ldo.trim_search(run)
     code = pick_code(outputs)
 
-    temp, vdd = ldo.TRIM_VOLTS
-    control = ldo.code_lines(code, vdd) + ldo.conditions_lines(temp, vdd, ldo.TRIM_LOAD)
-    control += [f"alter ven dc={vdd}", "op", "let vout_trimmed = v(vout)", "print vout_trimmed"]
+    control = ldo.trimmed_lines(code)
     control += [f"option temp={run.temp}", f"alter vdd dc={run.vdd}", f"alter ven dc={run.vdd}"]
     control += ldo.code_lines(code, run.vdd)
     for label, amps in LOADS.items():
@@ -24,9 +20,7 @@ def main():
     names = ["vout_trimmed"] + [f"vout_{label}" for label in LOADS]
     found = ldo.values(ldo.ngspice(run, "regulation", control), names, "regulation")
 
-    if abs(found["vout_trimmed"] - outputs[code]) > ldo.REPEAT_TOLERANCE:
-        raise ldo.BenchError(f"code {code} read {outputs[code]:.6f} V in the search and {found['vout_trimmed']:.6f} V "
-                             "after it: the two runs did not see one circuit")
+    ldo.check_same_circuit(outputs[code], found["vout_trimmed"], code)
     errors = {label: (found[f"vout_{label}"] - TARGET_VOLTS) * 1e3 for label in LOADS}
     figures = {"code": code, "vout_trimmed": found["vout_trimmed"]}
     figures |= {f"err_{label}_mv": error for label, error in errors.items()}
@@ -35,7 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ldo.BenchError as error:
-        sys.exit(f"regulation: {error}")
+    ldo.main(main, "regulation")

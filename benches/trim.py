@@ -1,8 +1,6 @@
 # ==============================================================================
 # trim.py  trim bench: sixteen codes, the picker, the residual
 # ==============================================================================
-import sys
-
 from benches import ldo
 from model.trim import TARGET_VOLTS, pick_code
 
@@ -27,7 +25,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ldo.BenchError as error:
-        sys.exit(f"trim: {error}")
+    ldo.main(main, "trim")

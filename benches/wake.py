@@ -1,14 +1,11 @@
 # ==============================================================================
 # wake.py  wake bench: trim, final value, transient from power-down
 # ==============================================================================
-import sys
-
 from benches import ldo
 from benches.measure import MeasureError, edge_time, read_table, settle_time
 from model.trim import TARGET_VOLTS, pick_code
 
 LOAD_OHMS = 1.2e3
-EDGE = 1e-6
 STOP = 12e-6
 SETTLE_BAND = 0.01
 TAIL = 0.5e-6
@@ -19,9 +16,7 @@ def main():
     outputs = ldo.trim_search(run)
     code = pick_code(outputs)
 
-    temp, vdd = ldo.TRIM_VOLTS
-    control = ldo.code_lines(code, vdd) + ldo.conditions_lines(temp, vdd, ldo.TRIM_LOAD)
-    control += [f"alter ven dc={vdd}", "op", "let vout_trimmed = v(vout)", "print vout_trimmed"]
+    control = ldo.trimmed_lines(code)
 
     # final value: operating point with EN high, same conditions as the transient
     control += [f"option temp={run.temp}", f"alter vdd dc={run.vdd}", "alter iload dc=0", f"alter rload resistance={LOAD_OHMS}"]
@@ -34,9 +29,7 @@ def main():
                 "wrdata wake.txt v(vout) v(en) v(xdut.vref)"]
     text = ldo.ngspice(run, "wake", control)
     found = ldo.values(text, ["vout_trimmed", "vout_final", "vref_final"], "wake")
-    if abs(found["vout_trimmed"] - outputs[code]) > ldo.REPEAT_TOLERANCE:
-        raise ldo.BenchError(f"code {code} read {outputs[code]:.6f} V in the search and {found['vout_trimmed']:.6f} V "
-                             "after it: the two runs did not see one circuit")
+    ldo.check_same_circuit(outputs[code], found["vout_trimmed"], code)
 
     try:
         times, vout, enable, vref = read_table(run.folder / "wake.txt", 3)
@@ -60,7 +53,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ldo.BenchError as error:
-        sys.exit(f"wake: {error}")
+    ldo.main(main, "wake")
