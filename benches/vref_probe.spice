@@ -80,8 +80,11 @@ xchain70 chain70 VREF    chain71 VSS     sky130_fd_pr__nfet_03v3_nvt w=2     l=0
 xchain71 chain71 VREF    VREF    VSS     sky130_fd_pr__nfet_03v3_nvt w=2     l=0.9   nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * diode stack
-xm2      VREF    VREF    VMID    PW      sky130_fd_pr__nfet_01v8   w=28    l=1     nf=4  ad=4.06 as=6.09 pd=29.16 ps=43.74  $ body trimmed; own p-well over deep n-well
-xm3      VMID    VMID    VSS     VSS     sky130_fd_pr__nfet_01v8   w=1     l=4     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ VMID = VGS3 sets the trim range
+xm2      VREF    VREF    VMID    PW      sky130_fd_pr__nfet_01v8   w=84    l=2     nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.1  $ strong, 12 x 7 um: VREF 0.670 V; own p-well over DNW
+xm3_0    VMID    VMID    m3_1    VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=16    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, 4 x l=16 in series: VMID ~0.45 V, ~79 mV trim range
+xm3_1    m3_1    VMID    m3_2    VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=16    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3_2    m3_2    VMID    m3_3    VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=16    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3_3    m3_3    VMID    VSS     VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=16    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wells of M2, deep n-well and its ring on VREF
 * The p-well to deep n-well junction (pw2dn, 100 um^2, ~2 fA) is left out: with
@@ -91,37 +94,37 @@ xdnwell  VSS     VREF     sky130_fd_pr__model__parasitic__diode_ps2dn area=400 p
 
 * ladder, tap k at k/16 of VMID; each PMOS in its own n-well on its source
 vladder0 tap1 ladder_s0 0
-xladder0 VSS     VSS     ladder_s0 ladder_s0 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder0 VSS     VSS     ladder_s0 ladder_s0 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder1 tap2 ladder_s1 0
-xladder1 tap1    tap1    ladder_s1 ladder_s1 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder1 tap1    tap1    ladder_s1 ladder_s1 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder2 tap3 ladder_s2 0
-xladder2 tap2    tap2    ladder_s2 ladder_s2 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder2 tap2    tap2    ladder_s2 ladder_s2 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder3 tap4 ladder_s3 0
-xladder3 tap3    tap3    ladder_s3 ladder_s3 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder3 tap3    tap3    ladder_s3 ladder_s3 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder4 tap5 ladder_s4 0
-xladder4 tap4    tap4    ladder_s4 ladder_s4 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder4 tap4    tap4    ladder_s4 ladder_s4 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder5 tap6 ladder_s5 0
-xladder5 tap5    tap5    ladder_s5 ladder_s5 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder5 tap5    tap5    ladder_s5 ladder_s5 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder6 tap7 ladder_s6 0
-xladder6 tap6    tap6    ladder_s6 ladder_s6 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder6 tap6    tap6    ladder_s6 ladder_s6 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder7 tap8 ladder_s7 0
-xladder7 tap7    tap7    ladder_s7 ladder_s7 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder7 tap7    tap7    ladder_s7 ladder_s7 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder8 tap9 ladder_s8 0
-xladder8 tap8    tap8    ladder_s8 ladder_s8 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder8 tap8    tap8    ladder_s8 ladder_s8 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder9 tap10 ladder_s9 0
-xladder9 tap9    tap9    ladder_s9 ladder_s9 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder9 tap9    tap9    ladder_s9 ladder_s9 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder10 tap11 ladder_s10 0
-xladder10 tap10   tap10   ladder_s10 ladder_s10 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder10 tap10   tap10   ladder_s10 ladder_s10 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder11 tap12 ladder_s11 0
-xladder11 tap11   tap11   ladder_s11 ladder_s11 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder11 tap11   tap11   ladder_s11 ladder_s11 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder12 tap13 ladder_s12 0
-xladder12 tap12   tap12   ladder_s12 ladder_s12 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder12 tap12   tap12   ladder_s12 ladder_s12 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder13 tap14 ladder_s13 0
-xladder13 tap13   tap13   ladder_s13 ladder_s13 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder13 tap13   tap13   ladder_s13 ladder_s13 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder14 tap15 ladder_s14 0
-xladder14 tap14   tap14   ladder_s14 ladder_s14 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder14 tap14   tap14   ladder_s14 ladder_s14 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 vladder15 VMID ladder_s15 0
-xladder15 tap15   tap15   ladder_s15 ladder_s15 sky130_fd_pr__pfet_01v8   w=2     l=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder15 tap15   tap15   ladder_s15 ladder_s15 sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim inverters, one gate load on each pin
 xinvp0a  trim0_low TRIM0   VDD     VDD     sky130_fd_pr__pfet_01v8   w=0.42  l=1     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -17,11 +17,26 @@ CHAIN_W = 2.0
 CHAIN_L = 0.9
 
 # stack
-M2_W, M2_L, M2_NF = 28.0, 1.0, 4
-M3_W, M3_L, M3_NF = 1.0, 4.0, 1
+# Third cut: VREF moves to the stack's zero-TC level. Measured with the wide native
+# (tt/ss/ff, 0-70 C, at the code nearest the tt code-8 level): ss at code 15 droops when
+# cold and ff at a low code droops when hot; the ss droop grows and the ff droop shrinks
+# as the level rises. At 0.645 V ff reaches -14 mV at 70 C, at 0.678 V ss reaches -7.2 mV
+# at 0 C; 0.670 V (M2 84/2 below, ladder w=1) is the lowest level run that holds +/-7 mV
+# at all three corners (ss -6.6 mV at 0 C, ff -6.0 mV at 70 C).
+# M3: 4 x 0.42/16 in series, gates at VMID: weak; one 0.42/16 gave VMID 0.41 V, and a
+# single longer device gains almost nothing (L = 32: +3 mV), while the series chain keeps
+# the L = 16 threshold and adds ~45 mV, so VMID ~0.45 V widens the trim range to ~79 mV.
+# M2 84/2, 12 fingers of 7 um: strong, sets VREF = 0.670 V at code 8 with VMID held high.
+M2_W, M2_L, M2_NF = 84.0, 2.0, 12
+M3_W, M3_L, M3_NF = 0.42, 16.0, 1
+M3_SEGMENTS = 4
+M3_COMMENT = "weak, 4 x l=16 in series: VMID ~0.45 V, ~79 mV trim range"
 
 # ladder
-LADDER_W, LADDER_L, LADDER_NF = 2.0, 0.15, 1
+# w=1 l=0.15: the ladder draws from VMID beside M3 and its share grows with temperature;
+# at w=2 ff sat at -8.6 mV at 70 C, at w=1 at -6.0 mV. It still carries >100x the
+# tree's off current at ff, 70 C, 1.95 V (probe bench).
+LADDER_W, LADDER_L, LADDER_NF = 1.0, 0.15, 1
 
 # tree switches and trim inverters
 TG_NW, TG_NL = 0.42, 4.0
@@ -74,9 +89,11 @@ def netlist(probe=False):
 
     out.append("* diode stack")
     out.append(fet("xm2", "VREF", "VREF", "VMID", "PW", "nfet_01v8", M2_W, M2_L, M2_NF,
-                   "body trimmed; own p-well over deep n-well"))
-    out.append(fet("xm3", "VMID", "VMID", "VSS", "VSS", "nfet_01v8", M3_W, M3_L, M3_NF,
-                   "VMID = VGS3 sets the trim range"))
+                   "strong, 12 x 7 um: VREF 0.670 V; own p-well over DNW"))
+    m3_nodes = ["VMID"] + [f"m3_{i}" for i in range(1, M3_SEGMENTS)] + ["VSS"]
+    for i in range(M3_SEGMENTS):
+        out.append(fet(f"xm3_{i}" if M3_SEGMENTS > 1 else "xm3", m3_nodes[i], "VMID", m3_nodes[i + 1],
+                       "VSS", "nfet_01v8", M3_W, M3_L, M3_NF, M3_COMMENT if i == 0 else ""))
     out.append("")
 
     out.append("* wells of M2, deep n-well and its ring on VREF")
