@@ -36,3 +36,22 @@ Every code sequence rose monotonically (60 of 60 samples, and the three nominal 
 The amplifier's offset is reduced by larger and longer matched devices, and the reference is
 reworked for a wider range and a flatter temperature coefficient. The row trim_residual_mc stays
 on the pending list until those land.
+
+## Measurement after the second amplifier cut and the third reference cut
+
+Same bench and command (`signoff sim signoff/orrtrimwake.toml trim --corner slow,fast,tt`),
+with the amplifier's larger matched devices (notes/ea-second-cut.md), the reference at its
+zero-TC level of 0.670 V (notes/vref-third-cut.md) and the divider at 5/9.
+
+| corner | untrimmed, nominal | untrimmed, 20 samples | sigma | range | largest step, nominal / samples | codes used | worst trimmed residual |
+|---|---|---|---|---|---|---|---|
+| tt   | +7.2 mV  | -8.3 to +19.4 mV  | 6.1 mV | 138-146 mV | 11.0 / 17.7 mV | 6-9   | 5.5 mV |
+| slow | -54.5 mV | -69.8 to -42.2 mV | 6.2 mV | 134-142 mV | 10.1 / 16.7 mV | 14-15 | 4.7 mV |
+| fast | +61.5 mV | +46.5 to +73.2 mV | 5.9 mV | 141-149 mV | 11.4 / 17.7 mV | 2-3   | 6.5 mV |
+
+Every sample is monotonic and trims within 12 mV. The spread stays inside +/-105 mV. The range
+now covers it with one spare code at slow (code 15 unused by most samples) and two at fast. The
+largest step under mismatch, 17.7 mV, is over the plan's 15 mV step budget, because the
+narrower ladder PMOS of the third cut run in weak inversion and their threshold mismatch sets
+the tap spacing. The row itself (12 mV residual) holds, since half of the largest step is under
+it.
