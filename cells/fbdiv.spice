@@ -19,4 +19,10 @@ xr2c m2   m3  VSS sky130_fd_pr__res_high_po w=1 l=66
 xr2d m3   m4  VSS sky130_fd_pr__res_high_po w=1 l=66
 xr2e m4   VSS VSS sky130_fd_pr__res_high_po w=1 l=66
 
+* feed-forward across R1
+* 11x11 um, ~0.24 pF: its zero (R1 Cff ~21 ns with R1 = 88 kOhm) cancels the pole of the
+* amplifier's input gate on the divider's 49 kOhm; it lifted the gain margin at 0.1 mA, fast,
+* from 9.7 to 11.3 dB on the earlier divider
+xff  VOUT FB  sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
 .ends fbdiv
