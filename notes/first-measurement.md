@@ -55,3 +55,14 @@ largest step under mismatch, 17.7 mV, is over the plan's 15 mV step budget, beca
 narrower ladder PMOS of the third cut run in weak inversion and their threshold mismatch sets
 the tap spacing. The row itself (12 mV residual) holds, since half of the largest step is under
 it.
+
+## After the third amplifier cut
+
+The whole sign-off run on commit 3c0a087 (`signoff run signoff/orrtrimwake.toml`, schematic)
+gave, from the trim bench's printed figures:
+
+| corner | untrimmed, nominal | untrimmed, 20 samples | sigma | range | largest step, nominal / samples | codes used | worst trimmed residual |
+|---|---|---|---|---|---|---|---|
+| tt   | +7.1 mV  | -1.9 to +16.3 mV  | 5.3 mV | 137-146 mV | 11.0 / 17.7 mV | 6-8   | 5.6 mV |
+| slow | -54.6 mV | -63.2 to -45.4 mV | 5.3 mV | 134-142 mV | 10.1 / 16.8 mV | 13-15 | 5.9 mV |
+| fast | +61.5 mV | +52.3 to +70.2 mV | 5.1 mV | 141-149 mV | 11.4 / 17.7 mV | 1-3   | 6.4 mV |
