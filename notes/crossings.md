@@ -1,0 +1,43 @@
+# Crossings outside the locked corners
+
+The locked corners are tt, slow (ss, 1.6 V, 0 C, res and cap high) and fast (ff, 1.95 V, 70 C,
+res and cap low). These runs look at the crossings between them, outside CI, on the design at
+commit 3c0a087 (schematic).
+
+## Slow-hot and fast-cold at 1.6 V
+
+`signoff sim signoff/orrtrimwake.toml wake stability --corner slow --at temp=70` and
+`--corner fast --at temp=0 --at vdd=1.6`. The regulation bench already sweeps 0 and 70 C at 1.6
+and 1.95 V at every corner, so it covers these crossings in every sign-off run.
+
+| crossing | trimmed code | vout_err_mv | settle_us | vref_kick_mv | pm_deg (0.1-5 mA) |
+|---|---|---|---|---|---|
+| ss, 1.6 V, 70 C | 14 | 6.3 | 1.40 | +0.28 | 82.2 |
+| ff, 1.6 V, 0 C  | 2  | 1.4 | 0.95 | +0.33 | 77.6 |
+
+Both hold every row that the benches judge.
+
+## sf and fs: the reference fails
+
+The kit's sf and fs sections at 27 C, 1.8 V, nominal passives, run by hand: a header with the
+section, `.option seed=1 gmin=1e-16 abstol=1e-16 reltol=1e-4`, and the cells, with the SIGNOFF_*
+variables set so that `python3 -m benches.trim`, `benches.wake` and `benches.regulation` ran
+as they do under the sign-off. The block deck benches/vref_dc.sp ran the same way.
+
+| section | VREF code 0 / 8 / 15 | reference current | trimmed code | trim residual at VOUT | untrimmed at VOUT | monotonic |
+|---|---|---|---|---|---|---|
+| tt | 0.625 / 0.670 / 0.705 V | 0.29 nA | 7  | 1.9 mV   | +7 mV    | yes |
+| sf | 0.693 / 0.739 / 0.778 V | 1.47 nA | 0  | 48.2 mV  | +130 mV  | no  |
+| fs | 0.533 / 0.569 / 0.594 V | 0.06 nA | 15 | 129.5 mV | -176 mV  | yes |
+
+Cause. In these sections the kit moves the native device much further than nfet_01v8. At
+VGS = 0 and VSB = 0.67 V a w=2 l=0.9 native carries 5.6 times its tt current in sf and 0.13
+times in fs. At a fixed VGS, nfet_01v8 moves only 2.1 and 0.48 times. In ss and ff the native
+moves 0.38 and 2.5 times. VREF follows the native's threshold against the stack's, so the
+spread at code 8 grows from -35/+30 mV (ss/ff) to -102/+68 mV (fs/sf). In sf the PMOS ladder
+also carries 16 times less than at tt while the tree's NMOS switches leak more, so the taps
+are no longer ordered and the codes are not monotonic.
+
+Status. Not mended. The 16 codes span about 80 mV at VREF, so neither skew can be trimmed,
+and the architecture fixes the stack devices (nfet_01v8) and the ladder (diode-connected
+PMOS). The case stands on signoff/pending as crossings_sf_fs, with these figures.
