@@ -87,10 +87,12 @@ xm3_2    m3_2    VMID    m3_3    VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=16 
 xm3_3    m3_3    VMID    VSS     VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=16    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wells of M2, deep n-well and its ring on VREF
-* The p-well to deep n-well junction (pw2dn, 100 um^2, ~2 fA) is left out: with
+* The p-well to deep n-well junction (pw2dn, 390 um^2) is not the kit's diode: with
 * its anode off ground the kit's level-3 diode loses current in ngspice-45, and the
-* operating point lands on a false state with every tap at VSS
-xdnwell  VSS     VREF     sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80  $ deep n-well to substrate
+* operating point lands on a false state with every tap at VSS. Its capacitance is
+* an estimate below (its leakage, a few fA, is left out); the drawn cell drops it
+cpwell   PW      VREF     153f  $ estimated junction capacitance, p-well to deep n-well
+xdnwell  VSS     VREF     sky130_fd_pr__model__parasitic__diode_ps2dn area=720 perim=122  $ deep n-well to substrate
 
 * ladder, tap k at k/16 of VMID; each PMOS in its own n-well on its source
 vladder0 tap1 ladder_s0 0

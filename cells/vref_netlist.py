@@ -44,9 +44,14 @@ TG_PW, TG_PL = 0.42, 4.0
 INV_NW, INV_NL = 0.42, 1.0
 INV_PW, INV_PL = 0.42, 1.0
 
-# wells: M2's p-well, the deep n-well under it (ring included)
-PWELL_AREA, PWELL_PERIM = 100.0, 40.0
-DNWELL_AREA, DNWELL_PERIM = 400.0, 80.0
+# wells: M2's p-well (12 fingers at ~3 um pitch by 7 um, 1.5 um enclosure), the deep n-well
+# under it with 3 um more on each side (ring included)
+PWELL_AREA, PWELL_PERIM = 390.0, 98.0
+DNWELL_AREA, DNWELL_PERIM = 720.0, 122.0
+
+# p-well to deep n-well junction capacitance at ~0.45 V reverse bias (kit's pw2dn card:
+# cj 0.38 fF/um^2, mj 0.34, cjsw 0.37 fF/um, mjsw 0.23, pb 0.59 V)
+PWELL_CJ, PWELL_CJSW = 0.31, 0.325
 
 DIFF = 0.29
 
@@ -97,9 +102,12 @@ def netlist(probe=False):
     out.append("")
 
     out.append("* wells of M2, deep n-well and its ring on VREF")
-    out.append("* The p-well to deep n-well junction (pw2dn, 100 um^2, ~2 fA) is left out: with")
+    out.append(f"* The p-well to deep n-well junction (pw2dn, {PWELL_AREA:g} um^2) is not the kit's diode: with")
     out.append("* its anode off ground the kit's level-3 diode loses current in ngspice-45, and the")
-    out.append("* operating point lands on a false state with every tap at VSS")
+    out.append("* operating point lands on a false state with every tap at VSS. Its capacitance is")
+    out.append("* an estimate below (its leakage, a few fA, is left out); the drawn cell drops it")
+    cap = PWELL_AREA * PWELL_CJ + PWELL_PERIM * PWELL_CJSW
+    out.append(f"cpwell   PW      VREF     {cap:.0f}f  $ estimated junction capacitance, p-well to deep n-well")
     out.append(f"xdnwell  VSS     VREF     sky130_fd_pr__model__parasitic__diode_ps2dn "
                f"area={DNWELL_AREA:g} perim={DNWELL_PERIM:g}  $ deep n-well to substrate")
     out.append("")

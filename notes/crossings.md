@@ -41,3 +41,29 @@ are no longer ordered and the codes are not monotonic.
 Status. Not mended. The 16 codes span about 80 mV at VREF, so neither skew can be trimmed,
 and the architecture fixes the stack devices (nfet_01v8) and the ladder (diode-connected
 PMOS). The case stands on signoff/pending as crossings_sf_fs, with these figures.
+
+## Supply step while enabled (R9)
+
+benches/supply_step.sp: the macro enabled at 1 mA, VDD stepped from 1.6 to 1.95 V in 1 us,
+EN and TRIM held at the corner's level, code 15 and then code 0, 200 us after the step.
+`signoff sim signoff/orrtrimwake.toml supply_step --corner tt,slow,fast`.
+
+First run, without any p-well to deep n-well junction in the netlist: at code 0 the p-well rose
+8.0 mV (tt) and 10.5 mV (fast) above M2's source during the step. The tree's switches couple
+the step of their gate drive into the taps, and nothing held the p-well to the reference.
+The kit's junction diode can't be used (notes/vref-first-cut.md), so the junction's
+capacitance is now an estimate in the reference, 153 fF from PW to VREF for a 390 um^2 well
+(cells/vref_netlist.py), which the drawn cell will replace by its extraction.
+
+With it:
+
+| corner | VREF step, code 15 / 0 | VOUT step, code 15 / 0 | least VMID - PW, code 15 / 0 |
+|---|---|---|---|
+| tt   | 2.19 / 2.80 mV | 5.68 / 7.39 mV | 443.5 / +0.38 mV |
+| slow | 1.64 / 2.51 mV | 5.91 / 7.26 mV | 408.4 / +17.4 mV |
+| fast | 3.15 / 3.76 mV | 5.87 / 7.66 mV | 479.3 / -3.86 mV |
+
+At code 0 and fast the p-well still rises 3.9 mV above M2's source for a few microseconds. At
+that forward voltage the junction passes a small fraction of its saturation current, but the
+specification asks that the body never rise above the source, so the case stays on
+signoff/pending as r9_supply_step. The DC margin at code 0 is VMID/16, about 28 mV.
