@@ -92,6 +92,10 @@ xm3_3    m3_3    VMID    VSS     VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=16 
 * operating point lands on a false state with every tap at VSS. Its capacitance is
 * an estimate below (its leakage, a few fA, is left out); the drawn cell drops it
 cpwell   PW      VREF     153f  $ estimated junction capacitance, p-well to deep n-well
+* hold on M2's body: a 1.6 -> 1.95 V supply step couples the tree's gate drive into PW, which
+* rose 3.9 mV above VMID at code 0 (fast) without it; 14x14 um (~0.4 pF) keeps >= 7 mV of
+* reverse bias. It slows PW's settling after a trim change in proportion
+xhold    PW      VMID     sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xdnwell  VSS     VREF     sky130_fd_pr__model__parasitic__diode_ps2dn area=720 perim=122  $ deep n-well to substrate
 
 * ladder, tap k at k/16 of VMID; each PMOS in its own n-well on its source

@@ -53,6 +53,9 @@ DNWELL_AREA, DNWELL_PERIM = 720.0, 122.0
 # cj 0.38 fF/um^2, mj 0.34, cjsw 0.37 fF/um, mjsw 0.23, pb 0.59 V)
 PWELL_CJ, PWELL_CJSW = 0.31, 0.325
 
+# MIM from PW to VMID against supply steps
+HOLD_SIDE = 14.0
+
 DIFF = 0.29
 
 
@@ -108,6 +111,10 @@ def netlist(probe=False):
     out.append("* an estimate below (its leakage, a few fA, is left out); the drawn cell drops it")
     cap = PWELL_AREA * PWELL_CJ + PWELL_PERIM * PWELL_CJSW
     out.append(f"cpwell   PW      VREF     {cap:.0f}f  $ estimated junction capacitance, p-well to deep n-well")
+    out.append("* hold on M2's body: a 1.6 -> 1.95 V supply step couples the tree's gate drive into PW, which")
+    out.append("* rose 3.9 mV above VMID at code 0 (fast) without it; 14x14 um (~0.4 pF) keeps >= 7 mV of")
+    out.append("* reverse bias. It slows PW's settling after a trim change in proportion")
+    out.append(f"xhold    PW      VMID     sky130_fd_pr__cap_mim_m3_1 w={HOLD_SIDE:g} l={HOLD_SIDE:g}")
     out.append(f"xdnwell  VSS     VREF     sky130_fd_pr__model__parasitic__diode_ps2dn "
                f"area={DNWELL_AREA:g} perim={DNWELL_PERIM:g}  $ deep n-well to substrate")
     out.append("")

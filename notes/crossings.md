@@ -63,7 +63,15 @@ With it:
 | slow | 1.64 / 2.51 mV | 5.91 / 7.26 mV | 408.4 / +17.4 mV |
 | fast | 3.15 / 3.76 mV | 5.87 / 7.66 mV | 479.3 / -3.86 mV |
 
-At code 0 and fast the p-well still rises 3.9 mV above M2's source for a few microseconds. At
-that forward voltage the junction passes a small fraction of its saturation current, but the
-specification asks that the body never rise above the source, so the case stays on
-signoff/pending as r9_supply_step. The DC margin at code 0 is VMID/16, about 28 mV.
+At code 0 and fast the p-well still rose 3.9 mV above M2's source for a few microseconds, and
+the specification asks that the body never rise above the source. The DC margin at code 0 is
+VMID/16, about 28 mV. A MIM of 14 x 14 um (about 0.4 pF) from PW to VMID now holds the body to
+the source on fast edges (a 10 x 10 um one left +2.9 mV at fast). The same bench then gave a
+least VMID - PW at code 0 of +10.7 mV (tt), +23.2 mV (slow) and +7.0 mV (fast), so no junction
+is forward-biased during the step.
+
+The cost is a slower p-well after a trim change or at power-on: it is charged through the
+tree from a ladder tap, which carries picoamperes at tt and tens of femtoamperes at ss, 0 C.
+With about 0.55 pF on PW the time constant is of the order of milliseconds at tt and a few
+tenths of a second at ss, 0 C (estimate, not simulated). The logic's REF_SETTLE_CYCLES must
+come from a simulation of that settling, which stands on signoff/pending under logic.
