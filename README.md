@@ -47,7 +47,7 @@ The pins of the macro are listed in the table below.
 ## 2. Results
 
 The figures below come from one whole sign-off run, `signoff run signoff/orrtrimwake.toml`,
-on the design at commit 3c0a087 (2026-12-24, verdict SIGNOFF OPEN). Every figure is from the
+on the design at commit 5844907 (2026-12-24, verdict SIGNOFF OPEN). Every figure is from the
 schematic: every block is simulated as transistors with junction areas and estimated wire
 loads, and nothing is drawn or extracted yet. "Worst" is the worst value over the corners (tt;
 slow = ss, 1.6 V, 0 C, res and cap high; fast = ff, 1.95 V, 70 C, res and cap low), the row's
@@ -55,14 +55,14 @@ temperature and supply sweep and, where the row asks, 20 fixed-seed mismatch sam
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| function_tt: \|VOUT - 1.2 V\| after wake, trimmed, 1 mA | <= 12 mV | 1.9 mV | tt | met |
+| function_tt: \|VOUT - 1.2 V\| after wake, trimmed, 1 mA | <= 12 mV | 2.0 mV | tt | met |
 | function: the same at every corner | <= 36 mV | 16.7 mV | slow | met |
 | regulation: 0-70 C, 1.6-1.95 V, 0-5 mA after trim at 27 C | <= 36 mV | 24.7 mV | slow, 0 C, 1.95 V | met |
-| trim_residual: best code at 27 C | <= 12 mV | 1.9 mV | tt | met |
-| trim_residual_mc: best code, 20 samples a corner | <= 12 mV | 6.4 mV | fast, sample 6 | met |
+| trim_residual: best code at 27 C | <= 12 mV | 2.0 mV | tt | met |
+| trim_residual_mc: best code, 20 samples a corner | <= 12 mV | 6.8 mV | fast, sample 7 | met |
 | untrimmed_error at code 8 (printed) | none | 70.2 mV | fast, sample | measured |
 | phase_margin, 0.1-5 mA | >= 45 deg | 73.7 deg | fast | met |
-| psrr_100k at 1 mA | >= 24 dB | 35.1 dB | fast | met |
+| psrr_100k at 1 mA | >= 24 dB | 34.0 dB | fast | met |
 | wake_settle to 1% after the EN edge | <= 5 us | 1.63 us | slow | met |
 | pd_current | <= 40 nA | 1.27 nA | tt | met |
 | quiescent_current, no load | <= 80 uA | 36.0 uA | tt | met |
@@ -90,10 +90,10 @@ build/signoff/orrtrimwake --label ...` draws them from a run folder).
 
 The first measurement of the design, the trim range, steps and untrimmed spread at the three
 corners with 20 mismatch samples, is written up in notes/first-measurement.md. With the
-present blocks (same run) the untrimmed error at code 8 spans -63.2 to +70.2 mV at VOUT
-against the plan's budget of +/-105 mV, the 16 codes span 134 to 149 mV, and the largest step
-under mismatch is 17.7 mV, over the plan's 15 mV step budget (the row's 12 mV residual still
-holds, at 6.4 mV worst).
+present blocks (same run) the untrimmed error at code 8 spans -67.7 to +70.2 mV at VOUT
+against the plan's budget of +/-105 mV, the 16 codes span 134 to 151 mV, and the largest step
+under mismatch is 17.2 mV, over the plan's 15 mV step budget (the row's 12 mV residual still
+holds, at 6.8 mV worst).
 
 Items not met yet, and parts of the specification not built yet, are listed in signoff/pending.
 
@@ -130,5 +130,5 @@ The source tree is laid out as follows.
 | gmid/ | the script that builds gm/ID tables from the kit's models (`make gmid`, into build/gmid/) |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | pytest cases; inputs written for them in tests/cases/ |
-| docs/ | the design review table |
+| docs/ | the design review table, the datasheet curves and plots.py, which draws them from a sign-off run |
 | notes/ | design failures met, with cause and fix, and the first measurement |

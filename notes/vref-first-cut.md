@@ -13,11 +13,10 @@ Cause: the kit's level-3 diode does not conserve current when its anode is away 
 With the anode at 0.3 V and the cathode at 0.6 V, the cathode supplies 1.4 fA and the anode
 receives none. At the p-well this gives the solver a path to nowhere.
 
-Fix in the first cut: the p-well junction is left out of cells/vref.spice and its leakage
-(about 2 fA for a 100 um^2 well at 27 C) is carried as a hand figure. The deep n-well to
-substrate junction (diode_ps2dn) stays in, on VREF, because its anode is VSS. The junction
-must return once a model that conserves current is in place (for example a level-1 copy of
-the kit's parameters in a project file, which needs the owner's approval).
+Fix: the kit's diode is left out of cells/vref.spice. Its leakage (a few fA for the
+well) is left out too, and its capacitance is an estimate in the netlist (notes/crossings.md).
+The deep n-well to substrate junction (diode_ps2dn) stays in, on VREF, because its anode is
+VSS. A model of the p-well junction that conserves current would let the kit's figures in.
 
 ## Gate-induced drain leakage of the tree's PMOS swamped the ladder
 
