@@ -24,6 +24,15 @@ from benches.measure import read_table, read_values  # noqa: E402
 CORNERS = ["slow", "tt", "fast"]
 
 
+def finish(figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def trim_curves(spec, out, label):
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     for corner in CORNERS:
@@ -31,12 +40,8 @@ def trim_curves(spec, out, label):
         values = read_values(text, [f"vout_c{code}" for code in range(16)])
         axes.plot(range(16), [values[f"vout_c{code}"] for code in range(16)], marker="o", markersize=3, label=corner)
     axes.axhspan(1.188, 1.212, color="0.9", label="1.2 V +/- 12 mV")
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("VOUT at 1 mA, 27 C (V)")
-    axes.set_title(f"Trim curves, schematic ({label})", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "trim_curves.png")
+    finish(figure, axes, "trim code", "VOUT at 1 mA, 27 C (V)", f"Trim curves, schematic ({label})",
+           out / "trim_curves.png")
 
 
 def wake_transient(spec, out, label):
@@ -45,12 +50,7 @@ def wake_transient(spec, out, label):
         times, vout, enable, _ = read_table(spec / "wake" / corner / "wake.txt", 3)
         axes.plot([time * 1e6 for time in times], vout, label=f"VOUT {corner}")
     axes.plot([time * 1e6 for time in times], enable, color="0.6", linestyle="--", label="EN (fast)")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("V")
-    axes.set_title(f"Wake from power-down at 1 mA, schematic ({label})", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "wake.png")
+    finish(figure, axes, "time (us)", "V", f"Wake from power-down at 1 mA, schematic ({label})", out / "wake.png")
 
 
 def main():
