@@ -7,9 +7,10 @@ from pathlib import Path
 
 HEAD = """\
 * vref_dc.sp  vref block over the 16 trim codes, one mismatch draw
+* typed out by benches/vref_dc_deck.py; edit the script, not this file
 
-* picoampere nodes
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
+* picoampere nodes, as in the sign-off configuration
+.option gmin=1e-16 abstol=1e-16 reltol=1e-4
 
 * supply
 vdd      vdd      0        {vdd}
