@@ -2,22 +2,7 @@
 * ==============================================================================
 * gmin_check.sp  picoampere-node settings, enabled macro at 1 mA
 * ==============================================================================
-.include ../top/orrtrimwake.spice
-.include fixture.spice
-
-vdd   vdd   0 dc {vdd}
-ven   en    0 dc {vdd}
-
-* code 8 through 10 kOhm
-vt3   t3_in 0 dc {vdd}
-rt0   trim0 0 10k
-rt1   trim1 0 10k
-rt2   trim2 0 10k
-rt3   t3_in trim3 10k
-
-xdut  vdd 0 en trim0 trim1 trim2 trim3 vout orrtrimwake
-xcl   vout 0 load_cap
-iload vout 0 dc 1m
+.include enabled_1ma.spice
 
 * the sign-off's gmin (1e-16) first, then ten times smaller
 .control

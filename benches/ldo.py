@@ -24,7 +24,8 @@ TRIM_VOLTS = 27.0, 1.8
 TRIM_LOAD = 1e-3
 REPEAT_TOLERANCE = 10e-6
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
-                     r"unable to open|could not find a valid modelname|singular matrix|iteration limit reached")
+                     r"unable to open|could not find a valid modelname|singular matrix|iteration limit reached|"
+                     r"transient op finished")
 
 
 class BenchError(RuntimeError):
@@ -129,9 +130,7 @@ def trim_search(run, temp=TRIM_VOLTS[0], vdd=TRIM_VOLTS[1], load=TRIM_LOAD):
         control += code_lines(code, vdd) + ["op", f"let {label} = v(vout)", f"print {label}"]
     text = ngspice(run, "trim_search", control)
     found = values(text, [f"vout_c{code}" for code in range(16)] + ["vout_c8_again"], "trim_search")
-    if abs(found["vout_c8_again"] - found["vout_c8"]) > REPEAT_TOLERANCE:
-        raise BenchError(f"code 8 read {found['vout_c8']:.6f} V, then {found['vout_c8_again']:.6f} V: "
-                         "the search did not see one circuit")
+    check_same_circuit(found["vout_c8"], found["vout_c8_again"], 8)
     return checked_outputs({code: found[f"vout_c{code}"] for code in range(16)})
 
 
@@ -143,10 +142,10 @@ def trimmed_lines(code):
 
 
 def check_same_circuit(searched, again, code):
-    """The trimmed code must read the same in a later run, or the runs saw different circuits."""
+    """A code read twice must give one VOUT, or the readings saw different circuits."""
     if abs(again - searched) > REPEAT_TOLERANCE:
-        raise BenchError(f"code {code} read {searched:.6f} V in the search and {again:.6f} V after it: "
-                         "the two runs did not see one circuit")
+        raise BenchError(f"code {code} read {searched:.6f} V in the search and {again:.6f} V later: "
+                         "the readings did not see one circuit")
 
 
 def main(bench, name):

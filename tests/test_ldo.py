@@ -39,3 +39,10 @@ def test_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ldo.BenchError):
         ldo.Run.from_environment()
+
+
+def test_failure_lines_are_caught():
+    assert ldo.FAILURE.search("doAnalyses: TRAN:  Timestep too small")
+    assert ldo.FAILURE.search("Error: no such vector v(vout)")
+    assert ldo.FAILURE.search("Note: Transient op finished successfully")
+    assert not ldo.FAILURE.search("vout_c3 = 1.19876e+00\nNote: Simulation executed from .control section")
