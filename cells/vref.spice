@@ -86,17 +86,12 @@ xm3_1    m3_1    VMID    m3_2    VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=16 
 xm3_2    m3_2    VMID    m3_3    VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=16    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm3_3    m3_3    VMID    VSS     VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=16    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wells of M2, deep n-well and its ring on VREF
-* The p-well to deep n-well junction (pw2dn, 390 um^2) is not the kit's diode: with
-* its anode off ground the kit's level-3 diode loses current in ngspice-45, and the
-* operating point lands on a false state with every tap at VSS. Its capacitance is
-* an estimate below (its leakage, a few fA, is left out); the drawn cell drops it
-cpwell   PW      VREF     153f  $ estimated junction capacitance, p-well to deep n-well
-* hold on M2's body: a 1.6 -> 1.95 V supply step couples the tree's gate drive into PW, which
-* rose 3.9 mV above VMID at code 0 (fast) without it; 14x14 um (~0.4 pF) keeps >= 7 mV of
-* reverse bias. It slows PW's settling after a trim change in proportion
-xhold    PW      VMID     sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xdnwell  VSS     VREF     sky130_fd_pr__model__parasitic__diode_ps2dn area=720 perim=122  $ deep n-well to substrate
+* body hold, deep n-well and its ring on VREF
+xhold    PW      VSS      sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* At power-on the four on switches between the selected tap and PW put their channel
+* charge on PW. The same device on VMID, gate at VDD, puts more on M2's source, so
+* the body stays below it while VDD rises
+xkick    VMID    VDD     VMID    VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ladder, tap k at k/16 of VMID; each PMOS in its own n-well on its source
 xladder0 VSS     VSS     tap1    tap1    sky130_fd_pr__pfet_01v8   w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -135,67 +130,66 @@ xinvp3b  trim3_high trim3_low VDD     VDD     sky130_fd_pr__pfet_01v8   w=0.42  
 xinvn3b  trim3_high trim3_low VSS     VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=1     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tap tree, code = TRIM3..TRIM0 selects tap k = 15 - code
-* l=4 switches; the PMOS n-well sits on VMID, above every tap, because on VDD
-* its gate-induced drain leakage (~1 pA at ss, 0 C) would swamp the ladder
-xtg0_0an tap15   trim0_low level1_0 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_0ap tap15   trim0_high level1_0 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_0bn tap14   trim0_high level1_0 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_0bp tap14   trim0_low level1_0 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_1an tap13   trim0_low level1_1 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_1ap tap13   trim0_high level1_1 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_1bn tap12   trim0_high level1_1 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_1bp tap12   trim0_low level1_1 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_2an tap11   trim0_low level1_2 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_2ap tap11   trim0_high level1_2 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_2bn tap10   trim0_high level1_2 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_2bp tap10   trim0_low level1_2 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_3an tap9    trim0_low level1_3 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_3ap tap9    trim0_high level1_3 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_3bn tap8    trim0_high level1_3 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_3bp tap8    trim0_low level1_3 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_4an tap7    trim0_low level1_4 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_4ap tap7    trim0_high level1_4 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_4bn tap6    trim0_high level1_4 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_4bp tap6    trim0_low level1_4 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_5an tap5    trim0_low level1_5 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_5ap tap5    trim0_high level1_5 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_5bn tap4    trim0_high level1_5 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_5bp tap4    trim0_low level1_5 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_6an tap3    trim0_low level1_6 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_6ap tap3    trim0_high level1_6 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_6bn tap2    trim0_high level1_6 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_6bp tap2    trim0_low level1_6 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_7an tap1    trim0_low level1_7 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_7ap tap1    trim0_high level1_7 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_7bn VSS     trim0_high level1_7 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg0_7bp VSS     trim0_low level1_7 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_0an level1_0 trim1_low level2_0 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_0ap level1_0 trim1_high level2_0 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_0bn level1_1 trim1_high level2_0 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_0bp level1_1 trim1_low level2_0 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_1an level1_2 trim1_low level2_1 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_1ap level1_2 trim1_high level2_1 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_1bn level1_3 trim1_high level2_1 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_1bp level1_3 trim1_low level2_1 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_2an level1_4 trim1_low level2_2 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_2ap level1_4 trim1_high level2_2 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_2bn level1_5 trim1_high level2_2 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_2bp level1_5 trim1_low level2_2 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_3an level1_6 trim1_low level2_3 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_3ap level1_6 trim1_high level2_3 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_3bn level1_7 trim1_high level2_3 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg1_3bp level1_7 trim1_low level2_3 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg2_0an level2_0 trim2_low level3_0 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg2_0ap level2_0 trim2_high level3_0 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg2_0bn level2_1 trim2_high level3_0 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg2_0bp level2_1 trim2_low level3_0 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg2_1an level2_2 trim2_low level3_1 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg2_1ap level2_2 trim2_high level3_1 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg2_1bn level2_3 trim2_high level3_1 VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg2_1bp level2_3 trim2_low level3_1 VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg3_0an level3_0 trim3_low PW      VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg3_0ap level3_0 trim3_high PW      VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg3_0bn level3_1 trim3_high PW      VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg3_0bp level3_1 trim3_low PW      VMID    sky130_fd_pr__pfet_01v8   w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* thick-oxide switches; the PMOS wells sit on VREF, above every tap
+xtg0_0an tap15   trim0_low level1_0 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_0ap tap15   trim0_high level1_0 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_0bn tap14   trim0_high level1_0 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_0bp tap14   trim0_low level1_0 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_1an tap13   trim0_low level1_1 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_1ap tap13   trim0_high level1_1 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_1bn tap12   trim0_high level1_1 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_1bp tap12   trim0_low level1_1 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_2an tap11   trim0_low level1_2 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_2ap tap11   trim0_high level1_2 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_2bn tap10   trim0_high level1_2 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_2bp tap10   trim0_low level1_2 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_3an tap9    trim0_low level1_3 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_3ap tap9    trim0_high level1_3 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_3bn tap8    trim0_high level1_3 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_3bp tap8    trim0_low level1_3 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_4an tap7    trim0_low level1_4 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_4ap tap7    trim0_high level1_4 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_4bn tap6    trim0_high level1_4 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_4bp tap6    trim0_low level1_4 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_5an tap5    trim0_low level1_5 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_5ap tap5    trim0_high level1_5 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_5bn tap4    trim0_high level1_5 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_5bp tap4    trim0_low level1_5 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_6an tap3    trim0_low level1_6 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_6ap tap3    trim0_high level1_6 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_6bn tap2    trim0_high level1_6 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_6bp tap2    trim0_low level1_6 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_7an tap1    trim0_low level1_7 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_7ap tap1    trim0_high level1_7 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_7bn VSS     trim0_high level1_7 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg0_7bp VSS     trim0_low level1_7 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_0an level1_0 trim1_low level2_0 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_0ap level1_0 trim1_high level2_0 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_0bn level1_1 trim1_high level2_0 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_0bp level1_1 trim1_low level2_0 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_1an level1_2 trim1_low level2_1 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_1ap level1_2 trim1_high level2_1 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_1bn level1_3 trim1_high level2_1 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_1bp level1_3 trim1_low level2_1 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_2an level1_4 trim1_low level2_2 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_2ap level1_4 trim1_high level2_2 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_2bn level1_5 trim1_high level2_2 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_2bp level1_5 trim1_low level2_2 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_3an level1_6 trim1_low level2_3 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_3ap level1_6 trim1_high level2_3 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_3bn level1_7 trim1_high level2_3 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg1_3bp level1_7 trim1_low level2_3 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg2_0an level2_0 trim2_low level3_0 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg2_0ap level2_0 trim2_high level3_0 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg2_0bn level2_1 trim2_high level3_0 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg2_0bp level2_1 trim2_low level3_0 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg2_1an level2_2 trim2_low level3_1 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg2_1ap level2_2 trim2_high level3_1 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg2_1bn level2_3 trim2_high level3_1 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg2_1bp level2_3 trim2_low level3_1 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg3_0an level3_0 trim3_low PW      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg3_0ap level3_0 trim3_high PW      VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg3_0bn level3_1 trim3_high PW      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg3_0bp level3_1 trim3_low PW      VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends vref

@@ -39,22 +39,20 @@ M3_COMMENT = "weak, 4 x l=16 in series: VMID ~0.45 V, ~79 mV trim range"
 LADDER_W, LADDER_L, LADDER_NF = 1.0, 0.15, 1
 
 # tree switches and trim inverters
-TG_NW, TG_NL = 0.42, 4.0
-TG_PW, TG_PL = 0.42, 4.0
+# Thick oxide in the tree. A pfet_01v8 with its gate at VDD leaks gate-induced drain current
+# from its well into the taps (8 fA each at ss, 0 C, 1.95 V), which gave VREF -8.7 mV over
+# 1.6-1.95 V at slow; pfet_g5v0d10v5 leaks 0.05 fA, whatever the gate. The NMOS are thick too:
+# at power-on their channel charge lands on isolated tree nodes, 4x less than nfet_01v8's.
+TG_N_MODEL, TG_NW, TG_NL = "nfet_g5v0d10v5", 0.42, 4.0
+TG_P_MODEL, TG_PW, TG_PL = "pfet_g5v0d10v5", 0.42, 4.0
+TG_P_WELL = "VREF"
 INV_NW, INV_NL = 0.42, 1.0
 INV_PW, INV_PL = 0.42, 1.0
 
-# wells: M2's p-well (12 fingers at ~3 um pitch by 7 um, 1.5 um enclosure), the deep n-well
-# under it with 3 um more on each side (ring included)
-PWELL_AREA, PWELL_PERIM = 390.0, 98.0
-DNWELL_AREA, DNWELL_PERIM = 720.0, 122.0
-
-# p-well to deep n-well junction capacitance at ~0.45 V reverse bias (kit's pw2dn card:
-# cj 0.38 fF/um^2, mj 0.34, cjsw 0.37 fF/um, mjsw 0.23, pb 0.59 V)
-PWELL_CJ, PWELL_CJSW = 0.31, 0.325
-
-# MIM from PW to VMID against supply steps
-HOLD_SIDE = 14.0
+# body hold
+# MIM from PW to VSS, 40x40 um (~3.2 pF): on VMID it dragged PW with the stack at power-on;
+# on VSS it divides the tree's channel charge and supply coupling down to a few mV
+HOLD_SIDE = 40.0
 
 DIFF = 0.29
 
@@ -104,19 +102,12 @@ def netlist(probe=False):
                        "VSS", "nfet_01v8", M3_W, M3_L, M3_NF, M3_COMMENT if i == 0 else ""))
     out.append("")
 
-    out.append("* wells of M2, deep n-well and its ring on VREF")
-    out.append(f"* The p-well to deep n-well junction (pw2dn, {PWELL_AREA:g} um^2) is not the kit's diode: with")
-    out.append("* its anode off ground the kit's level-3 diode loses current in ngspice-45, and the")
-    out.append("* operating point lands on a false state with every tap at VSS. Its capacitance is")
-    out.append("* an estimate below (its leakage, a few fA, is left out); the drawn cell drops it")
-    cap = PWELL_AREA * PWELL_CJ + PWELL_PERIM * PWELL_CJSW
-    out.append(f"cpwell   PW      VREF     {cap:.0f}f  $ estimated junction capacitance, p-well to deep n-well")
-    out.append("* hold on M2's body: a 1.6 -> 1.95 V supply step couples the tree's gate drive into PW, which")
-    out.append("* rose 3.9 mV above VMID at code 0 (fast) without it; 14x14 um (~0.4 pF) keeps >= 7 mV of")
-    out.append("* reverse bias. It slows PW's settling after a trim change in proportion")
-    out.append(f"xhold    PW      VMID     sky130_fd_pr__cap_mim_m3_1 w={HOLD_SIDE:g} l={HOLD_SIDE:g}")
-    out.append(f"xdnwell  VSS     VREF     sky130_fd_pr__model__parasitic__diode_ps2dn "
-               f"area={DNWELL_AREA:g} perim={DNWELL_PERIM:g}  $ deep n-well to substrate")
+    out.append("* body hold, deep n-well and its ring on VREF")
+    out.append(f"xhold    PW      VSS      sky130_fd_pr__cap_mim_m3_1 w={HOLD_SIDE:g} l={HOLD_SIDE:g}")
+    out.append("* At power-on the four on switches between the selected tap and PW put their channel")
+    out.append("* charge on PW. The same device on VMID, gate at VDD, puts more on M2's source, so")
+    out.append("* the body stays below it while VDD rises")
+    out.append(fet("xkick", "VMID", "VDD", "VMID", "VSS", TG_N_MODEL, TG_NW, TG_NL, 1))
     out.append("")
 
     out.append("* ladder, tap k at k/16 of VMID; each PMOS in its own n-well on its source")
@@ -141,14 +132,13 @@ def netlist(probe=False):
     out.append("")
 
     out.append("* tap tree, code = TRIM3..TRIM0 selects tap k = 15 - code")
-    out.append("* l=4 switches; the PMOS n-well sits on VMID, above every tap, because on VDD")
-    out.append("* its gate-induced drain leakage (~1 pA at ss, 0 C) would swamp the ladder")
+    out.append("* thick-oxide switches; the PMOS wells sit on VREF, above every tap")
 
     def tg(name, a, b, bit, when_high):
         on_n = f"trim{bit}_high" if when_high else f"trim{bit}_low"
         on_p = f"trim{bit}_low" if when_high else f"trim{bit}_high"
-        return [fet(f"{name}n", a, on_n, b, "VSS", "nfet_01v8", TG_NW, TG_NL, 1),
-                fet(f"{name}p", a, on_p, b, "VMID", "pfet_01v8", TG_PW, TG_PL, 1)]
+        return [fet(f"{name}n", a, on_n, b, "VSS", TG_N_MODEL, TG_NW, TG_NL, 1),
+                fet(f"{name}p", a, on_p, b, TG_P_WELL, TG_P_MODEL, TG_PW, TG_PL, 1)]
 
     # level inputs: code c uses tap 15 - c
     level = []
