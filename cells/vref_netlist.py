@@ -37,6 +37,7 @@ M3_COMMENT = "weak, 4 x l=16 in series: VMID ~0.45 V, ~79 mV trim range"
 # at w=2 ff sat at -8.6 mV at 70 C, at w=1 at -6.0 mV. It still carries >100x the
 # tree's off current at ff, 70 C, 1.95 V (probe bench).
 LADDER_W, LADDER_L, LADDER_NF = 1.0, 0.15, 1
+LADDER_MODEL = "pfet_01v8"
 
 # tree switches and trim inverters
 # Thick oxide in the tree. A pfet_01v8 with its gate at VDD leaks gate-induced drain current
@@ -118,7 +119,7 @@ def netlist(probe=False):
             # sense source in series with each ladder device
             out.append(f"vladder{k} {upper} ladder_s{k} 0")
             upper = f"ladder_s{k}"
-        out.append(fet(f"xladder{k}", lower, lower, upper, upper, "pfet_01v8",
+        out.append(fet(f"xladder{k}", lower, lower, upper, upper, LADDER_MODEL,
                        LADDER_W, LADDER_L, LADDER_NF))
     out.append("")
 
