@@ -1,0 +1,168 @@
+=================================
+orrtrimwake design review table
+=================================
+
+1. Findings of the plan review
+==============================
+
+Each finding of the plan review is listed below with the fix in the design and the run or test
+that covers it. Bench names are those of signoff/orrtrimwake.toml and signoff/vref.toml. "Sign-off
+run" means ``signoff run`` on both configurations, as CI calls it. Figures are quoted with the
+run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - One native device at W = 0.42 um gives sigma(VOUT) of 45-75 mV, beyond the trim range.
+     - high
+     - M1 is a chain of 72 repeated nfet_03v3_nvt (w=2 l=0.9) with every gate at VREF. M2 and M3
+       are sized so the stack sits at its zero-TC level (0.670 V).
+     - Bench trim at tt, slow and fast with 20 mismatch samples (rows trim_residual_mc,
+       untrimmed_error). notes/first-measurement.md.
+   * - R2
+     - Tap k = code made code 0 the highest output.
+     - high
+     - The tree selects tap k = 15 - code.
+     - Bench trim prints vout_c0 to vout_c15 and monotonic at every corner and sample.
+       tests/test_trim.py.
+   * - R3
+     - Off tree switches leak into a picoampere ladder and break monotonicity at fast.
+     - high
+     - Thick-oxide tree switches (nfet_g5v0d10v5 and pfet_g5v0d10v5, 0.42/4), whose off
+       leakage at ff, 70 C is a tenth of the thin 0.42/4 NMOS. The tree's PMOS wells sit on
+       VREF.
+     - Bench trim at fast (monotonic at every sample). Bench regulation at fast.
+   * - R4
+     - GATE cannot rise close enough to VDD at no load, fast.
+     - high
+     - Un-cascoded PMOS load in the amplifier. Pass device L = 0.18 um.
+     - Bench regulation at fast, 0 mA (err_0ma_mv). Bench stability prints pm_0ma_deg.
+   * - R5
+     - The amplifier input's gate charge kicks VREF on enable.
+     - high
+     - Input n-well on VDD, a W=0.6 dummy on VREF switched by ENBI, a fast sink bias and a
+       delayed tail so the input never enters triode. The wake bench takes its final value from
+       an operating point with EN high.
+     - Bench wake (vref_kick_mv; rows function_tt, function, wake_settle).
+       notes/ea-third-cut.md.
+   * - R6
+     - The slew budget left out the pass gate's travel and Cc's swing.
+     - high
+     - Cc goes to the cascode node. The 8 uA tail pulls GATE down at wake.
+     - Bench wake at slow (row wake_settle).
+   * - R7
+     - PSRR under 24 dB with Cc from VOUT to GATE.
+     - high
+     - Cc into the folded cascode node, 0.3 pF from GATE to VOUT for damping, a feed-forward MIM
+       across the divider's upper resistor.
+     - Bench psrr (row psrr_100k). Bench stability (row phase_margin).
+   * - R8
+     - ready rose while the reference was still settling.
+     - high
+     - Not built yet. REF_SETTLE_CYCLES is to come from the settling times that bench ref_start
+       prints at slow.
+     - signoff/pending, row logic. Bench ref_start gives the times.
+   * - R9
+     - A deep n-well on VDD lifted M2's p-well above its source on a supply step.
+     - high
+     - The deep n-well and its ring sit on VREF. The body hold capacitor goes from PW to VSS.
+     - Bench vref_body (row body_reverse_bias), supply steps in both directions at codes 0 and
+       15, on the extracted cell.
+
+2. Cases of the second plan review
+==================================
+
+The second review worked three cases through the plan by reading. Each is listed with what a
+run showed and where the design or the open list now holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - A trim search that steps codes with alterparam and reset draws a new die at each code, so
+       the mismatch trim row passes on dies that cannot be trimmed.
+     - high
+     - ngspice-45 kept the draw across reset in a one-device run (notes/trim-search-one-draw.md).
+       The benches step the TRIM sources with alter, read code 8 again after code 15 and fail on
+       a change of more than 10 uV. A second run of a bench uses the same netlist and rereads
+       the trimmed code.
+     - Benches trim, regulation, wake, stability, psrr, noise and supply_step (benches/ldo.py).
+       tests/test_ldo.py.
+   * - 2
+     - After power-on, ready rises while VREF is still charging, since five time constants of
+       the stack are far shorter than the charge from 0 V through the chain.
+     - high
+     - Not built yet. REF_SETTLE_CYCLES is to come from the longest settling at slow that bench
+       ref_start prints: power-on from VREF = 0 and full-scale trim steps both ways, PW included.
+     - signoff/pending, row logic. Bench ref_start.
+   * - 3
+     - ready can be high while en = 0, after reset or after a disable.
+     - high
+     - Not built yet. ready is 0 whenever en = 0 and drops on the same clock edge as en.
+     - signoff/pending, row logic. The trimreg bench is to check the idle state after reset and
+       the disable sequence.
+
+3. Review of the first landed circuit
+=====================================
+
+One reviewer read the landed netlists and benches and ran one bench at slow. Each finding is
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R10
+     - Power-on at slow, code 8, VDD 0 -> 1.6 V in 10 us from every node at 0: M2's drain
+       junction 0.26 V forward at 10 us, PW up to 87 mV above VMID between 12 ms and 0.79 s.
+     - high
+     - The tree's PMOS are thick oxide with wells on VREF, the tree's NMOS are thick oxide, the
+       body hold capacitor goes from PW to VSS, and a kick dummy on VMID (gate at VDD) gives
+       M2's source more channel charge than the four on switches give PW
+       (notes/vref-junctions.md).
+     - Bench vref_body (row body_reverse_bias), power-on ramps at codes 0 and 15. Bench
+       ref_start (row ref_startup) prints VREF's and PW's settling times.
+   * - R11
+     - A falling supply step, 1.95 -> 1.6 V in 1 us at code 0, slow: VMID - PW went to
+       -27.5 mV. The same off PMOS set VREF's line sensitivity at slow (-3.98 %/V).
+     - high
+     - The off tree PMOS carried gate-induced drain leakage from their wells on VMID into the
+       taps and coupled their gate swing into VMID. pfet_g5v0d10v5 leaks 0.05 fA whatever its
+       gate, and its well sits on VREF. Both halves of every switch stay.
+     - Bench vref_body (row body_reverse_bias), both step directions, codes 0 and 15, three
+       corners. Bench regulation at slow, 1.95 V.
+   * - R12
+     - The no-load loop has about 25 degrees of phase margin.
+     - medium
+     - One recorded attempt at 45 degrees within the spare quiescent current
+       (notes/no-load-margin.md). No row is locked on it.
+     - Bench stability prints pm_0ma_deg at every corner, with a 5 -> 0 mA load release.
+   * - R13
+     - The bias start-up bench drove a stale load, one 4/2 PMOS on IB.
+     - medium
+     - IB is loaded by the ea cell itself.
+     - Bench bias_start (row bias_startup).
+   * - R14
+     - The small-signal and step benches ran at code 8, untrimmed.
+     - medium
+     - stability, psrr, noise and supply_step take their corner's trimmed code from their own
+       trim search, as the command benches do.
+     - Benches stability, psrr, noise, supply_step (rows phase_margin, psrr_100k, noise).
