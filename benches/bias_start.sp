@@ -1,14 +1,8 @@
-bias start-up on an EN edge and on a VDD ramp
+bias start-up into the amplifier, on an EN edge and on a VDD ramp
 * ==============================================================================
 * bias_start.sp  bias start-up, EN edge and VDD ramp
 * ==============================================================================
-
-* amplifier input load
-* The error amplifier's diode-connected pfet_01v8 that IB feeds. Its VDD pin
-* has its own supply (same waveform as VDD), so that supply's current is IB.
-.subckt ea_input_load VDD IB
-xdiode IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends ea_input_load
+.include fixture.spice
 
 * run selection
 * run 1: supply_start = 1, en_start = 0 (VDD up, EN edge at 1 us)
@@ -16,32 +10,54 @@ xdiode IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.5
 .param supply_start = 1
 .param en_start     = 0
 
-* supplies and enable
-VDD   VDD   0 PWL(0 {vdd*supply_start} 10u {vdd})
-VEA   VEA   0 PWL(0 {vdd*supply_start} 10u {vdd})
-VEN   ENDRV 0 PULSE({vdd*en_start} {vdd} 1u 1n 1n 100u 200u)
-REN   ENDRV EN 1k
+* supply, enable and code 8
+vdd    vdd    0      pwl(0 {vdd*supply_start} 10u {vdd})
+ven    en_in  0      pulse({vdd*en_start} {vdd} 1u 1n 1n 100u 200u)
+ren    en_in  en     1k
+rt0    trim0  0      10k
+rt1    trim1  0      10k
+rt2    trim2  0      10k
+rt3    vdd    trim3  10k
 
-* device under test
-xbuf  VDD 0 EN ENI ENBI enbuf
-xbias VDD 0 ENI ENBI IB bias
-xload VEA IB ea_input_load
+* blocks as in the top level
+* Two 0 V sources serve only as ammeters: vib in the IB wire (IB flows from the amplifier's
+* mirror into the bias cell's sink) and vbias_supply in the VDD wire of enbuf and bias.
+xvref  vdd 0 trim0 trim1 trim2 trim3 vref vref
+xcref  vref 0 cref
+xenbuf vdd_bias 0 en eni enbi enbuf
+xbias  vdd_bias 0 eni enbi ib_bias bias
+xea    vdd 0 eni enbi ib_amp fb vref gate vout ea
+xpass  vdd 0 eni enbi gate vout passfet
+xfb    vout fb 0 fbdiv
+vib          ib_amp ib_bias  dc 0
+vbias_supply vdd    vdd_bias dc 0
+
+* estimated wire loads of the top level
+cw_vref vref   0      20f
+cw_fb   fb     0      10f
+cw_gate gate   0      40f
+cw_eni  eni    0      15f
+cw_enbi enbi   0      15f
+
+* 100 pF and 1 mA at 1.2 V
+xcl    vout   0      load_cap
+rload  vout   0      1.2k
 
 .control
-save vdd#branch vea#branch v(ib) v(eni)
+save vbias_supply#branch vib#branch
 
 * run 1: EN edge at 1 us with VDD up
 tran 5n 12u 0 10n
-let isink   = -vea#branch
-let isupply = -vdd#branch
-meas tran ib_end1  avg isink   from=11u  to=12u
-meas tran ibus_end avg isupply from=11u  to=12u
-meas tran ipd      avg isupply from=0.3u to=0.95u
+let bias_current   = vib#branch
+let bias_supply    = vbias_supply#branch
+meas tran ib_end1  avg bias_current from=11u  to=12u
+meas tran ibus_end avg bias_supply  from=11u  to=12u
+meas tran ipd      avg bias_supply  from=0.3u to=0.95u
 * first time after the edge at which IB reaches half of its final value.
 * Samples before the edge or below half are pushed 1 s late, and so is every
 * sample when the final IB is under 0.5 uA (the zero-current state).
 let dead1    = ib_end1 lt 0.5u
-let late1    = time + 1 * (((isink lt 0.5 * ib_end1) + (time lt 1u) + dead1) gt 0)
+let late1    = time + 1 * (((bias_current lt 0.5 * ib_end1) + (time lt 1u) + dead1) gt 0)
 let delay1   = vecmin(late1) - 1u
 let ok1      = delay1 le 5u
 let ibias_ua = ib_end1 * 1e6
@@ -59,10 +75,10 @@ alterparam supply_start = 0
 alterparam en_start = 1
 reset
 tran 5n 25u 0 10n
-let isink = -vea#branch
-meas tran ib_end2 avg isink from=24u to=25u
+let bias_current = vib#branch
+meas tran ib_end2 avg bias_current from=24u to=25u
 let dead2  = ib_end2 lt 0.5u
-let late2  = time + 1 * (((isink lt 0.5 * ib_end2) + dead2) gt 0)
+let late2  = time + 1 * (((bias_current lt 0.5 * ib_end2) + dead2) gt 0)
 let delay2 = vecmin(late2)
 let ok2    = delay2 le 15u
 let start_ramp_us = delay2 * 1e6

@@ -1,13 +1,6 @@
 # ==============================================================================
-# ldo.py  deck, ngspice runs and trim search of the command benches
+# ldo.py  netlists, ngspice runs and trim search of the command benches
 # ==============================================================================
-"""Shared parts of the command benches (trim, regulation, wake).
-
-Every run of one bench uses the same netlist text, so ngspice draws the same
-mismatch sample for it in each run; only the .control part differs. Codes are
-stepped with alter on the TRIM sources, never alterparam and reset, and code 8
-is read again at the end of the search to show that the draw did not change.
-"""
 
 import os
 import re
@@ -52,19 +45,16 @@ class Run:
                    float(values["SIGNOFF_VDD"]), float(values["SIGNOFF_TEMP"]), values["SIGNOFF_CORNER"])
 
 
-def netlist(run):
-    """The macro, its load and its drivers; identical text in every run of a bench."""
+def includes(run):
     return f"""\
 .include "{run.header}"
 .include "{run.netlist}"
 .include "{ROOT}/top/orrtrimwake.spice"
 .include "{ROOT}/benches/fixture.spice"
+"""
 
-* supply and enable
-vdd   vdd   0 dc {run.vdd}
-ven   en_in 0 dc 0 pwl(0 0 1u 0 1.001u {run.vdd})
-xen   vdd 0 en_in en en_driver
 
+TRIM_PINS = """
 * trim pins through 10 kOhm
 vt0   t0_in 0 dc 0
 vt1   t1_in 0 dc 0
@@ -74,12 +64,37 @@ rt0   t0_in trim0 10k
 rt1   t1_in trim1 10k
 rt2   t2_in trim2 10k
 rt3   t3_in trim3 10k
+"""
 
+
+def netlist(run):
+    """The macro, its load and its drivers; identical text in every run of a bench."""
+    return includes(run) + f"""
+* supply and enable
+vdd   vdd   0 dc {run.vdd}
+ven   en_in 0 dc 0 pwl(0 0 1u 0 1.001u {run.vdd})
+xen   vdd 0 en_in en en_driver
+""" + TRIM_PINS + """
 * macro and load
 xdut  vdd 0 en trim0 trim1 trim2 trim3 vout orrtrimwake
 xcl   vout 0 load_cap
 iload vout 0 dc 0
 rload vout 0 1e12
+"""
+
+
+def quiet_netlist(run, options=""):
+    """The macro from quiet sources, with an AC unit on the supply, for the small-signal benches."""
+    return includes(run) + options + f"""
+* supply with an AC unit; EN from a quiet level
+vdd   vdd   0 dc {run.vdd} ac 1
+ven   en_in 0 dc 0
+ren   en_in en 1k
+""" + TRIM_PINS + """
+* macro and load
+xdut  vdd 0 en trim0 trim1 trim2 trim3 vout orrtrimwake
+xcl   vout 0 load_cap
+iload vout 0 dc 0
 """
 
 
@@ -94,11 +109,12 @@ def conditions_lines(temp, vdd, load):
     return [f"option temp={temp}", f"alter vdd dc={vdd}", f"alter iload dc={load}"]
 
 
-def ngspice(run, name, control, minutes=30):
-    """Run the bench netlist with a .control part; return ngspice's output, or raise BenchError."""
+def ngspice(run, name, control, circuit=None, minutes=30):
+    """Run a netlist (ldo's own by default) with a .control part; return ngspice's output, or raise BenchError."""
+    circuit = netlist(run) if circuit is None else circuit
     deck = run.folder / f"{name}.sp"
     log = run.folder / f"{name}.log"
-    deck.write_text(f"* orrtrimwake {name}\n{netlist(run)}\n.control\nset wr_singlescale\n"
+    deck.write_text(f"* orrtrimwake {name}\n{circuit}\n.control\nset wr_singlescale\n"
                     + "\n".join(control) + "\n.endc\n.end\n")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, capture_output=True, text=True,
@@ -123,12 +139,17 @@ def values(text, names, run_name):
         raise BenchError(f"run {run_name}: {error}") from None
 
 
-def trim_search(run, temp=TRIM_VOLTS[0], vdd=TRIM_VOLTS[1], load=TRIM_LOAD):
-    """VOUT at all sixteen codes, EN high, one mismatch draw; code 8 is read twice."""
+def trim_search(run, temp=TRIM_VOLTS[0], vdd=TRIM_VOLTS[1], load=TRIM_LOAD, circuit=None):
+    """VOUT at all sixteen codes, EN high, one mismatch draw; code 8 is read twice.
+
+    A circuit handed in must name its sources as ldo's netlist does (vdd, ven, iload, vt0-vt3).
+    The bench runs its own analysis on the same text, so that ngspice draws the same mismatch
+    sample in both runs.
+    """
     control = conditions_lines(temp, vdd, load) + [f"alter ven dc={vdd}"]
     for code, label in [*((code, f"vout_c{code}") for code in range(16)), (8, "vout_c8_again")]:
         control += code_lines(code, vdd) + ["op", f"let {label} = v(vout)", f"print {label}"]
-    text = ngspice(run, "trim_search", control)
+    text = ngspice(run, "trim_search", control, circuit)
     found = values(text, [f"vout_c{code}" for code in range(16)] + ["vout_c8_again"], "trim_search")
     check_same_circuit(found["vout_c8"], found["vout_c8_again"], 8)
     return checked_outputs({code: found[f"vout_c{code}"] for code in range(16)})

@@ -97,3 +97,90 @@ def settle_time(times, values, final, band, start):
     if times[-1] - entered < 0.1 * (entered - start):
         raise MeasureError("the record ends too soon after the waveform entered its band to call it settled")
     return entered - start
+
+
+def read_complex_table(path, vectors):
+    """Frequency and complex vectors of a wrdata file of an AC plot (real, imaginary column pairs)."""
+    columns = read_table(path, 2 * vectors)
+    pairs = [[complex(real, imaginary) for real, imaginary in zip(columns[1 + 2 * index], columns[2 + 2 * index])]
+             for index in range(vectors)]
+    return columns[0], *pairs
+
+
+def tian_return_ratio(voltage_run, current_run):
+    """Return ratio at each frequency from Tian's two injections at one break.
+
+    Each run is (v, i) at the break node: v its voltage and i the current of
+    the series probe source, whose plus node is the break node; the shunt
+    source injects into the break node. Positive for negative feedback.
+    """
+    (v_voltage, i_voltage), (v_current, i_current) = voltage_run, current_run
+    lengths = {len(v_voltage), len(i_voltage), len(v_current), len(i_current)}
+    if len(lengths) != 1 or not lengths.pop():
+        raise MeasureError("the probe runs hold unequal or empty vectors")
+    ratio = []
+    for v_v, i_v, v_i, i_i in zip(v_voltage, i_voltage, v_current, i_current):
+        if not all(math.isfinite(part) for value in (v_v, i_v, v_i, i_i) for part in (value.real, value.imag)):
+            raise MeasureError("a probe reading is not finite")
+        determinant = 2 * (i_v * v_i - v_v * i_i) + v_v + i_i
+        if determinant == 0 or determinant == 1:
+            raise MeasureError("the probe readings give no return ratio")
+        ratio.append(-1 / (1 - 1 / determinant))
+    return ratio
+
+
+def unwrapped_degrees(values):
+    """Phase in degrees, continuous from point to point, the first point in (-180, 180]."""
+    phases = [math.degrees(math.atan2(value.imag, value.real)) for value in values]
+    for index in range(1, len(phases)):
+        phases[index] -= 360 * round((phases[index] - phases[index - 1]) / 360)
+    return phases
+
+
+def loop_margins(frequencies, loop):
+    """(unity-gain frequency, phase margin in degrees, gain margin in dB) of a return ratio.
+
+    The phase margin is the least over every unity crossing and the frequency is
+    the highest crossing. The gain margin is the least over every -180 degree
+    crossing, or the margin at the top frequency where the phase never gets there.
+    """
+    if len(frequencies) != len(loop) or len(loop) < 2:
+        raise MeasureError("a loop gain needs as many values as frequencies, and at least two")
+    if not all(math.isfinite(f) and f > 0 for f in frequencies):
+        raise MeasureError("a frequency is not a finite positive number")
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequency does not rise from point to point")
+    if not all(math.isfinite(value.real) and math.isfinite(value.imag) and value != 0 for value in loop):
+        raise MeasureError("a loop gain value is zero or not finite")
+
+    gain = [20 * math.log10(abs(value)) for value in loop]
+    phase = unwrapped_degrees(loop)
+    if abs(phase[0]) >= 90:
+        raise MeasureError(f"the loop gain's phase at {frequencies[0]:g} Hz is {phase[0]:.1f} degrees: "
+                           "not negative feedback, or the probe is reversed")
+
+    def between(index, share, values):
+        return values[index] + share * (values[index + 1] - values[index])
+
+    crossings, gain_margins = [], []
+    for index in range(len(loop) - 1):
+        if (gain[index] >= 0) != (gain[index + 1] >= 0):
+            share = gain[index] / (gain[index] - gain[index + 1])
+            frequency = frequencies[index] * (frequencies[index + 1] / frequencies[index]) ** share
+            crossings.append((frequency, 180 + between(index, share, phase)))
+        if (phase[index] > -180) != (phase[index + 1] > -180):
+            share = (phase[index] + 180) / (phase[index] - phase[index + 1])
+            gain_margins.append(-between(index, share, gain))
+    if not crossings:
+        raise MeasureError("the loop gain never crosses unity")
+    return (max(frequency for frequency, _ in crossings), min(margin for _, margin in crossings),
+            min(gain_margins) if gain_margins else -gain[-1])
+
+
+def peak_deviation(times, values, final, start):
+    """Largest deviation from final after start, with its sign."""
+    _checked(times, values)
+    after = [value - final for time, value in zip(times, values) if time >= start]
+    if not after:
+        raise MeasureError(f"the record holds no sample after {start:g} s")
+    return max(after, key=abs)

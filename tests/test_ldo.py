@@ -46,3 +46,59 @@ def test_failure_lines_are_caught():
     assert ldo.FAILURE.search("Error: no such vector v(vout)")
     assert ldo.FAILURE.search("Note: Transient op finished successfully")
     assert not ldo.FAILURE.search("vout_c3 = 1.19876e+00\nNote: Simulation executed from .control section")
+
+
+def fake_run(tmp_path):
+    return ldo.Run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.6, 0.0, "slow")
+
+
+def search_output(outputs, again):
+    lines = [f"vout_c{code} = {volts:.9e}" for code, volts in outputs.items()]
+    return "\n".join(lines + [f"vout_c8_again = {again:.9e}"]) + "\n"
+
+
+def test_trim_search_runs_the_handed_circuit(tmp_path, monkeypatch):
+    outputs = {code: 1.1 + 0.01 * code for code in range(16)}
+    seen = {}
+
+    def ngspice(run, name, control, circuit=None, minutes=30):
+        seen["circuit"], seen["control"] = circuit, control
+        return search_output(outputs, outputs[8])
+
+    monkeypatch.setattr(ldo, "ngspice", ngspice)
+    found = ldo.trim_search(fake_run(tmp_path), circuit="* own circuit\n")
+    assert found == pytest.approx(outputs)
+    assert seen["circuit"] == "* own circuit\n"
+    assert "option temp=27.0" in seen["control"] and "alter vdd dc=1.8" in seen["control"]
+    assert seen["control"].count("op") == 17
+
+
+def test_trim_search_fails_when_code_8_moved(tmp_path, monkeypatch):
+    outputs = {code: 1.1 + 0.01 * code for code in range(16)}
+    monkeypatch.setattr(ldo, "ngspice", lambda *args, **kwargs: search_output(outputs, outputs[8] + 50e-6))
+    with pytest.raises(ldo.BenchError):
+        ldo.trim_search(fake_run(tmp_path), circuit="* own circuit\n")
+
+
+def test_trim_search_fails_on_a_missing_code(tmp_path, monkeypatch):
+    outputs = {code: 1.1 + 0.01 * code for code in range(16) if code != 5}
+    monkeypatch.setattr(ldo, "ngspice", lambda *args, **kwargs: search_output(outputs, outputs[8]))
+    with pytest.raises(ldo.BenchError):
+        ldo.trim_search(fake_run(tmp_path))
+
+
+def test_ngspice_writes_the_handed_circuit(tmp_path, monkeypatch):
+    class Done:
+        returncode, stdout, stderr = 0, "x = 1\n", ""
+
+    monkeypatch.setattr(ldo.subprocess, "run", lambda *args, **kwargs: Done())
+    ldo.ngspice(fake_run(tmp_path), "own", ["op"], circuit="vown a 0 dc 1\n")
+    deck = (tmp_path / "own.sp").read_text()
+    assert "vown a 0 dc 1" in deck and "orrtrimwake" in deck.splitlines()[0]
+    assert "xdut" not in deck
+
+
+@pytest.mark.parametrize("text", [ldo.netlist, ldo.quiet_netlist])
+def test_netlists_name_the_searched_sources(tmp_path, text):
+    names = {line.split()[0] for line in text(fake_run(tmp_path)).splitlines() if line and not line.startswith(("*", "."))}
+    assert {"vdd", "ven", "iload", "vt0", "vt1", "vt2", "vt3"} <= names
