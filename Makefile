@@ -2,17 +2,25 @@
 # Makefile  orrtrimwake build, typical run and sign-off
 # ==============================================================================
 CONFIG  := signoff/orrtrimwake.toml
+CONFIGS := signoff/orrtrimwake.toml signoff/vref.toml
 PYTHON  ?= python3
-BENCHES := trim regulation wake stability psrr iq noise bias_start
+BENCHES := trim regulation wake stability psrr iq noise bias_start ref_start
 
 .PHONY: typical gmid pytest signoff test lock clean
 
 # whole circuit at the typical corner, one bench after another
-typical:
+typical: layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 gmid:
 	$(PYTHON) gmid/build_tables.py --out build/gmid
+
+# drawn reference core
+.PHONY: layout
+layout: build/gds/vref.gds
+
+build/gds/vref.gds: layout/vref.py cells/vref_netlist.py
+	$(PYTHON) layout/vref.py --out $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -20,11 +28,12 @@ pytest:
 lock:
 	signoff lock
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration in signoff/, each one whole
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # continuous integration: unit tests, gm/ID tables, then the whole sign-off
-test: pytest gmid signoff
+test: pytest gmid layout signoff
 
 clean:
 	rm -rf build

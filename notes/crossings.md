@@ -1,77 +1,194 @@
 # Crossings outside the locked corners
 
-The locked corners are tt, slow (ss, 1.6 V, 0 C, res and cap high) and fast (ff, 1.95 V, 70 C,
-res and cap low). These runs look at the crossings between them, outside CI, on the design at
-commit 3c0a087 (schematic).
+## 1. Runs
 
-## Slow-hot and fast-cold at 1.6 V
+The locked corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.6 V, 0 C, res and cap high) and fast
+(ff, 1.95 V, 70 C, res and cap low). Before the corners are closed, each block's shortest bench
+is run once, outside CI, at the crossings that the specification's ranges allow. The runs below
+are on the schematic, with the cells as at commit b0897e6.
 
-`signoff sim signoff/orrtrimwake.toml wake stability --corner slow --at temp=70` and
-`--corner fast --at temp=0 --at vdd=1.6`. The regulation bench already sweeps 0 and 70 C at 1.6
-and 1.95 V at every corner, so it covers these crossings in every sign-off run.
+The crossings and the way each was run are listed below.
 
-| crossing | trimmed code | vout_err_mv | settle_us | vref_kick_mv | pm_deg (0.1-5 mA) |
+| crossing | section | res and cap | temp | VDD | run by |
 |---|---|---|---|---|---|
-| ss, 1.6 V, 70 C | 14 | 6.3 | 1.40 | +0.28 | 82.2 |
-| ff, 1.6 V, 0 C  | 2  | 1.4 | 0.95 | +0.33 | 77.6 |
+| fast-hot at 1.6 V | ff | low | 70 C | 1.6 V | `signoff sim signoff/orrtrimwake.toml BENCH --corner fast --at vdd=1.6` |
+| ff, passives high | ff | high | 70 C | 1.95 V | hand copy of the fast run (section 3) |
+| ss, passives low | ss | low | 0 C | 1.6 V | hand copy of the slow run (section 3) |
+| sf | sf | nominal | 27 C | 1.8 V | hand copy of the tt run (section 3) |
+| fs | fs | nominal | 27 C | 1.8 V | hand copy of the tt run (section 3) |
 
-Both hold every row that the benches judge.
+Every crossing ran stability, psrr, wake, bias_start, iq and trim, and the first three crossings
+also ran regulation. These benches hold the amplifier, the pass device, the divider, the enable
+buffer and the bias in the loop. The trim bench runs at 27 C and the crossing's supply, as the
+trim rows ask. The loop benches take their code from their own trim search at 27 C, 1.8 V and
+1 mA, and then run at the crossing's temperature and supply. The regulation bench ran at the
+crossing's temperature and supply only. At fast-hot, 1.6 V, that point is already one of the
+regulation row's own sweep, and `--at vdd=1.6` also ran 0 and 27 C (1.20 and 0.70 mV).
 
-## sf and fs: the reference fails
+The slow-hot and fast-cold crossings at 1.6 V were not run again in this round. The regulation
+row's sweep holds their DC points at every sign-off.
 
-The kit's sf and fs sections at 27 C, 1.8 V, nominal passives, run by hand: a header with the
-section, `.option seed=1 gmin=1e-16 abstol=1e-16 reltol=1e-4`, and the cells, with the SIGNOFF_*
-variables set so that `python3 -m benches.trim`, `benches.wake` and `benches.regulation` ran
-as they do under the sign-off. The block deck benches/vref_dc.sp ran the same way.
+## 2. Results
 
-| section | VREF code 0 / 8 / 15 | reference current | trimmed code | trim residual at VOUT | untrimmed at VOUT | monotonic |
+The figures of every run are listed below, with the locked corners beside them for comparison
+(`signoff sim ... --corner tt,slow,fast` on the same cells). A figure that misses its row is in
+bold. The regulation figure of a locked corner is the worst of the row's six points, and that of
+a crossing is at the crossing's temperature and supply.
+
+| figure | row | tt | slow | ss, passives low | fast | ff, 1.6 V | ff, passives high | sf | fs |
+|---|---|---|---|---|---|---|---|---|---|
+| trim.code | | 7 | 14 | 14 | 2 | 2 | 2 | 0 | 15 |
+| trim.resid_mv | trim_residual, <= 12 | 2.24 | 0.40 | 0.17 | 0.39 | 0.33 | 0.37 | **48.04** | **129.16** |
+| trim.untrimmed_signed_mv | printed | +7.2 | -53.8 | -53.6 | +61.5 | +61.4 | +61.5 | +129.0 | -175.3 |
+| trim.monotonic | printed | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| stability.pm_deg, 0.1-5 mA | phase_margin, >= 45 | 85.4 | 88.7 | 83.2 | 80.7 | 81.4 | 87.0 | 85.4 | 85.4 |
+| stability.gm_db, 0.1-5 mA | printed | 10.46 | 10.52 | 10.60 | 10.55 | 11.04 | 10.54 | 10.42 | 10.53 |
+| stability.ugf_mhz, 1 mA | printed | 1.65 | 1.25 | 2.14 | 2.17 | 2.00 | 1.29 | 1.67 | 1.61 |
+| stability.pm_0ma_deg | printed | 59.4 | 65.1 | 59.2 | 53.3 | 55.2 | 58.8 | 59.9 | 57.3 |
+| stability.release_peak_mv | printed | 114.8 | 123.4 | 100.1 | 109.4 | 114.7 | 133.4 | 113.1 | 117.1 |
+| psrr.psrr_db, 100 kHz | psrr_100k, >= 24 | 35.85 | 35.38 | 37.17 | 35.64 | 35.81 | 35.65 | 35.67 | 35.95 |
+| wake.settle_us | wake_settle, <= 5 | 1.12 | 1.65 | 0.98 | 0.73 | 0.85 | 1.27 | 1.15 | 1.07 |
+| wake.vout_err_mv | function, <= 36 | 2.24 | 11.60 | 11.44 | 9.55 | 9.67 | 9.59 | **48.42** | **129.14** |
+| wake.vref_kick_mv | printed | -0.20 | +0.17 | +0.36 | -0.35 | +0.44 | -0.27 | +0.22 | -0.28 |
+| bias_start.started | bias_startup, >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| bias_start.ibias_ua | printed | 2.01 | 1.57 | 2.31 | 2.73 | 2.61 | 1.87 | 2.01 | 2.02 |
+| bias_start.start_en_us | printed | 0.058 | 0.091 | 0.093 | 0.048 | 0.076 | 0.045 | 0.055 | 0.059 |
+| bias_start.start_ramp_us | printed | 6.06 | 7.06 | 7.29 | 5.39 | 6.52 | 5.16 | 6.25 | 5.90 |
+| iq.ipd_na | pd_current, <= 40, tt only | 1.27 | 0.05 | 0.05 | 129.6 | 65.8 | 129.6 | 1.72 | 3.86 |
+| iq.iq_ua | quiescent_current, <= 80, tt only | 59.1 | 47.9 | 67.2 | 75.2 | 73.2 | 53.7 | 62.2 | 54.5 |
+| regulation.err_mv | regulation, <= 36 | 7.50 | 12.04 | 11.71 | 10.01 | 10.01 | 9.90 | not run | not run |
+
+Every row that these benches judge holds at fast-hot at 1.6 V and at both crossings of the
+passives against the transistors. High passives at ff lower the bias current (1.87 uA) and
+raise Cc, so the unity-gain frequency falls to 1.29 MHz, and low passives at ss raise it to
+2.14 MHz. The phase margin stays above 80 degrees in both, and above 55 degrees at 0 mA.
+
+At sf and fs the loop, the bias and the enable buffer work as at tt. Only the reference misses
+its rows (trim_residual and function), as section 4 explains. The loop itself follows VREF there
+as closely as at tt, since VOUT - 9/5 VREF at 1 mA after wake is 0.26 mV (sf) and 0.37 mV (fs),
+against 0.30 mV at tt.
+
+The power-down and quiescent rows are judged at typical only, so the currents at the other
+crossings are printed and judge nothing. At ff and 70 C the power-down current is 65.8 nA at
+1.6 V and 129.6 nA at 1.95 V, the same as at the locked fast corner. An operating point with EN
+low at fast, each block on its own supply, puts 98.6 nA of the 129.6 nA in the enable buffer,
+whose devices are all of minimum length, and 28.6 nA in the pass device.
+
+No block other than the reference missed a row, so no cell was changed.
+
+## 3. Recipe for a crossing without a signoff corner
+
+A crossing is made from a run folder of the locked corner that shares its temperature and
+supply. Only the model lines change, and the option line with gmin and abstol stays as it is.
+Each locked corner is first run into a folder outside the project.
+
+```
+B=/tmp/crossings
+cd /work/main
+signoff sim signoff/orrtrimwake.toml BENCH --corner tt,slow,fast --samples 0 -j 3 --out $B/base_BENCH
+```
+
+The folder to copy is `$B/base_BENCH/spec/BENCH/CORNER` (`CORNER_temp_27` for trim and
+`CORNER_temp_T_vdd_V` for regulation), and the start-up file is `$B/base_BENCH/spice/.spiceinit`.
+A command bench's folder holds header.spice and cells.spice, and a deck bench's folder holds
+run.sp and cells.spice.
+
+The conditions of each crossing are listed below. The source corner already has the crossing's
+temperature and supply. Another temperature or supply would take the `.temp` and
+`.param vdd=` lines (both of them in a deck's run.sp) and the SIGNOFF_TEMP and SIGNOFF_VDD values.
+
+| crossing | source corner | edit | SIGNOFF_TEMP | SIGNOFF_VDD | trim folder | regulation folder |
 |---|---|---|---|---|---|---|
-| tt | 0.625 / 0.670 / 0.705 V | 0.29 nA | 7  | 1.9 mV   | +7 mV    | yes |
-| sf | 0.693 / 0.739 / 0.778 V | 1.47 nA | 0  | 48.2 mV  | +130 mV  | no  |
-| fs | 0.533 / 0.569 / 0.594 V | 0.06 nA | 15 | 129.5 mV | -176 mV  | yes |
+| ff, passives high | fast | $HIGH | 70 | 1.95 | fast_temp_27 | fast_temp_70_vdd_1.95 |
+| ss, passives low | slow | $LOW | 0 | 1.6 | slow_temp_27 | slow_temp_0_vdd_1.6 |
+| sf | tt | $SF | 27 | 1.8 | tt_temp_27 | |
+| fs | tt | $FS | 27 | 1.8 | tt_temp_27 | |
 
-Cause. In these sections the kit moves the native device much further than nfet_01v8. At
-VGS = 0 and VSB = 0.67 V a w=2 l=0.9 native carries 5.6 times its tt current in sf and 0.13
-times in fs. At a fixed VGS, nfet_01v8 moves only 2.1 and 0.48 times. In ss and ff the native
-moves 0.38 and 2.5 times. VREF follows the native's threshold against the stack's, so the
-spread at code 8 grows from -35/+30 mV (ss/ff) to -102/+68 mV (fs/sf). In sf the PMOS ladder
-also carries 16 times less than at tt while the tree's NMOS switches leak more, so the taps
-are no longer ordered and the codes are not monotonic.
+The edits are sed scripts on header.spice or run.sp. The passive edits change parameters_res_*,
+parameters_cap_* and both rescap files (res_X__cap_Y.spice and its __lin twin), and the section
+edits change parameters_fet_*, corners/SECTION.spice and corners/SECTION/specialized_cells.spice.
 
-Status. Not mended. The 16 codes span about 80 mV at VREF, so neither skew can be trimmed,
-and the architecture fixes the stack devices (nfet_01v8) and the ladder (diode-connected
-PMOS). The case stands on signoff/pending as crossings_sf_fs, with these figures.
+```
+HIGH='s/parameters_res_low/parameters_res_high/; s/parameters_cap_low/parameters_cap_high/; s/res_low__cap_low/res_high__cap_high/g'
+LOW='s/parameters_res_high/parameters_res_low/; s/parameters_cap_high/parameters_cap_low/; s/res_high__cap_high/res_low__cap_low/g'
+SF='s/parameters_fet_tt/parameters_fet_sf/; s#corners/tt#corners/sf#g'
+FS='s/parameters_fet_tt/parameters_fet_fs/; s#corners/tt#corners/fs#g'
+```
 
-## Supply step while enabled (R9)
+For the trim bench, SIGNOFF_TEMP is 27. A command bench is then run from the project's root, as
+in this example for stability at ff with high passives.
 
-benches/supply_step.sp: the macro enabled at 1 mA, VDD stepped from 1.6 to 1.95 V in 1 us,
-EN and TRIM held at the corner's level, code 15 and then code 0, 200 us after the step.
-`signoff sim signoff/orrtrimwake.toml supply_step --corner tt,slow,fast`.
+```
+D=$B/ff_passives_high/stability
+mkdir -p $D
+cp $B/base_stability/spec/stability/fast/header.spice $B/base_stability/spec/stability/fast/cells.spice $D/
+cp $B/base_stability/spice/.spiceinit $D/
+sed -i "$HIGH" $D/header.spice
+cd /work/main && SIGNOFF_HEADER=$D/header.spice SIGNOFF_NETLIST=$D/cells.spice SIGNOFF_DIR=$D \
+    SIGNOFF_VDD=1.95 SIGNOFF_TEMP=70 SIGNOFF_CORNER=ff_passives_high python3 -m benches.stability
+```
 
-First run, without any p-well to deep n-well junction in the netlist: at code 0 the p-well rose
-8.0 mV (tt) and 10.5 mV (fast) above M2's source during the step. The tree's switches couple
-the step of their gate drive into the taps, and nothing held the p-well to the reference.
-The kit's junction diode can't be used (notes/vref-first-cut.md), so the junction's
-capacitance is now an estimate in the reference, 153 fF from PW to VREF for a 390 um^2 well
-(cells/vref_netlist.py), which the drawn cell will replace by its extraction.
+A deck bench is run in its own folder, as in this example for iq.
 
-With it:
+```
+D=$B/ff_passives_high/iq
+mkdir -p $D
+cp $B/base_iq/spec/iq/fast/run.sp $B/base_iq/spec/iq/fast/cells.spice $B/base_iq/spice/.spiceinit $D/
+sed -i "$HIGH" $D/run.sp
+cd $D && ngspice -b run.sp > run.log
+```
 
-| corner | VREF step, code 15 / 0 | VOUT step, code 15 / 0 | least VMID - PW, code 15 / 0 |
-|---|---|---|---|
-| tt   | 2.19 / 2.80 mV | 5.68 / 7.39 mV | 443.5 / +0.38 mV |
-| slow | 1.64 / 2.51 mV | 5.91 / 7.26 mV | 408.4 / +17.4 mV |
-| fast | 3.15 / 3.76 mV | 5.87 / 7.66 mV | 479.3 / -3.86 mV |
+SPICE_USERINIT_DIR must be unset in the shell, so that ngspice reads the .spiceinit in the
+folder where it runs (one thread, hsa behaviour). The recipe was checked by repeating psrr and
+iq at fast with no edit, which gave the sign-off's own figures (35.6441 dB and 129.5508 nA).
 
-At code 0 and fast the p-well still rose 3.9 mV above M2's source for a few microseconds, and
-the specification asks that the body never rise above the source. The DC margin at code 0 is
-VMID/16, about 28 mV. A MIM of 14 x 14 um (about 0.4 pF) from PW to VMID now holds the body to
-the source on fast edges (a 10 x 10 um one left +2.9 mV at fast). The same bench then gave a
-least VMID - PW at code 0 of +10.7 mV (tt), +23.2 mV (slow) and +7.0 mV (fast), so no junction
-is forward-biased during the step.
+## 4. sf and fs: the reference fails
 
-The cost is a slower p-well after a trim change or at power-on: it is charged through the
-tree from a ladder tap, which carries picoamperes at tt and tens of femtoamperes at ss, 0 C.
-With about 0.55 pF on PW the time constant is of the order of milliseconds at tt and a few
-tenths of a second at ss, 0 C (estimate, not simulated). The logic's REF_SETTLE_CYCLES must
-come from a simulation of that settling, which stands on signoff/pending under logic.
+The trim bench's figures at sf and fs are listed below, with tt for comparison. Voltages are
+VOUT at 27 C, 1.8 V and 1 mA.
+
+| section | VOUT code 0 / 8 / 15 | range | steps | trimmed code | residual | untrimmed | monotonic |
+|---|---|---|---|---|---|---|---|
+| tt | 1.1258 / 1.2072 / 1.2687 V | 142.8 mV | 8.3-11.0 mV | 7 | 2.2 mV | +7.2 mV | yes |
+| sf | 1.2480 / 1.3290 / 1.4011 V | 153.0 mV | 8.4-11.9 mV | 0 | 48.0 mV | +129.0 mV | yes |
+| fs | 0.9604 / 1.0247 / 1.0708 V | 110.5 mV | 6.1-8.9 mV | 15 | 129.2 mV | -175.3 mV | yes |
+
+Cause. In these sections the kit moves the native device much further than nfet_01v8. The
+currents of single devices are listed below, each against its own tt current. They come from
+one operating point for each section, with the kit's sky130.lib.spice section, 27 C and
+gmin = abstol = 1e-16.
+
+| device and bias | ss | ff | sf | fs |
+|---|---|---|---|---|
+| native w=2 l=0.9, VGS = 0, VSB = 0.67 V, VDS = 1.13 V | 0.38 | 2.47 | 5.57 | 0.13 |
+| M2, nfet_01v8 w=84 l=2, diode at 0.22 V | 0.67 | 1.50 | 2.04 | 0.49 |
+| M3 unit, nfet_01v8 w=0.42 l=16, diode at 0.11 V | 0.69 | 1.56 | 2.86 | 0.35 |
+| ladder, pfet_01v8 w=1 l=0.15, diode at 30 mV | 0.19 | 5.50 | 0.06 | 12.6 |
+
+VREF follows the native's threshold against that of the stack, so the untrimmed error at code 8,
+referred to VREF, grows from -30 and +34 mV (ss and ff) to -97 mV (fs) and +72 mV (sf). The codes
+reach 45 mV below code 8 at sf and 26 mV above it at fs, so neither section can be trimmed to
+1.2 V. At sf the ladder also carries 16.5 times less than at tt, which leaves the taps more open to
+the tree's off currents. The steps there are uneven (8.4 to 11.9 mV at VOUT, where tt falls
+smoothly from 11.0 to 8.3 mV), but every step is positive.
+
+Trim range needed. The trim residual row asks for 12 mV, so a step at VOUT may be at most
+24 mV, and 16 codes span at most 15 x 24 = 360 mV. The spread to cover at code 8 runs from
+-175.3 mV (fs) to +129.0 mV (sf), and 3 sigma of mismatch (sigma about 6 mV at VOUT, bench trim
+with 20 samples) adds 18 mV at each end. Code 8 then needs 193 mV of reach below it and 147 mV
+above. Eight steps of 24 mV give 192 mV below, so even an ideal trim of even 24 mV steps would
+only just fail to cover fs. The body-effect trim spans about (n - 1) x VMID, 80 mV at VREF and
+145 mV at VOUT with VMID near 0.45 V. Reaching 340 mV at VOUT would need about 190 mV at VREF,
+and so a VMID near 1.1 V, above VREF itself. The sf and fs spread is therefore out of reach of a
+body-bias trim of this stack, and only a reference whose native tracks its stack across the
+sections can close it.
+
+Status. Not mended. The architecture fixes the stack devices (nfet_01v8) and the ladder
+(diode-connected PMOS), so the native's skew against them stands. The case is kept on
+signoff/pending as crossings_sf_fs.
+
+## 5. Supply step while enabled
+
+The 1.6 to 1.95 V supply step with the macro enabled is the command bench supply_step
+(benches/supply_step.py). The reference's own body margin on supply steps and at power-on is the
+bench vref_body (signoff/vref.toml).

@@ -14,7 +14,8 @@ With the anode at 0.3 V and the cathode at 0.6 V, the cathode supplies 1.4 fA an
 receives none. At the p-well this gives the solver a path to nowhere.
 
 Fix: the kit's diode is left out of cells/vref.spice. Its leakage (a few fA for the
-well) is left out too, and its capacitance is an estimate in the netlist (notes/crossings.md).
+well) is left out too. Its capacitance was an estimate in the netlist until the cell was drawn
+(notes/vref-layout.md).
 The deep n-well to substrate junction (diode_ps2dn) stays in, on VREF, because its anode is
 VSS. A model of the p-well junction that conserves current would let the kit's figures in.
 
