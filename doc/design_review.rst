@@ -50,7 +50,7 @@ run that made them.
      - Input n-well on VDD, a W=0.6 dummy on VREF switched by ENBI, a fast sink bias and a
        delayed tail so the input never enters triode. The wake bench takes its final value from
        an operating point with EN high.
-     - Bench wake (vref_kick_mv; rows function_tt, function, wake_settle).
+     - Bench wake (vref_kick_mv), rows function_tt, function and wake_settle.
        notes/ea-third-cut.md.
    * - R6
      - The slew budget left out the pass gate's travel and Cc's swing.

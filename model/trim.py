@@ -1,13 +1,6 @@
 # ==============================================================================
 # trim.py  trim code picker from measured outputs
 # ==============================================================================
-"""Pick the trim code whose measured output lies nearest the target.
-
-The picker takes the sixteen measured outputs of one die, keyed by code, and
-returns the code nearest the target. Ties go to the lower code, so the answer
-does not depend on the order in which the codes were measured.
-"""
-
 import math
 from numbers import Real
 
@@ -49,7 +42,11 @@ def checked_outputs(measured):
 
 
 def pick_code(measured, target=TARGET_VOLTS):
-    """The code whose output is nearest target; the lower code on a tie."""
+    """The code whose output is nearest target.
+
+    A tie goes to the lower code, so the answer does not depend on the order in
+    which the codes were measured.
+    """
     if isinstance(target, bool) or not isinstance(target, Real) or not math.isfinite(target):
         raise TrimInputError(f"target {target!r} is not a finite number of volts")
     outputs = checked_outputs(measured)
