@@ -10,7 +10,7 @@ HEAD = """\
 * typed out by benches/vref_dc_deck.py; edit the script, not this file
 
 * picoampere nodes, as in the sign-off configuration
-.option gmin=1e-16 abstol=1e-16 reltol=1e-4
+.option gmin=1e-17 abstol=1e-17 reltol=1e-4
 
 * supply
 vdd      vdd      0        {vdd}
