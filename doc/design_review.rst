@@ -7,8 +7,9 @@ orrtrimwake design review table
 
 Each finding of the plan review is listed below with the fix in the design and the run or test
 that covers it. Bench names are those of signoff/orrtrimwake.toml and signoff/vref.toml. "Sign-off
-run" means ``signoff run`` on both configurations, as CI calls it. Figures are quoted with the
-run that made them.
+run" means ``signoff run`` on both configurations, as CI calls it. Figures quoted without another
+source come from the sign-off run on commit 2a6dd36, with the reference core extracted from its
+layout and the other blocks schematic.
 
 .. list-table::
    :header-rows: 1
@@ -25,44 +26,50 @@ run that made them.
      - M1 is a chain of 72 repeated nfet_03v3_nvt (w=2 l=0.9) with every gate at VREF. M2 and M3
        are sized so the stack sits at its zero-TC level (0.670 V).
      - Bench trim at tt, slow and fast with 20 mismatch samples (rows trim_residual_mc,
-       untrimmed_error). notes/first-measurement.md.
+       untrimmed_error): every sample trimmed within 6.86 mV, untrimmed -74.2 to +72.3 mV.
+       notes/first-measurement.md.
    * - R2
      - Tap k = code made code 0 the highest output.
      - high
      - The tree selects tap k = 15 - code.
-     - Bench trim prints vout_c0 to vout_c15 and monotonic at every corner and sample.
-       tests/test_trim.py.
+     - Bench trim prints vout_c0 to vout_c15 and monotonic at every corner and sample (60 of
+       60 monotonic). tests/test_trim.py.
    * - R3
      - Off tree switches leak into a picoampere ladder and break monotonicity at fast.
      - high
      - Thick-oxide tree switches (nfet_g5v0d10v5 and pfet_g5v0d10v5, 0.42/4), whose off
        leakage at ff, 70 C is a tenth of the thin 0.42/4 NMOS. The tree's PMOS wells sit on
        VREF.
-     - Bench trim at fast (monotonic at every sample). Bench regulation at fast.
+     - Bench trim at fast (monotonic at every sample). Bench regulation at fast. The ladder
+       carries 55x the current leaking into the selected tap at ff, 70 C, against the plan's
+       100x, listed in signoff/pending as ladder_leakage_ratio.
    * - R4
      - GATE cannot rise close enough to VDD at no load, fast.
      - high
      - Un-cascoded PMOS load in the amplifier. Pass device L = 0.18 um.
-     - Bench regulation at fast, 0 mA (err_0ma_mv). Bench stability prints pm_0ma_deg.
+     - Bench regulation at fast, 0 mA (err_0ma_mv). Bench stability prints pm_0ma_deg
+       (53.3 degrees worst).
    * - R5
      - The amplifier input's gate charge kicks VREF on enable.
      - high
      - Input n-well on VDD, a W=0.6 dummy on VREF switched by ENBI, a fast sink bias and a
        delayed tail so the input never enters triode. The wake bench takes its final value from
        an operating point with EN high.
-     - Bench wake (vref_kick_mv), rows function_tt, function and wake_settle.
+     - Bench wake (vref_kick_mv -0.35 to +0.17 mV), rows function_tt, function and
+       wake_settle.
        notes/ea-third-cut.md.
    * - R6
      - The slew budget left out the pass gate's travel and Cc's swing.
      - high
      - Cc goes to the cascode node. The 8 uA tail pulls GATE down at wake.
-     - Bench wake at slow (row wake_settle).
+     - Bench wake at slow (row wake_settle, 1.65 us).
    * - R7
      - PSRR under 24 dB with Cc from VOUT to GATE.
      - high
      - Cc into the folded cascode node, 0.3 pF from GATE to VOUT for damping, a feed-forward MIM
        across the divider's upper resistor.
-     - Bench psrr (row psrr_100k). Bench stability (row phase_margin).
+     - Bench psrr (row psrr_100k, 35.0 dB worst). Bench stability (row phase_margin, 80.7
+       degrees worst). The planted fault cc_to_gate (Cc returned to GATE) fails psrr_100k.
    * - R8
      - ready rose while the reference was still settling.
      - high
@@ -74,7 +81,8 @@ run that made them.
      - high
      - The deep n-well and its ring sit on VREF. The body hold capacitor goes from PW to VSS.
      - Bench vref_body (row body_reverse_bias), supply steps in both directions at codes 0 and
-       15, on the extracted cell.
+       15, on the extracted cell: least margin 18.3 mV at slow. The planted fault no_deep_nwell
+       (deep n-well left out) fails LVS.
 
 2. Cases of the second plan review
 ==================================
@@ -138,8 +146,9 @@ listed below.
        body hold capacitor goes from PW to VSS, and a kick dummy on VMID (gate at VDD) gives
        M2's source more channel charge than the four on switches give PW
        (notes/vref-junctions.md).
-     - Bench vref_body (row body_reverse_bias), power-on ramps at codes 0 and 15. Bench
-       ref_start (row ref_startup) prints VREF's and PW's settling times.
+     - Bench vref_body (row body_reverse_bias), power-on ramps at codes 0 and 15: least margin
+       0.80 mV at slow, read from 1 us into the ramp. Bench ref_start (row ref_startup) prints
+       VREF's and PW's settling times, 11.7 s and 34.1 s at slow.
    * - R11
      - A falling supply step, 1.95 -> 1.6 V in 1 us at code 0, slow: VMID - PW went to
        -27.5 mV. The same off PMOS set VREF's line sensitivity at slow (-3.98 %/V).
@@ -148,18 +157,20 @@ listed below.
        taps and coupled their gate swing into VMID. pfet_g5v0d10v5 leaks 0.05 fA whatever its
        gate, and its well sits on VREF. Both halves of every switch stay.
      - Bench vref_body (row body_reverse_bias), both step directions, codes 0 and 15, three
-       corners. Bench regulation at slow, 1.95 V.
+       corners. Bench regulation at slow, 1.95 V (24.7 mV before the fix, 13.5 mV worst after).
    * - R12
      - The no-load loop has about 25 degrees of phase margin.
      - medium
-     - One recorded attempt at 45 degrees within the spare quiescent current
+     - The divider is nine w=2 l=27 units (41 kOhm), so its 29 uA bleed keeps the pass device
+       in the range where the loop has margin. Quiescent current rose from 36.0 to 59.1 uA at tt
        (notes/no-load-margin.md). No row is locked on it.
-     - Bench stability prints pm_0ma_deg at every corner, with a 5 -> 0 mA load release.
+     - Bench stability prints pm_0ma_deg at every corner (59.4, 65.1 and 53.3 degrees at tt,
+       slow and fast), with a 5 -> 0 mA load release (peak 123 mV, back within 1% in 1.1 us).
    * - R13
      - The bias start-up bench drove a stale load, one 4/2 PMOS on IB.
      - medium
      - IB is loaded by the ea cell itself.
-     - Bench bias_start (row bias_startup).
+     - Bench bias_start (row bias_startup), started at every corner.
    * - R14
      - The small-signal and step benches ran at code 8, untrimmed.
      - medium

@@ -7,18 +7,22 @@ the rail is back within 1% at most 5 us after EN rises.
 
 ## 1. Design
 
-The reference is a three-transistor threshold-difference cell. A chain of native NMOS
+The reference is a three-transistor threshold-difference cell. A chain of 72 native NMOS
 (nfet_03v3_nvt) at zero gate-source voltage sets the current for a stack of two
-diode-connected nfet_01v8. The upper stack device sits in its own p-well over deep n-well, and
-its body is taken from a ladder of sixteen diode-connected PMOS between ground and the stack's
-middle node. A 4-bit transmission-gate tree, driven by local inverters on the TRIM pins, selects
-the tap, so the trim works by body bias and never forward-biases a junction. A MIM capacitor
-holds the reference node.
+diode-connected nfet_01v8. The upper stack device (M2) sits in its own p-well over deep n-well,
+and its body is taken from a ladder of sixteen diode-connected PMOS between ground and the
+stack's middle node (VMID). A 4-bit transmission-gate tree of thick-oxide switches, driven by
+local inverters on the TRIM pins, selects the tap, so the trim works by body bias and no
+junction of M2 is forward-biased at any code, supply step or power-on. A 3.2 pF MIM holds M2's
+body (PW) to ground, and a dummy switch on VMID gives M2's source more channel charge at
+power-on than the tree gives its body. A 22 pF MIM holds the reference node. The reference core
+is drawn (layout/vref.py) and its extraction is simulated in every bench.
 
 When EN is high, a beta-multiplier bias feeds a PMOS-input folded-cascode error amplifier that
-drives a pfet_01v8 pass device. A res_high_po divider closes the loop. The amplifier is
-compensated into its cascode node, so the pass gate follows the supply. In power-down the bias
-and amplifier draw no current, the pass gate is pulled to VDD and the output to ground.
+drives a pfet_01v8 pass device. A 41 kOhm res_high_po divider closes the loop, and its 29 uA
+bleed keeps the loop stable at no load. The amplifier is compensated into its cascode node, so
+the pass gate follows the supply. In power-down the bias and amplifier draw no current, the
+pass gate is pulled to VDD and the output to ground.
 
 ```
  VDD 1.6-1.95 V (always on)
@@ -46,61 +50,95 @@ The pins of the macro are listed in the table below.
 
 ## 2. Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/orrtrimwake.toml`,
-on the design at commit 5844907 (2026-12-24, verdict SIGNOFF OPEN). Every figure is from the
-schematic: every block is simulated as transistors with junction areas and estimated wire
-loads, and nothing is drawn or extracted yet. "Worst" is the worst value over the corners (tt;
-slow = ss, 1.6 V, 0 C, res and cap high; fast = ff, 1.95 V, 70 C, res and cap low), the row's
-temperature and supply sweep and, where the row asks, 20 fixed-seed mismatch samples.
+The figures below come from one whole sign-off run as CI makes it (`bash .ci/run` in a clean
+clone, which runs `signoff run` on signoff/orrtrimwake.toml and signoff/vref.toml) on commit
+2a6dd36, 2026-12-24. In every whole-circuit bench the reference core is its C-only extraction
+from the drawn layout, and the other blocks are schematic with junction areas and estimated
+wire loads ("extracted reference" below). The row body_reverse_bias runs on the extracted
+cell alone. "Worst" is the worst value over the corners (tt; slow = ss, 1.6 V, 0 C, res and
+cap high; fast = ff, 1.95 V, 70 C, res and cap low), the row's temperature and supply sweep
+and, where the row asks, 20 fixed-seed mismatch samples a corner.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| function_tt: \|VOUT - 1.2 V\| after wake, trimmed, 1 mA | <= 12 mV | 2.0 mV | tt | met |
-| function: the same at every corner | <= 36 mV | 16.7 mV | slow | met |
-| regulation: 0-70 C, 1.6-1.95 V, 0-5 mA after trim at 27 C | <= 36 mV | 24.7 mV | slow, 0 C, 1.95 V | met |
-| trim_residual: best code at 27 C | <= 12 mV | 2.0 mV | tt | met |
-| trim_residual_mc: best code, 20 samples a corner | <= 12 mV | 6.8 mV | fast, sample 7 | met |
-| untrimmed_error at code 8 (printed) | none | 70.2 mV | fast, sample | measured |
-| phase_margin, 0.1-5 mA | >= 45 deg | 73.7 deg | fast | met |
-| psrr_100k at 1 mA | >= 24 dB | 34.0 dB | fast | met |
-| wake_settle to 1% after the EN edge | <= 5 us | 1.63 us | slow | met |
-| pd_current | <= 40 nA | 1.27 nA | tt | met |
-| quiescent_current, no load | <= 80 uA | 36.0 uA | tt | met |
-| noise, 100 Hz-1 MHz, estimate from .noise (stretch) | <= 150 uVrms | 161 uVrms | tt | missed |
-| bias_startup | 1 | 1 | all | met |
-| model_match, logic_bench, logic_reset, flow rows | | | | not built yet |
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| function_tt: \|VOUT - 1.2 V\| after wake, trimmed, 1 mA | <= 12 mV | 2.24 mV | tt | extracted reference | met |
+| function: the same at every corner | <= 36 mV | 10.7 mV | slow | extracted reference | met |
+| regulation: 0-70 C, 1.6-1.95 V, 0-5 mA after trim at 27 C | <= 36 mV | 13.5 mV | slow, 70 C, 1.95 V | extracted reference | met |
+| trim_residual: best code at 27 C | <= 12 mV | 2.24 mV | tt | extracted reference | met |
+| trim_residual_mc: best code, 20 samples a corner | <= 12 mV | 6.86 mV | fast, sample 10 | extracted reference | met |
+| untrimmed_error at code 8 (printed) | none | 74.2 mV | slow, sample 15 | extracted reference | measured |
+| phase_margin, 0.1-5 mA | >= 45 deg | 80.7 deg | fast | extracted reference | met |
+| psrr_100k at 1 mA | >= 24 dB | 35.0 dB | slow | extracted reference | met |
+| wake_settle to 1% after the EN edge | <= 5 us | 1.65 us | slow | extracted reference | met |
+| pd_current | <= 40 nA | 1.27 nA | tt | extracted reference | met |
+| quiescent_current, no load | <= 80 uA | 59.1 uA | tt | extracted reference | met |
+| noise, 100 Hz-1 MHz, estimate from .noise (stretch) | <= 150 uVrms | 155.5 uVrms | tt | extracted reference | missed |
+| bias_startup | 1 | 1 | all | schematic bias and amplifier | met |
+| ref_startup | 1 | 1 | all | extracted reference | met |
+| body_reverse_bias: least of VMID - PW and VREF - PW | >= 0 mV | 0.80 mV | slow, power-on | extracted cell | met |
+| gmin_independence (project row): VREF shift for gmin / 10 | <= 0.1 mV | 0.032 mV | slow | extracted reference | met |
+| model_match, logic_bench, logic_reset, flow rows | | | | | not built yet |
 
-The same run printed these figures beside its rows (schematic, same commit).
+The drawn cell passes Magic's full DRC, the kit's KLayout deck and netgen LVS in the same run
+(SIGNOFF PASS for signoff/vref.toml), and both planted faults are caught: the compensation
+capacitor returned to GATE fails psrr_100k, and M2's deep n-well left out of the drawing fails
+LVS.
+
+The same run printed these figures beside its rows (extracted reference).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | trimmed code (trim at 27 C, 1.8 V, 1 mA) | 7 | 14 | 2 |
+| trim range, codes 0-15, nominal | 142.9 mV | 139.5 mV | 145.9 mV |
+| untrimmed error at code 8, 20 samples | -13.0..+18.7 mV | -74.2..-42.1 mV | +41.3..+72.3 mV |
+| largest step, 20 samples | 19.7 mV | 19.4 mV | 19.4 mV |
 | VREF kick after enable, peak (wake bench) | -0.20 mV | +0.17 mV | -0.35 mV |
-| loop unity-gain frequency at 1 mA | 1.63 MHz | 1.25 MHz | 2.13 MHz |
-| gain margin, 0.1-5 mA | 10.5 dB | 10.6 dB | 10.5 dB |
-| phase margin at 0 mA (bleed only) | 26.5 deg | 28.9 deg | 24.6 deg |
-| bias current IB into the amplifier | 2.00 uA | 1.56 uA | 2.72 uA |
+| loop unity-gain frequency at 1 mA | 1.65 MHz | 1.25 MHz | 2.17 MHz |
+| gain margin, 0.1-5 mA | 10.5 dB | 10.5 dB | 10.6 dB |
+| phase margin at 0 mA (bleed only) | 59.4 deg | 65.1 deg | 53.3 deg |
+| 5 -> 0 mA load release, peak / back within 1% | +115 mV / 0.84 us | +123 mV / 1.10 us | +109 mV / 0.64 us |
+| bias current IB into the amplifier | 2.01 uA | 1.57 uA | 2.73 uA |
+| least VMID - PW over the 16 codes at DC | 28.5 mV | 25.9 mV | 30.9 mV |
+| least margin through 1 us supply steps, codes 0 and 15 | 22.1 mV | 18.3 mV | 26.6 mV |
+| least margin through power-on, from 1 us | 1.27 mV | 0.80 mV | 2.04 mV |
 
-The trim curves and the wake transient of that run are shown below (`python3 docs/plots.py
-build/signoff/orrtrimwake --label ...` draws them from a run folder).
+The power-on margin is read from 1 us into the 10 us ramp, where VDD has passed a tenth of its
+value; before that every node lies within microvolts of 0 V.
 
-![Trim curves at 27 C, 1 mA](docs/trim_curves.png)
+The reference settles slowly after power-on because it runs on picoamperes, and at slow M2's
+body is charged through a ladder that carries femtoamperes. The settling times that bench
+ref_start printed in the same run are listed below (EN low, VREF within 1% of its operating
+point, PW within 1% of VMID). The logic's ready must wait for them.
 
-![Wake from power-down at 1 mA](docs/wake.png)
+| event | tt, VREF / PW | slow, VREF / PW | fast, VREF / PW |
+|---|---|---|---|
+| power-on at code 8, VDD 0 -> supply in 10 us | 0.12 s / 0.33 s | 11.7 s / 34.1 s | 2.9 ms / 3.8 ms |
+| trim step, code 0 -> 15 | 11 ms / 6 us | 0.12 s / 10 us | 1.4 ms / 5 us |
+| trim step, code 15 -> 0 | 22 ms / 51 ms | 1.61 s / 5.77 s | 1.0 ms / 0.5 ms |
 
-The first measurement of the design, the trim range, steps and untrimmed spread at the three
-corners with 20 mismatch samples, is written up in notes/first-measurement.md. With the
-present blocks (same run) the untrimmed error at code 8 spans -67.7 to +70.2 mV at VOUT
-against the plan's budget of +/-105 mV, the 16 codes span 134 to 151 mV, and the largest step
-under mismatch is 17.2 mV, over the plan's 15 mV step budget (the row's 12 mV residual still
-holds, at 6.8 mV worst).
+The crossings outside the locked corners (ff at 70 C and 1.6 V, passives against transistors,
+sf and fs) were run once outside CI on the schematic (notes/crossings.md). Every row that their
+benches judge holds, except at sf and fs, where the reference cannot be trimmed to 1.2 V.
 
-Items not met yet, and parts of the specification not built yet, are listed in signoff/pending.
+The trim curves and the wake transient of the run are shown below (`python3 doc/plots.py
+RUN_FOLDER --label ...` draws them from a run folder), followed by the drawn reference core
+(75.1 x 75.6 um, `python3 layout/plot.py`).
+
+![Trim curves at 27 C, 1 mA](doc/trim_curves.png)
+
+![Wake from power-down at 1 mA](doc/wake.png)
+
+![Drawn reference core](doc/vref_layout.png)
+
+The design review table, with the run or test that covers each finding, is
+doc/design_review.rst. Items not met yet, and parts of the specification not built yet, are
+listed in signoff/pending with their figures.
 
 ## 3. Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice, Python 3 and the SKY130 kit under PDK_ROOT. Only a run whose last line is
+with ngspice, Magic, netgen, KLayout, Python 3 (gdstk, matplotlib, pytest) and the SKY130 kit
+under PDK_ROOT. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on the open
 list, signoff/pending, which CI prints.
 
@@ -108,8 +146,12 @@ The whole circuit at the typical corner, one bench after another, with the table
 
     make
 
-Continuous integration, which runs the unit tests, builds the gm/ID tables and runs the whole
-sign-off over every corner and mismatch sample:
+The drawn reference core, written to build/gds/vref.gds:
+
+    make layout
+
+Continuous integration, which runs the unit tests, builds the gm/ID tables and the layout and
+runs the whole sign-off of both configurations over every corner and mismatch sample:
 
     make test
 
@@ -125,10 +167,11 @@ The source tree is laid out as follows.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; vref.spice is typed out by vref_netlist.py |
 | top/ | the top level, orrtrimwake.spice |
-| benches/ | ngspice decks, the Python command benches (trim, regulation, wake) and their measurement code |
+| benches/ | ngspice decks, the Python command benches and their measurement code |
 | model/ | the trim picker, trim.py |
+| layout/ | vref.py, which draws the reference core with gdstk, and plot.py, which draws its picture |
 | gmid/ | the script that builds gm/ID tables from the kit's models (`make gmid`, into build/gmid/) |
-| signoff/ | the sign-off configuration, the locked limits and the open list |
-| tests/ | pytest cases; inputs written for them in tests/cases/ |
-| docs/ | the design review table, the datasheet curves and plots.py, which draws them from a sign-off run |
+| signoff/ | the sign-off configurations (orrtrimwake.toml, vref.toml), the locked limits and the open list |
+| tests/ | pytest cases; inputs written for them in tests/cases/; planted faults in tests/faults/ |
+| doc/ | the design review table (design_review.rst), the plots and plots.py, which draws them from a sign-off run |
 | notes/ | design failures met, with cause and fix, and the first measurement |

@@ -17,6 +17,10 @@ of the reference, schematic.
 | code 0 -> 15 | 15 ms | 6 us | 0.11 s | 10 us | 1.5 ms | 5 us |
 | code 15 -> 0 | 17 ms | 56 ms | 1.53 s | 5.46 s | 0.9 ms | 0.5 ms |
 
+The sign-off run on commit 2a6dd36, with the reference extracted from its layout and gmin at
+1e-17, gave 11.7 s and 34.1 s at slow after power-on and 1.61 s and 5.77 s after the step from
+code 15 to 0, within a few percent of the schematic.
+
 The longest settling is at slow after power-on. Before PW reaches its tap, M2's body is
 biased further back than at its operating point, so VREF overshoots and returns only as PW
 climbs. PW rises through the selected tap, which carries femtoamperes at ss, 0 C, onto the
