@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from benches.measure import MeasureError, read_values
-from model.trim import checked_outputs
+from model.trim import checked_outputs, pick_code
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_VOLTS = 27.0, 1.8
@@ -160,6 +160,15 @@ def trimmed_lines(code):
     temp, vdd = TRIM_VOLTS
     return code_lines(code, vdd) + conditions_lines(temp, vdd, TRIM_LOAD) + [
         f"alter ven dc={vdd}", "op", "let vout_trimmed = v(vout)", "print vout_trimmed"]
+
+
+def trimmed_start(run, circuit=None):
+    """Trim search and picked code, then control lines that set that code, read VOUT again
+    as vout_trimmed, and move to the corner's temperature and supply with EN high."""
+    outputs = trim_search(run, circuit=circuit)
+    code = pick_code(outputs)
+    control = trimmed_lines(code) + [f"option temp={run.temp}", f"alter vdd dc={run.vdd}", f"alter ven dc={run.vdd}"]
+    return outputs, code, control + code_lines(code, run.vdd)
 
 
 def check_same_circuit(searched, again, code):

@@ -2,7 +2,6 @@
 # noise.py  output noise 100 Hz to 1 MHz, 1 mA, trimmed code
 # ==============================================================================
 from benches import ldo
-from model.trim import pick_code
 
 LOAD = 1e-3
 
@@ -13,12 +12,8 @@ SOLVER = ".options sparse\n"
 def main():
     run = ldo.Run.from_environment()
     text = ldo.quiet_netlist(run, SOLVER)
-    outputs = ldo.trim_search(run, circuit=text)
-    code = pick_code(outputs)
-
-    control = ldo.trimmed_lines(code)
-    control += [f"option temp={run.temp}", f"alter vdd dc={run.vdd}", f"alter ven dc={run.vdd}", f"alter iload dc={LOAD}"]
-    control += ldo.code_lines(code, run.vdd)
+    outputs, code, control = ldo.trimmed_start(run, text)
+    control += [f"alter iload dc={LOAD}"]
     control += ["noise v(vout) vdd dec 20 100 1meg", "setplot noise2", "let vn_uvrms = onoise_total*1e6", "print vn_uvrms"]
     found = ldo.values(ldo.ngspice(run, "noise", control, text), ["vout_trimmed", "vn_uvrms"], "noise")
     ldo.check_same_circuit(outputs[code], found["vout_trimmed"], code)

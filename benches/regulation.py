@@ -2,19 +2,14 @@
 # regulation.py  regulation bench: trim at 27 C, then temperature, supply, load
 # ==============================================================================
 from benches import ldo
-from model.trim import TARGET_VOLTS, pick_code
+from model.trim import TARGET_VOLTS
 
 LOADS = {"0ma": 0.0, "1ma": 1e-3, "5ma": 5e-3}
 
 
 def main():
     run = ldo.Run.from_environment()
-    outputs = ldo.trim_search(run)
-    code = pick_code(outputs)
-
-    control = ldo.trimmed_lines(code)
-    control += [f"option temp={run.temp}", f"alter vdd dc={run.vdd}", f"alter ven dc={run.vdd}"]
-    control += ldo.code_lines(code, run.vdd)
+    outputs, code, control = ldo.trimmed_start(run)
     for label, amps in LOADS.items():
         control += [f"alter iload dc={amps}", "op", f"let vout_{label} = v(vout)", f"print vout_{label}"]
     names = ["vout_trimmed"] + [f"vout_{label}" for label in LOADS]

@@ -4,7 +4,6 @@
 from benches import ldo
 from benches.measure import MeasureError, loop_margins, peak_deviation, read_complex_table, read_table, \
     settle_time, tian_return_ratio
-from model.trim import pick_code
 
 LOADS = {"0p1ma": 0.1e-3, "0p3ma": 0.3e-3, "1ma": 1e-3, "3ma": 3e-3, "5ma": 5e-3, "0ma": 0.0}
 SWEEP = "ac dec 40 10 1g"
@@ -66,12 +65,7 @@ def summary(margins):
 def main():
     run = ldo.Run.from_environment()
     text = circuit(run)
-    outputs = ldo.trim_search(run, circuit=text)
-    code = pick_code(outputs)
-
-    control = ldo.trimmed_lines(code)
-    control += [f"option temp={run.temp}", f"alter vdd dc={run.vdd}", f"alter ven dc={run.vdd}"]
-    control += ldo.code_lines(code, run.vdd)
+    outputs, code, control = ldo.trimmed_start(run, text)
 
     # voltage, then current injection at each load
     for tag, amps in LOADS.items():

@@ -2,7 +2,6 @@
 # supply_step.py  1.6 -> 1.95 V supply step while enabled, 1 mA
 # ==============================================================================
 from benches import ldo
-from model.trim import pick_code
 
 LOAD = 1e-3
 STEP_AT = 20e-6
@@ -43,12 +42,8 @@ def step_lines(code, label, vdd):
 def main():
     run = ldo.Run.from_environment()
     text = circuit(run)
-    outputs = ldo.trim_search(run, circuit=text)
-    code = pick_code(outputs)
-
-    control = ldo.trimmed_lines(code)
-    control += [f"option temp={run.temp}", f"alter ven dc={run.vdd}", f"alter iload dc={LOAD}",
-                "save v(vout) v(xdut.vref) v(xdut.xvref.vmid) v(xdut.xvref.pw)"]
+    outputs, code, control = ldo.trimmed_start(run, text)
+    control += [f"alter iload dc={LOAD}", "save v(vout) v(xdut.vref) v(xdut.xvref.vmid) v(xdut.xvref.pw)"]
 
     # trimmed code, then the two ends of the ladder (code 15 takes the tap at VSS, code 0 the one nearest M2's source)
     runs = {"": code, "c15_": 15, "c0_": 0}

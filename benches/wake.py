@@ -3,7 +3,7 @@
 # ==============================================================================
 from benches import ldo
 from benches.measure import MeasureError, edge_time, read_table, settle_time
-from model.trim import TARGET_VOLTS, pick_code
+from model.trim import TARGET_VOLTS
 
 LOAD_OHMS = 1.2e3
 STOP = 12e-6
@@ -13,15 +13,10 @@ TAIL = 0.5e-6
 
 def main():
     run = ldo.Run.from_environment()
-    outputs = ldo.trim_search(run)
-    code = pick_code(outputs)
-
-    control = ldo.trimmed_lines(code)
+    outputs, code, control = ldo.trimmed_start(run)
 
     # final value: operating point with EN high, same conditions as the transient
-    control += [f"option temp={run.temp}", f"alter vdd dc={run.vdd}", "alter iload dc=0", f"alter rload resistance={LOAD_OHMS}"]
-    control += ldo.code_lines(code, run.vdd)
-    control += [f"alter ven dc={run.vdd}", "op", "let vout_final = v(vout)", "print vout_final",
+    control += ["alter iload dc=0", f"alter rload resistance={LOAD_OHMS}", "op", "let vout_final = v(vout)", "print vout_final",
                 "let vref_final = v(xdut.vref)", "print vref_final"]
 
     # transient from power-down: the initial point has EN low and the reference settled
