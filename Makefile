@@ -4,9 +4,9 @@
 CONFIG  := signoff/orrtrimwake.toml
 CONFIGS := signoff/orrtrimwake.toml signoff/vref.toml
 PYTHON  ?= python3
-BENCHES := trim regulation wake stability psrr iq noise bias_start ref_start
+BENCHES := trim regulation wake stability psrr iq noise bias_start ref_start model
 
-.PHONY: typical gmid pytest signoff test lock clean
+.PHONY: typical gmid pytest signoff test lock records plots clean
 
 # whole circuit at the typical corner, one bench after another
 typical: layout
@@ -21,6 +21,10 @@ layout: build/gds/vref.gds
 
 build/gds/vref.gds: layout/vref.py cells/vref_netlist.py
 	$(PYTHON) layout/vref.py --out $@
+
+# long model records, outside CI: VOUT over temperature, trim curves, noise spectrum
+records: layout
+	$(PYTHON) model/records.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
