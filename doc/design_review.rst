@@ -8,7 +8,7 @@ orrtrimwake design review table
 Each finding of the plan review is listed below with the fix in the design and the run or test
 that covers it. Bench names are those of signoff/orrtrimwake.toml and signoff/vref.toml. "Sign-off
 run" means ``signoff run`` on both configurations, as CI calls it. Figures quoted without another
-source come from the sign-off run on commit 2a6dd36, with the reference core extracted from its
+source come from the sign-off run on commit a1de33d, with the reference core extracted from its
 layout and the other blocks schematic.
 
 .. list-table::
@@ -33,7 +33,9 @@ layout and the other blocks schematic.
      - high
      - The tree selects tap k = 15 - code.
      - Bench trim prints vout_c0 to vout_c15 and monotonic at every corner and sample (60 of
-       60 monotonic). tests/test_trim.py.
+       60 monotonic). tests/test_trim.py. Bench model (row model_match), whose model selects
+       tap k = 15 - code: within 0.086 mV of the transistors at all 16 codes and three corners.
+       tests/test_ldo_model.py checks that the model's VOUT rises with the code.
    * - R3
      - Off tree switches leak into a picoampere ladder and break monotonicity at fast.
      - high
@@ -73,9 +75,14 @@ layout and the other blocks schematic.
    * - R8
      - ready rose while the reference was still settling.
      - high
-     - Not built yet. REF_SETTLE_CYCLES is to come from the settling times that bench ref_start
-       prints at slow.
-     - signoff/pending, row logic. Bench ref_start gives the times.
+     - trimreg holds ready low for REF_SETTLE_CYCLES = 1310720 (40.0 s at 32.768 kHz) after
+       reset release and after every trim change, against the longest settling of bench
+       ref_start at slow, 34.1 s.
+     - Bench trimreg_sim (row logic_bench): its model of the macro uses the slow settling times,
+       and a failure is counted whenever ready is 1 while the modelled rail is outside 1%. The
+       sequences "trim change while ready" (7 down, 4 up), "writes during settling" and the 300
+       random operations (seed 20117) passed, with 5.9 s of least margin. The planted fault
+       ready_kept_on_trim fails logic_bench with 135 failures.
    * - R9
      - A deep n-well on VDD lifted M2's p-well above its source on a supply step.
      - high
@@ -113,15 +120,20 @@ run showed and where the design or the open list now holds it.
      - After power-on, ready rises while VREF is still charging, since five time constants of
        the stack are far shorter than the charge from 0 V through the chain.
      - high
-     - Not built yet. REF_SETTLE_CYCLES is to come from the longest settling at slow that bench
-       ref_start prints: power-on from VREF = 0 and full-scale trim steps both ways, PW included.
-     - signoff/pending, row logic. Bench ref_start.
+     - REF_SETTLE_CYCLES covers the longest settling at slow that bench ref_start prints:
+       power-on from VREF = 0 (11.7 s, PW 34.1 s) and full-scale trim steps both ways (1.61 s,
+       PW 5.77 s), PW included.
+     - Bench trimreg_sim (row logic_bench): the power-on sequence from reset, with the rail
+       model settled only 34.1 s after power-on, and resets asserted during the settling (13
+       cases). Bench ref_start (row ref_startup) gives the times.
    * - 3
      - ready can be high while en = 0, after reset or after a disable.
      - high
-     - Not built yet. ready is 0 whenever en = 0 and drops on the same clock edge as en.
-     - signoff/pending, row logic. The trimreg bench is to check the idle state after reset and
-       the disable sequence.
+     - ready is 0 whenever en = 0 and drops on the same clock edge as en.
+     - Bench trimreg_sim (rows logic_bench and logic_reset): its reference model is compared
+       with trimreg's outputs at every edge, through the reset test (no unknown output after
+       reset, from time 0 and in every state) and the sequences that toggle en during settling,
+       with 11 resets taken while en was low.
 
 3. Review of the first landed circuit
 =====================================

@@ -4,8 +4,9 @@
 """Long records through the model, outside CI.
 
 The parameters come from the model bench, run here at tt, slow and fast through
-`signoff sim`. Writes build/records/ (tables and a summary) and the curves
-doc/vout_temperature.png and doc/noise_spectrum.png.
+`signoff sim`, or from the model bench of a sign-off run folder (--run). Writes
+build/records/ (tables and a summary) and the curves doc/vout_temperature.png and
+doc/noise_spectrum.png.
 """
 import argparse
 import json
@@ -21,7 +22,7 @@ from model.ldo_model import CODES, TRIM_TEMP, ModelError, Noise, Parameters  # n
 from model.trim import TARGET_VOLTS, pick_code  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-RUN_FOLDER = ROOT / "build/signoff/orrtrimwake.sim.model/spec/model"
+SIM_FOLDER = ROOT / "build/signoff/orrtrimwake.sim.model"
 TEMPERATURES = [float(temp) for temp in np.arange(0.0, 70.1, 5.0)]
 TEMPERATURE_BUDGET = 18e-3
 NOISE_BAND = 100.0, 1e6
@@ -39,8 +40,8 @@ def run_model_bench():
         sys.exit(f"records: the model bench failed:\n{done.stderr}")
 
 
-def load(corner):
-    path = RUN_FOLDER / corner / "model_parameters.json"
+def load(folder, corner):
+    path = folder / "spec" / "model" / corner / "model_parameters.json"
     try:
         saved = json.loads(path.read_text())
         if saved.get("corner") != corner:
@@ -57,7 +58,7 @@ def source_label():
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                              capture_output=True, text=True)
     name = commit.stdout.strip() or "unknown commit"
-    return f"model, parameters from the model bench on {name}{' with local changes' if changed.stdout.strip() else ''}"
+    return f"model, parameters from the model bench of signoff sim on {name}{' with local changes' if changed.stdout.strip() else ''}"
 
 
 # ==============================================================================
@@ -137,24 +138,29 @@ def plot(models, noises, label, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--reuse", action="store_true", help="read the last model bench run instead of running it")
+    parser.add_argument("--run", help="sign-off run folder to read the parameters from, e.g. build/signoff/orrtrimwake")
+    parser.add_argument("--label", help="name of that run, for the titles (needed with --run)")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     arguments = parser.parse_args()
 
-    if not arguments.reuse:
+    if arguments.run:
+        if not arguments.label:
+            parser.error("--run needs --label, the name of the run")
+        folder, label = Path(arguments.run), f"model, parameters from the model bench of the {arguments.label}"
+    else:
         run_model_bench()
-    label = source_label()
-    loaded = {corner: load(corner) for corner in CORNERS}
+        folder, label = SIM_FOLDER, source_label()
+    loaded = {corner: load(folder, corner) for corner in CORNERS}
     models = {corner: pair[0] for corner, pair in loaded.items()}
     noises = {corner: pair[1] for corner, pair in loaded.items()}
 
     rows, temperature = temperature_record(models)
     records = {"source": label, "temperature": temperature, "trim": trim_record(models), "noise": noise_record(noises)}
-    folder = ROOT / "build/records"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "vout_temperature.csv").write_text(
+    records_folder = ROOT / "build/records"
+    records_folder.mkdir(parents=True, exist_ok=True)
+    (records_folder / "vout_temperature.csv").write_text(
         "corner,code,temp_c,vout_v\n" + "".join(f"{c},{k},{t:g},{v:.6f}\n" for c, k, t, v in rows))
-    (folder / "records.json").write_text(json.dumps(records, indent=1))
+    (records_folder / "records.json").write_text(json.dumps(records, indent=1))
     plot(models, noises, label, Path(arguments.out))
 
     print(f"records ({label})")

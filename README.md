@@ -50,14 +50,15 @@ The pins of the macro are listed in the table below.
 
 ## 2. Results
 
-The figures below come from one whole sign-off run as CI makes it (`bash .ci/run` in a clean
-clone, which runs `signoff run` on signoff/orrtrimwake.toml and signoff/vref.toml) on commit
-2a6dd36, 2026-12-24. In every whole-circuit bench the reference core is its C-only extraction
-from the drawn layout, and the other blocks are schematic with junction areas and estimated
-wire loads ("extracted reference" below). The row body_reverse_bias runs on the extracted
-cell alone. "Worst" is the worst value over the corners (tt; slow = ss, 1.6 V, 0 C, res and
-cap high; fast = ff, 1.95 V, 70 C, res and cap low), the row's temperature and supply sweep
-and, where the row asks, 20 fixed-seed mismatch samples a corner.
+The datasheet, doc/datasheet.rst, gives the whole characterisation. The figures below come
+from one whole sign-off run (`make signoff`, which runs `signoff run` on
+signoff/orrtrimwake.toml and signoff/vref.toml as CI does) on commit a1de33d, 2026-12-24. Both
+configurations ended in SIGNOFF PASS. In every whole-circuit bench the reference core is its
+C-only extraction from the drawn layout, and the other blocks are schematic with junction
+areas and estimated wire loads ("extracted reference" below). The row body_reverse_bias runs
+on the extracted cell alone. "Worst" is the worst value over the corners (tt; slow = ss, 1.6 V,
+0 C, res and cap high; fast = ff, 1.95 V, 70 C, res and cap low), the row's temperature and
+supply sweep and, where the row asks, 20 fixed-seed mismatch samples a corner.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -65,24 +66,30 @@ and, where the row asks, 20 fixed-seed mismatch samples a corner.
 | function: the same at every corner | <= 36 mV | 10.7 mV | slow | extracted reference | met |
 | regulation: 0-70 C, 1.6-1.95 V, 0-5 mA after trim at 27 C | <= 36 mV | 13.5 mV | slow, 70 C, 1.95 V | extracted reference | met |
 | trim_residual: best code at 27 C | <= 12 mV | 2.24 mV | tt | extracted reference | met |
-| trim_residual_mc: best code, 20 samples a corner | <= 12 mV | 6.86 mV | fast, sample 10 | extracted reference | met |
-| untrimmed_error at code 8 (printed) | none | 74.2 mV | slow, sample 15 | extracted reference | measured |
+| trim_residual_mc: best code, 20 samples a corner | <= 12 mV | 6.86 mV | fast | extracted reference | met |
+| untrimmed_error at code 8 (printed) | none | 74.2 mV | slow | extracted reference | measured |
 | phase_margin, 0.1-5 mA | >= 45 deg | 80.7 deg | fast | extracted reference | met |
 | psrr_100k at 1 mA | >= 24 dB | 35.0 dB | slow | extracted reference | met |
 | wake_settle to 1% after the EN edge | <= 5 us | 1.65 us | slow | extracted reference | met |
 | pd_current | <= 40 nA | 1.27 nA | tt | extracted reference | met |
 | quiescent_current, no load | <= 80 uA | 59.1 uA | tt | extracted reference | met |
 | noise, 100 Hz-1 MHz, estimate from .noise (stretch) | <= 150 uVrms | 155.5 uVrms | tt | extracted reference | missed |
-| bias_startup | 1 | 1 | all | schematic bias and amplifier | met |
+| bias_startup | 1 | 1 | all | extracted reference | met |
 | ref_startup | 1 | 1 | all | extracted reference | met |
 | body_reverse_bias: least of VMID - PW and VREF - PW | >= 0 mV | 0.80 mV | slow, power-on | extracted cell | met |
+| model_match: \|model - transistors\| over 16 codes | <= 4 mV | 0.086 mV | fast | model against extracted reference | met |
+| logic_bench: failed checks of trimreg's bench | 0 | 0 | Icarus | RTL | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
+| flow_setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 4.99 ns | fast | routed trimreg | met |
+| flow_hold_slack, slow and fast Liberty, 5% derate | >= 0 ns | 0.144 ns | fast | routed trimreg | met |
+| flow_violations after routing | 0 | 0 | | routed trimreg | met |
 | gmin_independence (project row): VREF shift for gmin / 10 | <= 0.1 mV | 0.032 mV | slow | extracted reference | met |
-| model_match, logic_bench, logic_reset, flow rows | | | | | not built yet |
 
-The drawn cell passes Magic's full DRC, the kit's KLayout deck and netgen LVS in the same run
-(SIGNOFF PASS for signoff/vref.toml), and both planted faults are caught: the compensation
-capacitor returned to GATE fails psrr_100k, and M2's deep n-well left out of the drawing fails
-LVS.
+The drawn cell passes Magic's full DRC, the kit's KLayout deck and netgen LVS in the same run,
+and the four planted faults are caught: the compensation capacitor returned to GATE fails
+psrr_100k, a fifth unit in the divider's upper resistor fails trim_residual (the model bench
+shows it as a divider gain of 2.0), a trim write that does not restart trimreg's settling count
+fails logic_bench, and M2's deep n-well left out of the drawing fails LVS.
 
 The same run printed these figures beside its rows (extracted reference).
 
@@ -121,8 +128,9 @@ sf and fs) were run once outside CI on the schematic (notes/crossings.md). Every
 benches judge holds, except at sf and fs, where the reference cannot be trimmed to 1.2 V.
 
 The trim curves and the wake transient of the run are shown below (`python3 doc/plots.py
-RUN_FOLDER --label ...` draws them from a run folder), followed by the drawn reference core
-(75.1 x 75.6 um, `python3 layout/plot.py`).
+RUN_FOLDER --label ...` draws these and the datasheet's loop-gain and supply-rejection curves
+from a run folder), followed by the drawn reference core (75.1 x 75.6 um, `python3
+layout/plot.py`). The datasheet holds the rest of the curves.
 
 ![Trim curves at 27 C, 1 mA](doc/trim_curves.png)
 
@@ -137,8 +145,9 @@ listed in signoff/pending with their figures.
 ## 3. Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice, Magic, netgen, KLayout, Python 3 (gdstk, matplotlib, pytest) and the SKY130 kit
-under PDK_ROOT. Only a run whose last line is
+with ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD-flow-scripts under FLOW_HOME, Python 3 (numpy, gdstk, matplotlib, pytest) and the
+SKY130 kit under PDK_ROOT. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on the open
 list, signoff/pending, which CI prints.
 
@@ -155,6 +164,11 @@ runs the whole sign-off of both configurations over every corner and mismatch sa
 
     make test
 
+The long model records (VOUT over 0-70 C at every code and corner, the trim curves, the noise
+spectrum from 10 Hz to 10 MHz), outside CI, into build/records/ and two datasheet curves:
+
+    make records
+
 One bench at one corner while designing:
 
     signoff sim signoff/orrtrimwake.toml wake --corner slow
@@ -167,11 +181,13 @@ The source tree is laid out as follows.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; vref.spice is typed out by vref_netlist.py |
 | top/ | the top level, orrtrimwake.spice |
-| benches/ | ngspice decks, the Python command benches and their measurement code |
-| model/ | the trim picker, trim.py |
+| benches/ | ngspice decks, the Python command benches and their measurement code, the trimreg testbench |
+| model/ | the trim picker (trim.py), the model of output error and noise (ldo_model.py) and its long records (records.py) |
+| logic/ | trimreg.sv, the always-on enable and trim register |
+| flow/ | the OpenROAD flow configuration of trimreg on sky130hd |
 | layout/ | vref.py, which draws the reference core with gdstk, and plot.py, which draws its picture |
 | gmid/ | the script that builds gm/ID tables from the kit's models (`make gmid`, into build/gmid/) |
 | signoff/ | the sign-off configurations (orrtrimwake.toml, vref.toml), the locked limits and the open list |
 | tests/ | pytest cases; inputs written for them in tests/cases/; planted faults in tests/faults/ |
-| doc/ | the design review table (design_review.rst), the plots and plots.py, which draws them from a sign-off run |
+| doc/ | the datasheet (datasheet.rst), the design review table (design_review.rst), the plots and plots.py, which draws them from a sign-off run |
 | notes/ | design failures met, with cause and fix, and the first measurement |
