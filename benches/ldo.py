@@ -67,6 +67,25 @@ rt3   t3_in trim3 10k
 """
 
 
+def loop_blocks(amplifier_input="fb"):
+    """The enabled blocks and the top level's wire loads; amplifier_input is the net of the ea's FB pin."""
+    return f"""
+* blocks of the loop as in the top level
+xenbuf   vdd 0 en eni enbi enbuf
+xbias    vdd 0 eni enbi ib bias
+xea      vdd 0 eni enbi ib {amplifier_input} vref gate vout ea
+xpass    vdd 0 eni enbi gate vout passfet
+xfb      vout fb 0 fbdiv
+
+* estimated wire loads of the top level
+cw_vref  vref   0      20f
+cw_fb    fb     0      10f
+cw_gate  gate   0      40f
+cw_eni   eni    0      15f
+cw_enbi  enbi   0      15f
+"""
+
+
 def netlist(run):
     """The macro, its load and its drivers; identical text in every run of a bench."""
     return includes(run) + f"""

@@ -38,21 +38,7 @@ vdd      vdd    0      dc {TRIM_VDD}
 ven      en_in  0      dc {TRIM_VDD}
 ren      en_in  en     1k
 vref_in  vref   0      dc 0.6 ac 1
-
-* blocks of the loop as in the top level
-xenbuf   vdd 0 en eni enbi enbuf
-xbias    vdd 0 eni enbi ib bias
-xea      vdd 0 eni enbi ib fb vref gate vout ea
-xpass    vdd 0 eni enbi gate vout passfet
-xfb      vout fb 0 fbdiv
-
-* estimated wire loads of the top level
-cw_vref  vref   0      20f
-cw_fb    fb     0      10f
-cw_gate  gate   0      40f
-cw_eni   eni    0      15f
-cw_enbi  enbi   0      15f
-
+""" + ldo.loop_blocks() + f"""
 * load
 xcl      vout   0      load_cap
 iload    vout   0      dc {TRIM_LOAD}

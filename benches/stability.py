@@ -21,22 +21,10 @@ vdd      vdd    0      dc {run.vdd}
 ven      en_in  0      dc 0
 ren      en_in  en     1k
 """ + ldo.TRIM_PINS + f"""
-* blocks as in the top level, FB opened between the divider tap and the amplifier
+* reference; FB opened between the divider tap and the amplifier
 xvref    vdd 0 trim0 trim1 trim2 trim3 vref vref
 xcref    vref 0 cref
-xenbuf   vdd 0 en eni enbi enbuf
-xbias    vdd 0 eni enbi ib bias
-xea      vdd 0 eni enbi ib fbamp vref gate vout ea
-xpass    vdd 0 eni enbi gate vout passfet
-xfb      vout fb 0 fbdiv
-
-* estimated wire loads of the top level
-cw_vref  vref   0      20f
-cw_fb    fb     0      10f
-cw_gate  gate   0      40f
-cw_eni   eni    0      15f
-cw_enbi  enbi   0      15f
-
+""" + ldo.loop_blocks("fbamp") + f"""
 * Tian probe, both sources 0 at DC, so the loop is closed for op and tran
 vprobe   fb     fbamp  dc 0 ac 0
 iprobe   0      fb     dc 0 ac 0
