@@ -6,7 +6,7 @@ CONFIGS := signoff/orrtrimwake.toml signoff/vref.toml
 PYTHON  ?= python3
 BENCHES := trim regulation wake stability psrr iq noise bias_start ref_start model
 
-.PHONY: typical gmid pytest signoff test lock records plots clean
+.PHONY: typical gmid pytest signoff test lock records clean
 
 # whole circuit at the typical corner, one bench after another
 typical: layout

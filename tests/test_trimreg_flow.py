@@ -68,17 +68,10 @@ def test_corner_rows_known_answer():
 # ------------------------------------------------------------------------------
 # Worst corner
 # ------------------------------------------------------------------------------
+@pytest.mark.parametrize("slow, fast", [((3.25, 0.80), (6.50, 0.20)), ((6.50, 0.20), (3.25, 0.80))])
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
-def test_worst_corner_in_either_order(results, order):
-    write_corners(results, slow=(3.25, 0.80), fast=(6.50, 0.20), order=order)
-    figures = read_results(results, results)
-    assert figures["setup_slack_ns"] == pytest.approx(3.25)
-    assert figures["hold_slack_ns"] == pytest.approx(0.20)
-
-
-@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
-def test_worst_corner_swapped_values(results, order):
-    write_corners(results, slow=(6.50, 0.20), fast=(3.25, 0.80), order=order)
+def test_worst_corner_in_either_order(results, order, slow, fast):
+    write_corners(results, slow=slow, fast=fast, order=order)
     figures = read_results(results, results)
     assert figures["setup_slack_ns"] == pytest.approx(3.25)
     assert figures["hold_slack_ns"] == pytest.approx(0.20)
