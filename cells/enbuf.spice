@@ -8,7 +8,9 @@ xp1  ENBI EN   VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29
 xn1  ENBI EN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * second stage, drives every ENI gate
-xp2  ENI  ENBI VDD VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ x4: ENI fans out to bias, ea, passfet
+* xp2 is off in power-down with the whole supply across it. At L=0.15 it leaked 99 nA at
+* fast, 70 C, 1.95 V, and L=0.5 takes that below 1 nA.
+xp2  ENI  ENBI VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.5  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ ENI fans out to bias, ea, passfet
 xn2  ENI  ENBI VSS VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends enbuf

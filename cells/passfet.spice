@@ -4,10 +4,10 @@
 .subckt passfet VDD VSS ENI ENBI GATE VOUT
 
 * pass device
-* L=0.18: off leakage at VSG=0, VSD=1.8 V (tt, 27 C) is 0.08 pA/um against 108 pA/um at L=0.15,
-* whose 43 nA alone broke the power-down row
-* W=500: 5 mA at VSG ~1.15 V (ss, 0 C, 1.6 V, VSD 0.4 V), so GATE stays >= 0.45 V
-xpass VOUT GATE VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.1
+* L=0.19: off leakage at VSG=0 (fast, 70 C, 1.95 V) is 8 pA/um against 53 pA/um at L=0.18,
+* whose 29 nA was most of the power-down current at fast. L=0.15 leaked 108 pA/um at tt.
+* W=620 keeps 5 mA at VSG ~1.15 V (ss, 0 C, 1.6 V, VSD 0.4 V), so GATE stays >= 0.45 V
+xpass VOUT GATE VDD VDD sky130_fd_pr__pfet_01v8 w=620 l=0.19 nf=62 ad=89.9 as=92.8 pd=637.98 ps=658.56
 
 * power-down clamps
 xpu  GATE ENI  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds pass gate at VDD in PD
