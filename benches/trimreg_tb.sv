@@ -8,7 +8,7 @@ module trimreg_tb;
     // =========================================================================
     // Contract, clock and macro settling
     // =========================================================================
-    localparam longint     REF_SETTLE_CYCLES = 1310720;
+    localparam longint     REF_SETTLE_CYCLES = 1572864;
     localparam longint     WAKE_CYCLES       = 1;
     localparam logic [3:0] TRIM_RESET        = 4'd8;
 
@@ -18,10 +18,11 @@ module trimreg_tb;
     localparam longint NEAR_EDGE   = 1;
     localparam longint CHECK_DELAY = 1000;
 
-    // ss, 1.6 V, 0 C, extracted reference (benches ref_start and wake)
-    localparam real POWER_ON_SETTLE  = 34.1;      // s, PW within 1% of its tap
-    localparam real TRIM_DOWN_SETTLE = 5.77;      // s, code 15 -> 0
-    localparam real TRIM_UP_SETTLE   = 0.11;      // s, code 0 -> 15
+    // ss, 1.6 V, 0 C, extracted reference, longest of five mismatch samples (ref_start)
+    // and the nominal wake
+    localparam real POWER_ON_SETTLE  = 36.5;      // s, PW within 1% of its tap
+    localparam real TRIM_DOWN_SETTLE = 7.19;      // s, code 15 -> 0
+    localparam real TRIM_UP_SETTLE   = 0.123;     // s, code 0 -> 15
     localparam real ENABLE_SETTLE    = 1.65e-6;   // s, VOUT within 1% after EN rises
     localparam real VOUT_CODE_8      = 1.2;       // V
     localparam real VOUT_STEP        = 12e-3;     // V per code

@@ -314,9 +314,9 @@ because register-to-register paths have about 30 us of slack at this clock.
 
 The reference runs on picoamperes, so it settles slowly after power-on and after a trim step.
 Bench ref_start holds the whole macro with EN low. It ramps VDD from 0 V in 10 us with every
-node at 0, at the reset code 8, and then steps the code from 0 to 15 and from 15 to 0 on a
+node at 0, at codes 0, 8 and 15, and then steps the code from 0 to 15 and from 15 to 0 on a
 settled reference. VREF counts as settled within 1% of its operating point, and PW within 1% of
-VMID. The times are listed below (extracted reference).
+VMID. The times are listed below (sign-off run on RUNCOMMIT, extracted reference).
 
 .. list-table::
    :header-rows: 1
@@ -326,10 +326,18 @@ VMID. The times are listed below (extracted reference).
      - tt, VREF / PW
      - slow, VREF / PW
      - fast, VREF / PW
+   * - power-on at code 0
+     - 32 ms / 69 ms
+     - 1.69 s / 5.85 s
+     - 2.8 ms / 3.4 ms
    * - power-on at code 8
-     - 0.12 s / 0.33 s
+     - 0.11 s / 0.33 s
      - 11.7 s / 34.1 s
-     - 2.9 ms / 3.8 ms
+     - 3.0 ms / 3.8 ms
+   * - power-on at code 15
+     - 23 ms / 7 us
+     - 0.22 s / 8 us
+     - 3.7 ms / 6 us
    * - trim step, code 0 -> 15
      - 11 ms / 6 us
      - 0.12 s / 10 us
@@ -340,10 +348,16 @@ VMID. The times are listed below (extracted reference).
      - 1.0 ms / 0.5 ms
 
 At slow, M2's body charges through a tap that carries femtoamperes onto the 3.2 pF hold
-capacitor, and VREF moves until PW has settled. The longest time, 34.1 s after power-on at
-slow, sets trimreg's REF_SETTLE_CYCLES (section 13). The supply ramp must not lift PW above
-VMID or VREF at any time. The least margin through the ramp, read from 1 us into it, is 0.80 mV
-at slow (row body_reverse_bias).
+capacitor, and VREF moves until PW has settled. Five fixed-seed mismatch samples at slow put
+the longest time, PW after power-on at code 8, between 31.2 and 36.5 s, and the step from code
+15 to 0 between 5.07 and 7.19 s. These set trimreg's REF_SETTLE_CYCLES (section 13). The
+project row ref_settle asks for 10 ms at every corner and is not met: the circuit has no
+settling assist yet (notes/settling-assist.md records three attempts). The supply ramp must not
+lift PW above VMID or VREF at any time (row body_reverse_bias).
+
+The power-on of VREF, VMID and PW at code 8 is shown below on a logarithmic time axis.
+
+.. image:: power_on.png
 
 6. Trim procedure
 =================

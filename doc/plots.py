@@ -4,7 +4,8 @@
 """Draw the datasheet's curves from one sign-off run.
 
 Reads, under RUN/spec, the trim bench's printed figures (trim/CORNER_temp_27/command.log),
-the wake bench's waveform (wake/CORNER/wake.txt), the stability bench's probe runs
+the wake bench's waveform (wake/CORNER/wake.txt), the reference's power-on
+(ref_start/CORNER/power_on.txt), the stability bench's probe runs
 (stability/CORNER/voltage_*.txt, current_*.txt) and the psrr bench's sweep
 (psrr/CORNER/psrr.txt), and writes small PNGs into doc/. Fails if a corner's output is missing.
 """
@@ -87,6 +88,21 @@ def supply_rejection(spec, out, label):
            out / "psrr.png")
 
 
+def power_on(spec, out, label):
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        rows = [row for row in zip(*read_table(spec / "ref_start" / corner / "power_on.txt", 3)) if row[0] > 0]
+        times, vref, vmid, body = zip(*rows)
+        axes.plot(times, vref, color=colour, label=f"VREF {corner}")
+        axes.plot(times, vmid, color=colour, linestyle="--", label=f"VMID {corner}")
+        axes.plot(times, body, color=colour, linestyle=":", label=f"PW {corner}")
+    axes.set_xscale("log")
+    finish(figure, axes, "time after the start of the supply ramp (s)", "V",
+           f"Reference power-on at code 8, EN low\n{label}", out / "power_on.png")
+    axes.legend(fontsize=6, ncol=3)
+    figure.savefig(out / "power_on.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", help="sign-off output folder, e.g. build/signoff/orrtrimwake")
@@ -96,6 +112,7 @@ def main():
     spec, out = Path(arguments.run) / "spec", Path(arguments.out)
     trim_curves(spec, out, arguments.label)
     wake_transient(spec, out, arguments.label)
+    power_on(spec, out, arguments.label)
     loop_gain(spec, out, arguments.label)
     supply_rejection(spec, out, arguments.label)
 

@@ -2,7 +2,7 @@
 // trimreg.sv  always-on enable and trim register with ready
 // =============================================================================
 module trimreg #(
-    parameter int unsigned REF_SETTLE_CYCLES = 1310720,  // 40.0 s at 32.768 kHz
+    parameter int unsigned REF_SETTLE_CYCLES = 1572864,  // 48.0 s at 32.768 kHz
     parameter int unsigned WAKE_CYCLES       = 1         // 30.5 us at 32.768 kHz
 ) (
     input  logic       clk,
