@@ -22,7 +22,7 @@ back and raises VREF, and M2's body never rises above its source. A 22 pF MIM (c
 VREF, and a 3.2 pF MIM holds PW to ground.
 
 When EN is high, a beta-multiplier bias feeds a PMOS-input folded-cascode error amplifier that
-drives a pfet_01v8 pass device (w=500 l=0.18). A res_high_po divider of nine equal units
+drives a pfet_01v8 pass device (w=620 l=0.19, nf=62). A res_high_po divider of nine equal units
 (41 kOhm, R1/R2 = 4/5) closes the loop, and its 29 uA bleed keeps the loop stable at no load.
 The amplifier is compensated into its cascode node, so the pass gate follows the supply. In
 power-down the bias and the amplifier draw no current, the pass gate is pulled to VDD and the
@@ -48,9 +48,12 @@ Every figure below names its run and its source. "Extracted reference" means the
 circuit with the reference core (cell vref) simulated from the C-only extraction of its drawn
 layout and the other blocks as schematic, with junction areas and estimated wire loads.
 "Model" means model/ldo_model.py with parameters from block simulations. Unless stated
-otherwise, the figures come from the sign-off run on commit a1de33d (``make signoff``, which
-runs ``signoff run`` on signoff/orrtrimwake.toml and signoff/vref.toml as CI does). Both
-configurations ended in SIGNOFF PASS.
+otherwise, the figures come from the sign-off run on commit 1236696 (``signoff run
+signoff/orrtrimwake.toml`` in a clean clone). That run ended in SIGNOFF OPEN, and every item it
+failed is on the open list (section 15). signoff/vref.toml was not part of it, so the row
+body_reverse_bias, the bench vref_body and the drawn cell's DRC are quoted from the sign-off run
+on commit a1de33d, in which both configurations ended in SIGNOFF PASS. The reference core and
+its drawing have not changed since a1de33d.
 
 2. Pins
 =======
@@ -155,11 +158,13 @@ resistors and capacitors low).
 4. Electrical characteristics
 =============================
 
-The table below holds every row of the specification with its limit and the least, typical
-and greatest value over the three corners, the row's temperature and supply sweep and, where
-the row asks for it, 20 fixed-seed mismatch samples a corner. "Typical" is the tt corner
-without mismatch. Benches that act on the trimmed part first run their own trim search at
-27 C, 1.8 V and 1 mA and take the picked code (7 at tt, 14 at slow, 2 at fast).
+The table below holds every row of the specification and the project's own rows with the
+limit and the least, typical and greatest value over the three corners, the row's temperature
+and supply sweep and, where the row asks for it, 20 fixed-seed mismatch samples a corner.
+"Typical" is the tt corner without mismatch. The rows of the synthesizer's rail (syn_*) are
+left out, because that rail is not built yet and has no bench (section 15). Benches that act
+on the trimmed part first run their own trim search at 27 C, 1.8 V and 1 mA and take the
+picked code (7 at tt, 14 at slow, 2 at fast).
 
 .. list-table::
    :header-rows: 1
@@ -174,44 +179,44 @@ without mismatch. Benches that act on the trimmed part first run their own trim 
    * - function_tt: \|VOUT - 1.2 V\| after wake, trimmed, 1 mA, tt (mV)
      - <= 12
      -
-     - 2.24
+     - 2.25
      -
      - extracted reference
    * - function: the same at every corner (mV)
      - <= 36
-     - 2.24
-     - 2.24
+     - 2.25
+     - 2.25
      - 10.7 (slow)
      - extracted reference
    * - regulation: \|VOUT - 1.2 V\| at 0-70 C, 1.6-1.95 V, 0/1/5 mA after trim (mV)
      - <= 36
-     - 0.49
-     - 7.44
+     - 0.46
+     - 7.43
      - 13.5 (slow, 70 C, 1.95 V, 0 mA)
      - extracted reference
    * - trim_residual: best code at 27 C (mV)
      - <= 12
-     - 0.31
-     - 2.24
-     - 2.24 (tt)
+     - 0.34
+     - 2.25
+     - 2.25 (tt)
      - extracted reference
    * - trim_residual_mc: best code, 20 samples a corner (mV)
      - <= 12
      - 0.16
      -
-     - 6.86 (fast)
+     - 6.89 (fast)
      - extracted reference
    * - untrimmed_error at code 8, 27 C, 20 samples (mV, printed)
      - none
-     - 1.64
-     - 7.19
+     - 1.65
+     - 7.18
      - 74.2 (slow)
      - extracted reference
    * - phase_margin, 0.1-5 mA (deg)
      - >= 45
-     - 80.7 (fast, 0.1 mA)
-     - 85.4
-     - 88.7
+     - 78.7 (fast, 0.1 mA)
+     - 84.0
+     - 87.7
      - extracted reference
    * - psrr_100k at 1 mA (dB)
      - >= 24
@@ -221,14 +226,14 @@ without mismatch. Benches that act on the trimmed part first run their own trim 
      - extracted reference
    * - wake_settle to 1% after the EN edge, 1 mA (us)
      - <= 5
-     - 0.73
-     - 1.12
-     - 1.65 (slow)
+     - 0.75
+     - 1.13
+     - 1.67 (slow)
      - extracted reference
    * - pd_current, EN low, tt only (nA)
      - <= 40
      -
-     - 1.27
+     - 0.365
      -
      - extracted reference
    * - quiescent_current, no load, tt only (uA)
@@ -260,12 +265,12 @@ without mismatch. Benches that act on the trimmed part first run their own trim 
      - 0.80 (slow, power-on)
      - 1.27
      - 2.04
-     - extracted cell alone
+     - extracted cell alone, run on a1de33d
    * - model_match: \|model - transistors\| over 16 codes, 27 C, 1.8 V, 1 mA (mV)
      - <= 4
      - 0.012
-     - 0.051
-     - 0.086 (fast)
+     - 0.050
+     - 0.084 (fast)
      - model against extracted reference
    * - logic_bench: failed checks of trimreg's bench
      - 0
@@ -282,13 +287,13 @@ without mismatch. Benches that act on the trimmed part first run their own trim 
    * - flow_setup_slack, slow and fast Liberty, 5% derate (ns)
      - >= 0
      -
-     - 4.99
+     - 4.995 (fast)
      -
      - routed trimreg
    * - flow_hold_slack, slow and fast Liberty, 5% derate (ns)
      - >= 0
      -
-     - 0.144
+     - 0.114 (fast)
      -
      - routed trimreg
    * - flow_violations after routing
@@ -299,15 +304,35 @@ without mismatch. Benches that act on the trimmed part first run their own trim 
      - routed trimreg
    * - gmin_independence (project row): VREF shift when gmin drops tenfold (mV)
      - <= 0.1
-     - 0.0003
-     - 0.0005
+     - 0.0004
+     - 0.0007
      - 0.032 (slow)
      - extracted reference
+   * - pd_current_corners (project row, stretch): power-down current at every corner, EN low, code 8 (nA)
+     - <= 20
+     - 0.045 (slow)
+     - 0.365
+     - 7.35 (fast)
+     - extracted reference
+   * - ref_settle (project row): longest settling of VREF and PW after power-on at codes 0, 8 and 15 and both full-scale trim steps, EN low (ms)
+     - <= 10
+     - 3.81 (fast)
+     - 334 (missed)
+     - 34083 (slow, missed)
+     - extracted reference
+   * - ref_settle_mc (project row): ref_settle over five fixed-seed samples at slow (ms)
+     - <= 10
+     - 31245
+     -
+     - 36464 (slow, missed)
+     - extracted reference
 
-Every figure of the table comes from the sign-off run on a1de33d. The logic rows come from
-Icarus (trimreg_sim) and from the OpenROAD flow (trimreg_flow), which run once and have no
-process corner. The setup figure is set by the 5 ns bound on the asynchronous rst_n input,
-because register-to-register paths have about 30 us of slack at this clock.
+Every figure of the table comes from the sign-off run on 1236696, except body_reverse_bias,
+which comes from the run on a1de33d (signoff/vref.toml). The logic rows come from Icarus
+(trimreg_sim) and from the OpenROAD flow (trimreg_flow), which run once and have no process
+corner. The setup figure is set by the 5 ns bound on the asynchronous rst_n input, because
+register-to-register paths have about 30 us of slack at this clock. The rows ref_settle and
+ref_settle_mc are open (section 5 and section 15).
 
 5. Power-on and trim-step settling
 ==================================
@@ -316,7 +341,7 @@ The reference runs on picoamperes, so it settles slowly after power-on and after
 Bench ref_start holds the whole macro with EN low. It ramps VDD from 0 V in 10 us with every
 node at 0, at codes 0, 8 and 15, and then steps the code from 0 to 15 and from 15 to 0 on a
 settled reference. VREF counts as settled within 1% of its operating point, and PW within 1% of
-VMID. The times are listed below (sign-off run on RUNCOMMIT, extracted reference).
+VMID. The times are listed below (sign-off run on 1236696, extracted reference).
 
 .. list-table::
    :header-rows: 1
@@ -379,11 +404,15 @@ slow and 1-3 at fast.
 ======================
 
 With EN low only the reference, its inverters and the leakage of the other blocks draw
-current, 1.27 nA at tt, 27 C, 1.8 V. The enabled macro draws 59.1 uA at no load, of which the
-divider's bleed is 29 uA. On a 1 ns EN edge the bias starts within 0.09 us at slow, the
-amplifier pulls the pass gate down, and VOUT settles within 1% of its final value in 1.12 us at
-tt and 1.65 us at slow (1 mA). The final value is the DC operating point with EN high. The
-reference moves by less than 0.35 mV at the enable edge (vref_kick_mv of the wake bench).
+current, 0.365 nA at tt, 27 C, 1.8 V (row pd_current). The same bench gives 0.045 nA at slow and
+7.35 nA at fast (row pd_current_corners, aim 20 nA). At fast most of it is the pass device's off
+leakage and the reference's own current (notes/pd-leakage.md splits it by block). The enabled
+macro draws 59.1 uA at no load, of which the divider's bleed is 29 uA. On a 1 ns EN edge the
+bias starts within 0.09 us at slow, the amplifier pulls the pass gate down, and VOUT settles
+within 1% of its final value in 1.13 us at tt and 1.67 us at slow (1 mA). The final value is
+the DC operating point with EN high. The reference moves by less than 0.35 mV at the enable
+edge (vref_kick_mv of the wake bench). Every figure of this section comes from the sign-off run
+on 1236696 (extracted reference).
 
 .. image:: wake.png
 
@@ -391,9 +420,9 @@ reference moves by less than 0.35 mV at the enable edge (vref_kick_mv of the wak
 ======================
 
 The loop gain is measured with a Tian probe at the feedback node, at the trimmed code. Phase
-margin, unity-gain frequency and gain margin at each load are listed below (extracted
-reference). 0 mA, with the divider's bleed as the only load, is outside the phase-margin row
-and is printed under its own name.
+margin, unity-gain frequency and gain margin at each load are listed below (sign-off run on
+1236696, extracted reference). 0 mA, with the divider's bleed as the only load, is outside the
+phase-margin row and is printed under its own name.
 
 .. list-table::
    :header-rows: 1
@@ -404,47 +433,48 @@ and is printed under its own name.
      - slow: PM / UGF / GM
      - fast: PM / UGF / GM
    * - 0 mA
-     - 59.4 deg / 1.57 MHz / 12.0 dB
-     - 65.1 deg / 1.23 MHz / 12.4 dB
-     - 53.3 deg / 1.96 MHz / 11.9 dB
+     - 56.3 deg / 1.52 MHz / 12.2 dB
+     - 62.1 deg / 1.20 MHz / 12.6 dB
+     - 50.3 deg / 1.89 MHz / 11.9 dB
    * - 0.1 mA
-     - 85.4 deg / 1.68 MHz / 10.5 dB
-     - 88.7 deg / 1.27 MHz / 10.5 dB
-     - 80.7 deg / 2.22 MHz / 10.7 dB
+     - 84.0 deg / 1.69 MHz / 10.6 dB
+     - 87.7 deg / 1.27 MHz / 10.7 dB
+     - 78.7 deg / 2.22 MHz / 10.8 dB
    * - 0.3 mA
-     - 90.6 deg / 1.66 MHz / 10.5 dB
-     - 92.5 deg / 1.26 MHz / 10.7 dB
-     - 87.8 deg / 2.19 MHz / 10.6 dB
+     - 90.1 deg / 1.66 MHz / 10.4 dB
+     - 92.1 deg / 1.26 MHz / 10.6 dB
+     - 87.0 deg / 2.20 MHz / 10.5 dB
    * - 1 mA
-     - 92.8 deg / 1.65 MHz / 12.6 dB
-     - 94.1 deg / 1.25 MHz / 13.2 dB
-     - 90.8 deg / 2.17 MHz / 12.2 dB
+     - 92.6 deg / 1.65 MHz / 12.2 dB
+     - 93.9 deg / 1.25 MHz / 12.9 dB
+     - 90.6 deg / 2.17 MHz / 11.8 dB
    * - 3 mA
-     - 93.4 deg / 1.64 MHz / 15.7 dB
-     - 94.5 deg / 1.24 MHz / 16.4 dB
-     - 91.8 deg / 2.16 MHz / 15.1 dB
+     - 93.3 deg / 1.64 MHz / 15.3 dB
+     - 94.5 deg / 1.24 MHz / 16.1 dB
+     - 91.7 deg / 2.16 MHz / 14.7 dB
    * - 5 mA
-     - 93.5 deg / 1.64 MHz / 17.2 dB
-     - 94.6 deg / 1.24 MHz / 18.0 dB
-     - 92.0 deg / 2.15 MHz / 16.6 dB
+     - 93.5 deg / 1.63 MHz / 16.8 dB
+     - 94.5 deg / 1.24 MHz / 17.7 dB
+     - 91.9 deg / 2.16 MHz / 16.1 dB
 
 .. image:: loop_gain.png
 
 9. Load step
 ============
 
-The stability bench releases the load from 5 mA to 0 mA in 100 ns. The output rises by 115 mV
-at tt (123 mV at slow, 109 mV at fast) and is back within 1% of its no-load operating point
-after 0.84 us (1.10 us at slow, 0.64 us at fast). The rise comes from the pass device's
-current charging the 100 pF load until the loop pulls the gate up.
+The stability bench releases the load from 5 mA to 0 mA in 100 ns. The output rises by 129 mV
+at tt (138 mV at slow, 123 mV at fast) and is back within 1% of its no-load operating point
+after 0.93 us (1.20 us at slow, 0.71 us at fast), in the sign-off run on 1236696 (extracted
+reference). The rise comes from the pass device's current charging the 100 pF load until the
+loop pulls the gate up.
 
 10. Supply rejection
 ====================
 
 Supply rejection is the ratio of an AC unit on VDD to VOUT at 1 mA and the trimmed code. At
-100 kHz it is 35.4 dB at tt, 35.0 dB at slow and 35.1 dB at fast. It falls above the loop's
-unity-gain frequency and has its least value near 20 MHz, where the pass gate no longer follows
-the supply.
+100 kHz it is 35.4 dB at tt, 35.0 dB at slow and 35.2 dB at fast (sign-off run on 1236696,
+extracted reference). It falls above the loop's unity-gain frequency and has its least value
+near 20 MHz, where the pass gate no longer follows the supply.
 
 .. image:: psrr.png
 
@@ -452,11 +482,13 @@ the supply.
 =========
 
 The integrated output noise from 100 Hz to 1 MHz at 1 mA and tt is 155.5 uVrms, an estimate
-from ngspice's .noise with the sparse solver (bench noise). This misses the 150 uVrms stretch
-row. The model splits it by block (section 12). The loop without the reference gives
-154.9 uVrms, of which the bias cell's beta multiplier carries most, while the reference after
-Cref gives 13.3 uVrms and the divider 21.9 uVrms. The reference dominates below about 300 Hz,
-and the loop's flat part near 100 nV/rtHz above it.
+from ngspice's .noise with the sparse solver (bench noise, sign-off run on 1236696, extracted
+reference). This misses the 150 uVrms stretch row. The model bench of the same run splits it by
+block (section 12). The loop without the reference gives 154.9 uVrms, of which the bias cell's
+beta multiplier carries most, while the reference after Cref gives 13.3 uVrms and the divider
+21.9 uVrms. The spectrum below is the model's record from the parameters of the run on a1de33d.
+In it the reference dominates below about 300 Hz, and the loop's flat part near 100 nV/rtHz
+above it.
 
 .. image:: noise_spectrum.png
 
@@ -474,7 +506,7 @@ at 0, 27 and 70 C, from which VGS2(0), gamma and 2phiF are fitted. The loop with
 reference, fed from a source at VREF, gives VOS, Rout and its own line sensitivity, and the
 divider alone gives R1/R2. Between the three temperatures each term follows its quadratic. The
 bench then simulates the whole circuit at all 16 codes and prints the largest difference. The
-parameters of the sign-off run are listed below.
+parameters of the sign-off run on 1236696 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -489,17 +521,17 @@ parameters of the sign-off run are listed below.
      - 1.800
      - 1.800
    * - VOS (mV)
-     - 0.168
-     - 0.134
-     - 0.217
+     - 0.161
+     - 0.132
+     - 0.203
    * - Rout (mOhm)
-     - 50.6
-     - 49.8
-     - 54.0
+     - 47.5
+     - 46.8
+     - 50.4
    * - line sensitivity 1/PSRR_dc (uV/V)
-     - 241
-     - 246
-     - 218
+     - 226
+     - 237
+     - 188
    * - gamma (V^0.5) / 2phiF (V)
      - 0.320 / 0.50
      - 0.422 / 1.01
@@ -509,9 +541,9 @@ parameters of the sign-off run are listed below.
      - 1.38 (70 C)
      - 0.045
    * - largest \|model - transistors\| over 16 codes (mV)
-     - 0.051
+     - 0.050
      - 0.012
-     - 0.086
+     - 0.084
 
 At slow, 70 C the trim steps grow with the code, which the square-root body term cannot follow,
 and the fit leaves 1.38 mV at VREF there (notes/model-first-cut.md). Elsewhere the fit holds
@@ -519,17 +551,18 @@ within 0.05 mV.
 
 Records too long for CI use the model (``make records``, or ``python3 model/records.py --run
 RUN --label NAME`` on a sign-off run folder). The records below were made from the model
-parameters of the sign-off run on a1de33d. Over 0-70 C at 1.8 V and 1 mA, the trimmed code
-drifts by -4.9 mV at tt (code 7), +11.4 mV at slow (code 14) and -9.8 mV at fast (code 2), each
-inside the plan's +/-18 mV temperature budget. The bench regulation, on transistors, finds a
-largest error of 13.5 mV at slow, 70 C over the same range.
+parameters of the sign-off run on a1de33d and have not been made again from the run on
+1236696. Over 0-70 C at 1.8 V and 1 mA, the trimmed code drifts by -4.9 mV at tt (code 7),
++11.4 mV at slow (code 14) and -9.8 mV at fast (code 2), each inside the plan's +/-18 mV
+temperature budget. The bench regulation, on transistors, finds a largest error of 13.5 mV at
+slow, 70 C over the same range in the run on 1236696.
 
 .. image:: vout_temperature.png
 
-The model's trim curves at 27 C span 142.9 mV (tt), 139.5 mV (slow) and 146.0 mV (fast), with
-largest steps of 11.0, 10.1 and 11.4 mV, monotonic, and pick codes 7, 14 and 2. Its noise
-from 100 Hz to 1 MHz is 155.5 uVrms at tt, 170.3 uVrms at slow (missing the stretch figure) and
-139.7 uVrms at fast, with the reference spectrum taken at code 8.
+In the same records the model's trim curves at 27 C span 142.9 mV (tt), 139.5 mV (slow) and
+146.0 mV (fast), with largest steps of 11.0, 10.1 and 11.4 mV, monotonic, and pick codes 7, 14
+and 2. Its noise from 100 Hz to 1 MHz is 155.5 uVrms at tt, 170.3 uVrms at slow (missing the
+stretch figure) and 139.7 uVrms at fast, with the reference spectrum taken at code 8.
 
 13. Control logic
 =================
@@ -549,30 +582,34 @@ Its parameters are listed below.
      - time
      - source
    * - REF_SETTLE_CYCLES
-     - 1310720
-     - 40.0 s
-     - longest settling of bench ref_start at slow, 34.1 s (PW after power-on), extracted reference, with 17% margin
+     - 1572864
+     - 48.0 s
+     - PW after power-on at code 8 over five fixed-seed samples at slow (bench ref_start, run on 1236696, extracted reference), mean 34.3 s plus 6.5 times their standard deviation of 2.1 s (47.9 s, taken up to 48.0 s). The longest sample is 36.5 s.
    * - WAKE_CYCLES
      - 1
      - 30.5 us
-     - at least the 5 us of row wake_settle; the wake bench gives 1.65 us at slow
+     - at least the 5 us of row wake_settle, against 1.67 us at slow from the wake bench in the run on 1236696
 
-The bench trimreg_sim runs trimreg in Icarus around a behavioural model of the macro that uses
-the slow settling times (34.1 s after power-on, 5.77 s after a downward trim step, 0.11 s after
-an upward one and 1.65 us after EN). It counts a failure whenever ready is 1 while the modelled
-rail is outside 1% of its final value, and whenever an output differs from the contract's
-reference model on any edge. In the sign-off run it made 349 writes over its directed sequences
-and 300 random operations (seed 20117), with 23 rises of ready and resets in every state (13
-during settling, 1 during the wake count, 4 while ready, 11 with en low). It found no failure
-and no unknown output after reset. The smallest margin of a ready rise over the
-modelled rail was 5.9 s for the reference and 28.9 us for the enable. The planted fault
-ready_kept_on_trim (a trim write that does not restart the count) gave 135 failures.
+The bench trimreg_sim runs trimreg in Icarus around a behavioural model of the macro. The
+model takes the longest times of the five samples at slow (36.5 s after power-on, 7.19 s after
+a downward trim step and 0.123 s after an upward one) and 1.65 us after EN, the slow wake of
+the run on a1de33d. It counts a failure whenever ready is 1 while the modelled rail is outside
+1% of its final value, and whenever an output differs from the contract's reference model on
+any edge. In the sign-off run on 1236696 it ran its directed sequences and 300 random
+operations (seed 20117), with 349 writes and 1102.9 s of simulated time in all. ready rose 23
+times, and the trim was stepped 11 times while ready (7 down, 4 up) and written unchanged 6
+times. Resets came in every state (13 during settling, 1 during the wake count, 4 while ready,
+11 with en low) and at every position against the clock edge (12 between edges, 3 before, 6 at
+and 8 after). It found no failure and no unknown output after reset. The smallest margin of a
+ready rise over the modelled rail was 11.5 s for the reference and 28.9 us for the enable,
+which also covers the 1.67 us wake of the run on 1236696. The planted fault ready_kept_on_trim
+(a trim write that does not restart the count) gave 135 failures in the same run.
 
 trimreg is hardened by the kit's stock OpenROAD flow on sky130hd (flow/trimreg/), with the
-ss_100C_1v60 and ff_n40C_1v95 Liberty corners and a 5% derate. It routes into a die of
-4132 um2 with 236 cells, no DRC, antenna, slew or capacitance violation, and worst slacks of
-4.99 ns (setup, fast) and 0.144 ns (hold, fast). The flow's ``make lvs`` fails as installed
-and is not run, so the hardened logic has no LVS.
+ss_100C_1v60 and ff_n40C_1v95 Liberty corners and a 5% derate. In the sign-off run on
+1236696 it routes into a die of 3958 um2 with 233 cells, no DRC, antenna, slew or capacitance
+violation, and worst slacks of 4.995 ns (setup, fast) and 0.114 ns (hold, fast). The flow's
+``make lvs`` fails as installed and is not run, so the hardened logic has no LVS.
 
 .. image:: trimreg_layout.png
 
@@ -582,10 +619,11 @@ and is not run, so the hardened logic has no LVS.
 The reference core (vref) is drawn by a gdstk script (layout/vref.py, ``make layout``) in a
 cell of 75.1 x 75.6 um. M2 and M3 are placed in common centroid with dummies, and the native
 chain is split about the same centre. The cell is clean in Magic's DRC and in the kit's
-KLayout deck, matches its schematic in netgen LVS, and its C-only extraction is simulated in
-every bench of the whole circuit (SIGNOFF PASS of signoff/vref.toml in the same run). The
-amplifier, bias, pass device, divider, capacitors and enable buffer are not drawn, and are
-simulated as schematics with estimated wire loads.
+KLayout deck and matches its schematic in netgen LVS (SIGNOFF PASS of signoff/vref.toml in the
+sign-off run on a1de33d, with the drawing unchanged since). Its C-only extraction is simulated
+in every bench of the whole circuit, and in the run on 1236696 netgen matched that extraction
+to the schematic again. The amplifier, bias, pass device, divider, capacitors and enable
+buffer are not drawn, and are simulated as schematics with estimated wire loads.
 
 .. image:: vref_layout.png
 
@@ -593,7 +631,9 @@ simulated as schematics with estimated wire loads.
 ==============
 
 The items below are open, each with its figure and reason. They are also listed in
-signoff/pending, which CI prints.
+signoff/pending, which CI prints. The figures of rows come from the sign-off run on 1236696
+(extracted reference). The crossings were run on the schematic with the cells as at commit
+b0897e6 (notes/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -602,12 +642,20 @@ signoff/pending, which CI prints.
    * - item
      - figure and reason
    * - noise
-     - Stretch row, 155.5 uVrms at tt against 150 uVrms. The bias cell's beta multiplier gives most of the loop's noise.
+     - Stretch row, estimate from .noise, 155.5 uVrms at tt against 150 uVrms. The bias cell's beta multiplier gives most of the loop's noise.
    * - crossings_sf_fs
      - At the kit's sf and fs sections (27 C, 1.8 V, schematic) the reference cannot be trimmed: untrimmed +129.0 / -175.3 mV and trim residual 48.0 / 129.2 mV at VOUT. A body-effect trim of this stack cannot span the 340 mV needed (notes/crossings.md).
    * - ladder_leakage_ratio
      - The ladder carries 55x the current that leaks into the selected tap at ff, 70 C, 1.95 V, against the plan's 100x. Codes stay monotonic at every corner and sample.
    * - trim_step
-     - The largest step under mismatch is 19.7 mV at VOUT against the plan's 15 mV. The 12 mV residual row holds at 6.86 mV.
+     - The largest step under mismatch is 19.7 mV at VOUT against the plan's 15 mV (bench trim, 20 samples a corner). The 12 mV residual row holds at 6.89 mV.
    * - pwell_junction
      - M2's p-well to deep n-well junction is a capacitance only in both netlists (38.6 fF extracted at 0.12 fF/um2), and its few fA of leakage are not simulated.
+   * - syn_* (rows of the synthesizer's rail)
+     - The synthesizer's rail is not built yet. Its rows (benches wake_syn, regulation_syn, trim_syn, stability_syn, psrr_syn, iq_syn and noise_syn) have no bench and no circuit.
+   * - ref_settle
+     - The reference settles in 34.1 s at slow (PW after power-on at code 8), 0.33 s at tt and 3.8 ms at fast (bench ref_start), against 10 ms. No settling assist is in the cell yet. Three attempts with followers on VREF and PW forward-biased M2 at power-on or left the taps unsettled (notes/settling-assist.md).
+   * - ref_settle_mc
+     - 31.2 to 36.5 s over five fixed-seed samples at slow (bench ref_start), for the reason of ref_settle.
+   * - settling_assist
+     - The reference's settling assist is not built. Cell vref, its drawing and the planted fault aimed at it wait for a cut of the tree's turn-on charge (notes/settling-assist.md).

@@ -8,7 +8,7 @@ orrtrimwake design review table
 Each finding of the plan review is listed below with the fix in the design and the run or test
 that covers it. Bench names are those of signoff/orrtrimwake.toml and signoff/vref.toml. "Sign-off
 run" means ``signoff run`` on both configurations, as CI calls it. Figures quoted without another
-source come from the sign-off run on commit a1de33d, with the reference core extracted from its
+source come from the sign-off run on commit 1236696, with the reference core extracted from its
 layout and the other blocks schematic.
 
 .. list-table::
@@ -26,7 +26,7 @@ layout and the other blocks schematic.
      - M1 is a chain of 72 repeated nfet_03v3_nvt (w=2 l=0.9) with every gate at VREF. M2 and M3
        are sized so the stack sits at its zero-TC level (0.670 V).
      - Bench trim at tt, slow and fast with 20 mismatch samples (rows trim_residual_mc,
-       untrimmed_error): every sample trimmed within 6.86 mV, untrimmed -74.2 to +72.3 mV.
+       untrimmed_error): every sample trimmed within 6.89 mV, untrimmed -74.2 to +72.3 mV.
        notes/first-measurement.md.
    * - R2
      - Tap k = code made code 0 the highest output.
@@ -34,7 +34,7 @@ layout and the other blocks schematic.
      - The tree selects tap k = 15 - code.
      - Bench trim prints vout_c0 to vout_c15 and monotonic at every corner and sample (60 of
        60 monotonic). tests/test_trim.py. Bench model (row model_match), whose model selects
-       tap k = 15 - code: within 0.086 mV of the transistors at all 16 codes and three corners.
+       tap k = 15 - code: within 0.084 mV of the transistors at all 16 codes and three corners.
        tests/test_ldo_model.py checks that the model's VOUT rises with the code.
    * - R3
      - Off tree switches leak into a picoampere ladder and break monotonicity at fast.
@@ -48,9 +48,10 @@ layout and the other blocks schematic.
    * - R4
      - GATE cannot rise close enough to VDD at no load, fast.
      - high
-     - Un-cascoded PMOS load in the amplifier. Pass device L = 0.18 um.
+     - Un-cascoded PMOS load in the amplifier. Pass device L = 0.19 um (0.18 um until the
+       power-down leakage at fast was cut, notes/pd-leakage.md).
      - Bench regulation at fast, 0 mA (err_0ma_mv). Bench stability prints pm_0ma_deg
-       (53.3 degrees worst).
+       (50.3 degrees worst).
    * - R5
      - The amplifier input's gate charge kicks VREF on enable.
      - high
@@ -64,20 +65,20 @@ layout and the other blocks schematic.
      - The slew budget left out the pass gate's travel and Cc's swing.
      - high
      - Cc goes to the cascode node. The 8 uA tail pulls GATE down at wake.
-     - Bench wake at slow (row wake_settle, 1.65 us).
+     - Bench wake at slow (row wake_settle, 1.67 us).
    * - R7
      - PSRR under 24 dB with Cc from VOUT to GATE.
      - high
      - Cc into the folded cascode node, 0.3 pF from GATE to VOUT for damping, a feed-forward MIM
        across the divider's upper resistor.
-     - Bench psrr (row psrr_100k, 35.0 dB worst). Bench stability (row phase_margin, 80.7
+     - Bench psrr (row psrr_100k, 34.97 dB worst). Bench stability (row phase_margin, 78.7
        degrees worst). The planted fault cc_to_gate (Cc returned to GATE) fails psrr_100k.
    * - R8
      - ready rose while the reference was still settling.
      - high
-     - trimreg holds ready low for REF_SETTLE_CYCLES = 1310720 (40.0 s at 32.768 kHz) after
+     - trimreg holds ready low for REF_SETTLE_CYCLES = 1572864 (48.0 s at 32.768 kHz) after
        reset release and after every trim change, against the longest settling of bench
-       ref_start at slow, 34.1 s.
+       ref_start at slow over five mismatch samples, 36.5 s (mean 34.3 s, spread 2.1 s).
      - Bench trimreg_sim (row logic_bench): its model of the macro uses the slow settling times,
        and a failure is counted whenever ready is 1 while the modelled rail is outside 1%. The
        sequences "trim change while ready" (7 down, 4 up), "writes during settling" and the 300
@@ -121,10 +122,10 @@ run showed and where the design or the open list now holds it.
        the stack are far shorter than the charge from 0 V through the chain.
      - high
      - REF_SETTLE_CYCLES covers the longest settling at slow that bench ref_start prints:
-       power-on from VREF = 0 (11.7 s, PW 34.1 s) and full-scale trim steps both ways (1.61 s,
-       PW 5.77 s), PW included.
+       power-on from VREF = 0 (11.7 s, PW 34.1 s; PW up to 36.5 s over five mismatch samples)
+       and full-scale trim steps both ways (1.61 s, PW 5.77 s; PW up to 7.19 s), PW included.
      - Bench trimreg_sim (row logic_bench): the power-on sequence from reset, with the rail
-       model settled only 34.1 s after power-on, and resets asserted during the settling (13
+       model settled only 36.5 s after power-on, and resets asserted during the settling (13
        cases). Bench ref_start (row ref_startup) gives the times.
    * - 3
      - ready can be high while en = 0, after reset or after a disable.
@@ -176,8 +177,8 @@ listed below.
      - The divider is nine w=2 l=27 units (41 kOhm), so its 29 uA bleed keeps the pass device
        in the range where the loop has margin. Quiescent current rose from 36.0 to 59.1 uA at tt
        (notes/no-load-margin.md). No row is locked on it.
-     - Bench stability prints pm_0ma_deg at every corner (59.4, 65.1 and 53.3 degrees at tt,
-       slow and fast), with a 5 -> 0 mA load release (peak 123 mV, back within 1% in 1.1 us).
+     - Bench stability prints pm_0ma_deg at every corner (56.3, 62.1 and 50.3 degrees at tt,
+       slow and fast), with a 5 -> 0 mA load release (peak 138 mV, back within 1% in 1.2 us).
    * - R13
      - The bias start-up bench drove a stale load, one 4/2 PMOS on IB.
      - medium
@@ -189,3 +190,56 @@ listed below.
      - stability, psrr, noise and supply_step take their corner's trimmed code from their own
        trim search, as the command benches do.
      - Benches stability, psrr, noise, supply_step (rows phase_margin, psrr_100k, noise).
+
+4. Third review of the drawn, modelled and hardened macro
+=========================================================
+
+The third review read the cells, benches, model, logic and notes of the macro at 95d7781 and ran
+the reference cell's extraction at slow in scratch decks. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R15
+     - Full-scale trim steps and power-on forward-bias junctions of the reference cell other
+       than M2's body: at slow tap3 falls to -465 mV on code 0 -> 15, and the taps rise up to
+       387 mV above the tree's PMOS wells at power-on.
+     - high
+     - R15FIX
+     - R15COVER
+   * - R16
+     - ready waits 40 s after every reset and trim write, and some mismatch samples at slow
+       settle later than that.
+     - high
+     - REF_SETTLE_CYCLES is now 1572864 (48.0 s), above the longest of five mismatch samples at
+       slow (36.5 s) by 6.5 times their spread. A settling assist that brings this to
+       milliseconds is not built: three attempts with followers on VREF and PW forward-biased
+       M2 at power-on or left the taps unsettled (notes/settling-assist.md).
+     - Bench ref_start prints every settling time (project rows ref_settle and ref_settle_mc,
+       both missed and open in signoff/pending: 34.1 s nominal and 31.2 to 36.5 s over the
+       samples at slow). Bench trimreg_sim (row logic_bench) with the longest sample times.
+   * - R17
+     - The power-on figure of body_reverse_bias was set by the bench's window at 1 us.
+     - medium
+     - R17FIX
+     - R17COVER
+   * - R18
+     - Power-down current at fast, 70 C, 1.95 V was 130 nA, mostly enbuf and pass-device
+       leakage.
+     - medium
+     - The ENI pull-up is 2/0.5 in place of 4/0.15 and the pass device 620/0.19 in place of
+       500/0.18 (notes/pd-leakage.md).
+     - Bench iq at every corner (stretch project row pd_current_corners, aim 20 nA): 0.045,
+       0.365 and 7.35 nA at slow, tt and fast in the sign-off run on 1236696.
+   * - R19
+     - At sf the psrr bench's trim search stops, since the first operating point needs a
+       transient op.
+     - medium
+     - R19FIX
+     - notes/crossings.md, run once outside CI.

@@ -51,45 +51,57 @@ The pins of the macro are listed in the table below.
 ## 2. Results
 
 The datasheet, doc/datasheet.rst, gives the whole characterisation. The figures below come
-from one whole sign-off run (`make signoff`, which runs `signoff run` on
-signoff/orrtrimwake.toml and signoff/vref.toml as CI does) on commit a1de33d, 2026-12-24. Both
-configurations ended in SIGNOFF PASS. In every whole-circuit bench the reference core is its
-C-only extraction from the drawn layout, and the other blocks are schematic with junction
-areas and estimated wire loads ("extracted reference" below). The row body_reverse_bias runs
-on the extracted cell alone. "Worst" is the worst value over the corners (tt; slow = ss, 1.6 V,
-0 C, res and cap high; fast = ff, 1.95 V, 70 C, res and cap low), the row's temperature and
-supply sweep and, where the row asks, 20 fixed-seed mismatch samples a corner.
+from one whole sign-off run of signoff/orrtrimwake.toml (`signoff run
+signoff/orrtrimwake.toml` in a clean clone) on commit 1236696. The run ended in SIGNOFF OPEN,
+and every item it failed is on the open list: the rows ref_settle and ref_settle_mc and the
+rows of the synthesizer's rail. signoff/vref.toml was not part of this run, so the row
+body_reverse_bias and the figures of bench vref_body are quoted from the sign-off run on
+a1de33d. The reference core and its drawing have not changed since that commit. In every
+whole-circuit bench the reference core is its C-only extraction from the drawn layout, and the
+other blocks are schematic with junction areas and estimated wire loads ("extracted reference"
+below). The row body_reverse_bias runs on the extracted cell alone. "Worst" is the worst value
+over the corners (tt; slow = ss, 1.6 V, 0 C, res and cap high; fast = ff, 1.95 V, 70 C, res and
+cap low), the row's temperature and supply sweep and, where the row asks, 20 fixed-seed
+mismatch samples a corner.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| function_tt: \|VOUT - 1.2 V\| after wake, trimmed, 1 mA | <= 12 mV | 2.24 mV | tt | extracted reference | met |
+| function_tt: \|VOUT - 1.2 V\| after wake, trimmed, 1 mA | <= 12 mV | 2.25 mV | tt | extracted reference | met |
 | function: the same at every corner | <= 36 mV | 10.7 mV | slow | extracted reference | met |
 | regulation: 0-70 C, 1.6-1.95 V, 0-5 mA after trim at 27 C | <= 36 mV | 13.5 mV | slow, 70 C, 1.95 V | extracted reference | met |
-| trim_residual: best code at 27 C | <= 12 mV | 2.24 mV | tt | extracted reference | met |
-| trim_residual_mc: best code, 20 samples a corner | <= 12 mV | 6.86 mV | fast | extracted reference | met |
-| untrimmed_error at code 8 (printed) | none | 74.2 mV | slow | extracted reference | measured |
-| phase_margin, 0.1-5 mA | >= 45 deg | 80.7 deg | fast | extracted reference | met |
+| trim_residual: best code at 27 C | <= 12 mV | 2.25 mV | tt | extracted reference | met |
+| trim_residual_mc: best code, 20 samples a corner | <= 12 mV | 6.89 mV | fast, sample 10 | extracted reference | met |
+| untrimmed_error at code 8 (printed) | none | 74.2 mV | slow, sample 15 | extracted reference | measured |
+| phase_margin, 0.1-5 mA | >= 45 deg | 78.7 deg | fast, 0.1 mA | extracted reference | met |
 | psrr_100k at 1 mA | >= 24 dB | 35.0 dB | slow | extracted reference | met |
-| wake_settle to 1% after the EN edge | <= 5 us | 1.65 us | slow | extracted reference | met |
-| pd_current | <= 40 nA | 1.27 nA | tt | extracted reference | met |
+| wake_settle to 1% after the EN edge | <= 5 us | 1.67 us | slow | extracted reference | met |
+| pd_current | <= 40 nA | 0.365 nA | tt | extracted reference | met |
 | quiescent_current, no load | <= 80 uA | 59.1 uA | tt | extracted reference | met |
 | noise, 100 Hz-1 MHz, estimate from .noise (stretch) | <= 150 uVrms | 155.5 uVrms | tt | extracted reference | missed |
 | bias_startup | 1 | 1 | all | extracted reference | met |
 | ref_startup | 1 | 1 | all | extracted reference | met |
-| body_reverse_bias: least of VMID - PW and VREF - PW | >= 0 mV | 0.80 mV | slow, power-on | extracted cell | met |
-| model_match: \|model - transistors\| over 16 codes | <= 4 mV | 0.086 mV | fast | model against extracted reference | met |
+| body_reverse_bias: least of VMID - PW and VREF - PW (run on a1de33d) | >= 0 mV | 0.80 mV | slow, power-on | extracted cell | met |
+| model_match: \|model - transistors\| over 16 codes | <= 4 mV | 0.084 mV | fast | model against extracted reference | met |
 | logic_bench: failed checks of trimreg's bench | 0 | 0 | Icarus | RTL | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
-| flow_setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 4.99 ns | fast | routed trimreg | met |
-| flow_hold_slack, slow and fast Liberty, 5% derate | >= 0 ns | 0.144 ns | fast | routed trimreg | met |
+| flow_setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 4.995 ns | fast | routed trimreg | met |
+| flow_hold_slack, slow and fast Liberty, 5% derate | >= 0 ns | 0.114 ns | fast | routed trimreg | met |
 | flow_violations after routing | 0 | 0 | | routed trimreg | met |
 | gmin_independence (project row): VREF shift for gmin / 10 | <= 0.1 mV | 0.032 mV | slow | extracted reference | met |
+| pd_current_corners (project row, stretch): EN low, every corner | <= 20 nA | 7.35 nA | fast | extracted reference | met |
+| ref_settle (project row): VREF and PW settled after power-on and trim steps, EN low | <= 10 ms | 34.1 s | slow, PW after power-on at code 8 | extracted reference | missed, open |
+| ref_settle_mc (project row): ref_settle over five samples at slow | <= 10 ms | 36.5 s | slow, sample 1 | extracted reference | missed, open |
 
-The drawn cell passes Magic's full DRC, the kit's KLayout deck and netgen LVS in the same run,
-and the four planted faults are caught: the compensation capacitor returned to GATE fails
-psrr_100k, a fifth unit in the divider's upper resistor fails trim_residual (the model bench
-shows it as a divider gain of 2.0), a trim write that does not restart trimreg's settling count
-fails logic_bench, and M2's deep n-well left out of the drawing fails LVS.
+The rows of the synthesizer's rail (syn_*) are in the locked limits, but that rail is not built
+yet, so the run has no bench for them and lists them open.
+
+The run's three planted faults were caught: the compensation capacitor returned to GATE fails
+psrr_100k (21.2 dB at slow), a fifth unit in the divider's upper resistor (a gain of 2.0 in
+place of 1.8) fails trim_residual (108 mV at fast), and a trim write that does not restart
+trimreg's settling count fails logic_bench (135 failed checks). The fourth fault, M2's deep
+n-well left out of the drawing, is judged by signoff/vref.toml and was caught by LVS in the run
+on a1de33d. The drawn cell passed Magic's full DRC and the kit's KLayout deck in that run. In
+this run the cell was extracted again, and netgen matched the extraction to its schematic.
 
 The same run printed these figures beside its rows (extracted reference).
 
@@ -101,10 +113,16 @@ The same run printed these figures beside its rows (extracted reference).
 | largest step, 20 samples | 19.7 mV | 19.4 mV | 19.4 mV |
 | VREF kick after enable, peak (wake bench) | -0.20 mV | +0.17 mV | -0.35 mV |
 | loop unity-gain frequency at 1 mA | 1.65 MHz | 1.25 MHz | 2.17 MHz |
-| gain margin, 0.1-5 mA | 10.5 dB | 10.5 dB | 10.6 dB |
-| phase margin at 0 mA (bleed only) | 59.4 deg | 65.1 deg | 53.3 deg |
-| 5 -> 0 mA load release, peak / back within 1% | +115 mV / 0.84 us | +123 mV / 1.10 us | +109 mV / 0.64 us |
+| gain margin, 0.1-5 mA | 10.4 dB | 10.6 dB | 10.5 dB |
+| phase margin at 0 mA (bleed only) | 56.3 deg | 62.1 deg | 50.3 deg |
+| 5 -> 0 mA load release, peak / back within 1% | +129 mV / 0.93 us | +138 mV / 1.20 us | +123 mV / 0.71 us |
 | bias current IB into the amplifier | 2.01 uA | 1.57 uA | 2.73 uA |
+
+The body margins below were printed by bench vref_body in the run on a1de33d (extracted cell
+alone).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
 | least VMID - PW over the 16 codes at DC | 28.5 mV | 25.9 mV | 30.9 mV |
 | least margin through 1 us supply steps, codes 0 and 15 | 22.1 mV | 18.3 mV | 26.6 mV |
 | least margin through power-on, from 1 us | 1.27 mV | 0.80 mV | 2.04 mV |
@@ -114,23 +132,33 @@ value; before that every node lies within microvolts of 0 V.
 
 The reference settles slowly after power-on because it runs on picoamperes, and at slow M2's
 body is charged through a ladder that carries femtoamperes. The settling times that bench
-ref_start printed in the same run are listed below (EN low, VREF within 1% of its operating
-point, PW within 1% of VMID). The logic's ready must wait for them.
+ref_start printed in the run on 1236696 are listed below (EN low, VREF within 1% of its
+operating point, PW within 1% of VMID). Row ref_settle (10 ms) is met at fast only, because the
+cell has no settling assist yet (notes/settling-assist.md).
 
 | event | tt, VREF / PW | slow, VREF / PW | fast, VREF / PW |
 |---|---|---|---|
-| power-on at code 8, VDD 0 -> supply in 10 us | 0.12 s / 0.33 s | 11.7 s / 34.1 s | 2.9 ms / 3.8 ms |
+| power-on at code 0, VDD 0 -> supply in 10 us | 32 ms / 69 ms | 1.69 s / 5.85 s | 2.8 ms / 3.4 ms |
+| power-on at code 8 | 0.11 s / 0.33 s | 11.7 s / 34.1 s | 3.0 ms / 3.8 ms |
+| power-on at code 15 | 23 ms / 7 us | 0.22 s / 8 us | 3.7 ms / 6 us |
 | trim step, code 0 -> 15 | 11 ms / 6 us | 0.12 s / 10 us | 1.4 ms / 5 us |
 | trim step, code 15 -> 0 | 22 ms / 51 ms | 1.61 s / 5.77 s | 1.0 ms / 0.5 ms |
+
+Over five fixed-seed mismatch samples at slow the longest time, PW after power-on at code 8,
+lies from 31.2 to 36.5 s (row ref_settle_mc). trimreg keeps ready low for 48.0 s after reset
+release and after every trim change, which covers these samples (datasheet section 13). The
+power-on at code 8 is shown below on a logarithmic time axis.
+
+![Reference power-on at code 8, EN low](doc/power_on.png)
 
 The crossings outside the locked corners (ff at 70 C and 1.6 V, passives against transistors,
 sf and fs) were run once outside CI on the schematic (notes/crossings.md). Every row that their
 benches judge holds, except at sf and fs, where the reference cannot be trimmed to 1.2 V.
 
-The trim curves and the wake transient of the run are shown below (`python3 doc/plots.py
-RUN_FOLDER --label ...` draws these and the datasheet's loop-gain and supply-rejection curves
-from a run folder), followed by the drawn reference core (75.1 x 75.6 um, `python3
-layout/plot.py`). The datasheet holds the rest of the curves.
+The trim curves and the wake transient of the run on 1236696 are shown below (`python3
+doc/plots.py RUN_FOLDER --label ...` draws these, the power-on curves and the datasheet's
+loop-gain and supply-rejection curves from a run folder), followed by the drawn reference core
+(75.1 x 75.6 um, `python3 layout/plot.py`). The datasheet holds the rest of the curves.
 
 ![Trim curves at 27 C, 1 mA](doc/trim_curves.png)
 
