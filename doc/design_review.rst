@@ -211,8 +211,14 @@ the reference cell's extraction at slow in scratch decks. Its findings are liste
        than M2's body: at slow tap3 falls to -465 mV on code 0 -> 15, and the taps rise up to
        387 mV above the tree's PMOS wells at power-on.
      - high
-     - R15FIX
-     - R15COVER
+     - Not fixed. Bench vref_body now prints the least reverse margin of every junction of the
+       cell, and project row junction_reverse_bias holds it at >= 0 mV. The best cut tried on the
+       schematic (switches 0.42/2, opposite-phase dummies, a MIM on each tree node) brings the
+       supply steps and power-on to within 6 mV but leaves the trim steps 55 to 325 mV forward,
+       because PW's hold charge can only come through the newly selected tap
+       (notes/vref-junction-margins.md).
+     - Bench vref_body (row junction_reverse_bias, missed and open in signoff/pending: -465.6,
+       -465.1 and -466.6 mV at tt, slow and fast, extracted cell).
    * - R16
      - ready waits 40 s after every reset and trim write, and some mismatch samples at slow
        settle later than that.
@@ -227,8 +233,10 @@ the reference cell's extraction at slow in scratch decks. Its findings are liste
    * - R17
      - The power-on figure of body_reverse_bias was set by the bench's window at 1 us.
      - medium
-     - R17FIX
-     - R17COVER
+     - The power-on part of least_margin_mv counts from the ramp's end, and the ramp from 1 us
+       is printed as least_ramp_mv and enters only if it goes negative.
+     - Bench vref_body (row body_reverse_bias): 6.20, 4.63 and 10.27 mV at tt, slow and fast
+       on the extracted cell, in a run of the bench outside the sign-off.
    * - R18
      - Power-down current at fast, 70 C, 1.95 V was 130 nA, mostly enbuf and pass-device
        leakage.
