@@ -16,6 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_VOLTS = 27.0, 1.8
 TRIM_LOAD = 1e-3
 REPEAT_TOLERANCE = 10e-6
+
+# Pivot on the largest entry of each column. At sf the ladder taps of the reference sit on a few pS,
+# and with Sparse's default threshold (1e-3) the round-off on them kept code 3 from converging.
+PIVOTING = "option pivrel=1"
+
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"unable to open|could not find a valid modelname|singular matrix|iteration limit reached|"
                      r"transient op finished")
@@ -165,7 +170,7 @@ def trim_search(run, temp=TRIM_VOLTS[0], vdd=TRIM_VOLTS[1], load=TRIM_LOAD, circ
     The bench runs its own analysis on the same text, so that ngspice draws the same mismatch
     sample in both runs.
     """
-    control = conditions_lines(temp, vdd, load) + [f"alter ven dc={vdd}"]
+    control = [PIVOTING] + conditions_lines(temp, vdd, load) + [f"alter ven dc={vdd}"]
     for code, label in [*((code, f"vout_c{code}") for code in range(16)), (8, "vout_c8_again")]:
         control += code_lines(code, vdd) + ["op", f"let {label} = v(vout)", f"print {label}"]
     text = ngspice(run, "trim_search", control, circuit)
@@ -177,7 +182,7 @@ def trim_search(run, temp=TRIM_VOLTS[0], vdd=TRIM_VOLTS[1], load=TRIM_LOAD, circ
 def trimmed_lines(code):
     """Set the picked code at the trim conditions and read VOUT again as vout_trimmed."""
     temp, vdd = TRIM_VOLTS
-    return code_lines(code, vdd) + conditions_lines(temp, vdd, TRIM_LOAD) + [
+    return [PIVOTING] + code_lines(code, vdd) + conditions_lines(temp, vdd, TRIM_LOAD) + [
         f"alter ven dc={vdd}", "op", "let vout_trimmed = v(vout)", "print vout_trimmed"]
 
 

@@ -249,5 +249,10 @@ the reference cell's extraction at slow in scratch decks. Its findings are liste
      - At sf the psrr bench's trim search stops, since the first operating point needs a
        transient op.
      - medium
-     - R19FIX
+     - The failure is numerical: the reference's ladder taps sit on a few pS at sf, and with
+       the default pivot threshold the round-off on them kept code 3 from converging; no node
+       has two states, and no nodeset helped. The trim search and the trimmed start now set
+       option pivrel=1 (full partial pivoting); gmin, abstol, reltol and itl are unchanged. At
+       sf the psrr bench gives 35.23 dB at code 0, and a 40-80 s transient op agrees with every
+       operating point within 0.1 mV.
      - notes/crossings.md, run once outside CI.

@@ -192,3 +192,133 @@ signoff/pending as crossings_sf_fs.
 The 1.6 to 1.95 V supply step with the macro enabled is the command bench supply_step
 (benches/supply_step.py). The reference's own body margin on supply steps and at power-on is the
 bench vref_body (signoff/vref.toml).
+
+## 6. Operating point at sf
+
+At sf (27 C, 1.8 V) the psrr bench stopped in its own trim search. The operating point at code 3
+went through dynamic gmin stepping, true gmin stepping and source stepping without converging,
+and ngspice fell back to its transient op, which the bench refuses. That point was no DC point
+at all. After the transient op's 10 us, VREF was still at 0.240 V and VOUT at 0.432 V. The other
+fifteen codes converged. Note that almost every operating point of the macro needs gmin stepping,
+at tt as well (16 of the 17 in the psrr trim search), because the direct Newton iteration from
+the initial junction voltages fails.
+
+### 6.1 Cause
+
+The node at fault is the reference's p-well (PW) with the ladder taps and tree nodes behind it.
+The runs that located it are listed below, all at sf, code 3, 27 C, 1.8 V and 1 mA.
+
+| run | result |
+|---|---|
+| macro, EN high | gmin and source stepping fail, transient op |
+| macro, EN low (power-down) | converges at the first iteration, VREF 0.70900 V |
+| vref and cref alone, codes 0 to 15 | every code converges, VREF 0.70900 V at code 3 |
+| VREF held at 0.709 V, or PW, IB or GATE held at its point | converges |
+| VMID or FB held at its point | transient op |
+| nodeset on PW, on VREF, on VREF, VMID and PW, or on IB, each at its point | transient op |
+| dynamic gmin stepping alone | stops within 23 uV of VREF's point, with every ladder tap and tree node still moving by 10 to 120 uV an iteration |
+
+PW and the taps are held by the ladder alone, and at sf the ladder carries 15 times less than at
+tt. The currents of its end devices and the conductance seen at PW (a source on PW swept with the
+rest of the macro free) are listed below.
+
+| figure, code 3 | tt | sf |
+|---|---|---|
+| ladder current, VSS end | 3.12 pA | 0.207 pA |
+| ladder current, VMID end | 3.06 pA | 0.168 pA |
+| gds of the VSS-end ladder device | 72 pS | 4.3 pS |
+| conductance at PW | 46 pS | 3 pS |
+| PW where its current crosses zero | 0.34 V | 0.385 V |
+
+PW has one state at both sections, since its current crosses zero once between 0 and 0.75 V. The
+bias cell has one state as well (a source on NBIAS crosses zero once, at 0.64 V), and no node of
+any cell lacks a DC path. The failure is therefore numerical. Sparse 1.3 accepts a pivot down to
+1e-3 of the largest entry in its column by default, and the round-off that this leaves on nodes of
+a few pS exceeds the Newton step tolerance there. Which code fails depends on the pivot order,
+not on the circuit's point. The 48 operating points of sf (16 codes at 0, 1 and 5 mA) ended as
+listed below.
+
+| solver | operating points that fell to the transient op |
+|---|---|
+| Sparse, pivrel 1e-3 (default) | code 3 at 0, 1 and 5 mA |
+| Sparse, pivrel 1e-2 | none (one dynamic gmin stepping failed, true gmin stepping recovered) |
+| Sparse, pivrel 0.1 | code 3 at 0, 1 and 5 mA |
+| Sparse, pivrel 0.5 | none |
+| Sparse, pivrel 1 | none |
+| KLU | code 1 at 1 and 5 mA |
+
+A nodeset cannot help, because it only steers the first iterations and the iteration fails at
+the solution itself.
+
+### 6.2 Fix
+
+benches/ldo.py puts `option pivrel=1` at the start of the trim search and of the trimmed start,
+so that Sparse pivots on the largest entry of each column. It is the same at every corner. The
+bench's own analyses in the same run keep it. gmin, abstol, reltol and itl stay as configured in
+signoff/orrtrimwake.toml. The circuit was not changed. A ladder that carries more current at sf
+would remove the cause, but it is a change of the reference cell.
+
+With the fix, all 48 operating points converge without gmin stepping failing at sf, tt, slow,
+fast and fs. Between pivrel 1e-3 and 1, the operating points that converged in both moved by at
+most 0.6 uV (tt), 3.5 uV (slow), 0.3 uV (fast), 3.6 uV (fs) and 22.7 uV (sf). That is within the
+reltol of 1e-4 on VOUT.
+
+The operating point was compared with a transient op long enough for PW to settle, whose time
+constant at sf is near 1 s (3.2 pF of xhold on 3 pS). The transient op ran 80 s at sf and 40 s
+at the locked corners, with 1 ms steps and Gear integration, because trapezoidal integration left
+up to 0.2 mV of ringing on VOUT at those steps. The differences are listed below (transient op
+less operating point, 27 C, 1.8 V, 1 mA).
+
+| section | code | VOUT | VREF |
+|---|---|---|---|
+| tt | 7 | +5.2 uV | +2.9 uV |
+| tt | 8 | +1.0 uV | +0.5 uV |
+| slow | 14 | +2.7 uV | +1.5 uV |
+| slow | 8 | +5.4 uV | +3.0 uV |
+| fast | 2 | +0.6 uV | +0.4 uV |
+| fast | 8 | +1.0 uV | +0.6 uV |
+| sf | 0 | +9.0 uV | +5.0 uV |
+| sf | 3 | +51.5 uV | +28.6 uV |
+| sf | 8 | +72.7 uV | +40.4 uV |
+
+Every point agrees within 0.1 mV.
+
+The bench figures at the locked corners before and after the fix are listed below (cells at
+commit 31cc0a3, extracted reference, `--samples 0`).
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| trimmed code (psrr, stability, trim) | 7 | 7 | 14 | 14 | 2 | 2 |
+| psrr.psrr_db | 35.415674 | 35.415675 | 35.031712 | 35.031713 | 35.134596 | 35.134596 |
+| stability.pm_deg | 85.436 | 85.436 | 88.699 | 88.699 | 80.676 | 80.676 |
+| stability.pm_0ma_deg | 59.367 | 59.367 | 65.083 | 65.083 | 53.278 | 53.278 |
+| stability.release_settle_us | 0.8449 | 0.8449 | 1.0978 | 1.0977 | 0.64484 | 0.64484 |
+| trim.resid_mv | 2.2406 | 2.2406 | 0.35675 | 0.35755 | 0.31237 | 0.31248 |
+| trim.untrimmed_signed_mv | +7.1893 | +7.1892 | -53.243 | -53.240 | +60.781 | +60.781 |
+| trim.max_step_mv | 10.986 | 10.986 | 10.093 | 10.092 | 11.348 | 11.348 |
+
+The other 63 stability figures are unchanged to the digits printed. No VOUT of the nine trim
+searches moved by more than 6.4 uV (trim bench, slow).
+
+### 6.3 sf figures
+
+The psrr bench at sf gave the figures below. It was run by the recipe of section 3 ($SF on the
+tt folder of psrr), with the reference extracted from build/gds/vref.gds and the other blocks
+schematic, on the cells at commit 31cc0a3.
+
+| figure | sf |
+|---|---|
+| trimmed code | 0 |
+| VOUT, code 0 / 8 / 15 | 1.2466 / 1.3272 / 1.3998 V |
+| psrr.psrr_db, 100 kHz, 1 mA | 35.25 dB |
+
+The same run on the cells at commit 1236696 (pass device at L=0.19, new enable buffer) gave code 0
+and 35.23 dB, against 35.40 dB at tt. Without the fix it still stopped at the transient op.
+
+Code 0 leaves VOUT 46.6 mV above 1.2 V, which is the reference's own failure at sf (section 4).
+
+Not run: the other command benches at sf with the fix (stability, wake, regulation, noise,
+supply_step, model), the psrr bench at fs, and mismatch samples. At the locked corners the wake,
+regulation, noise, supply_step and model benches were not run again either, although they take
+the trim search too and so run with pivrel 1. The deck benches (iq, bias_start, gmin_check,
+ref_start) do not use benches/ldo.py.
