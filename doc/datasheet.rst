@@ -50,10 +50,10 @@ layout and the other blocks as schematic, with junction areas and estimated wire
 "Model" means model/ldo_model.py with parameters from block simulations. Unless stated
 otherwise, the figures come from the sign-off run on commit 1236696 (``signoff run
 signoff/orrtrimwake.toml`` in a clean clone). That run ended in SIGNOFF OPEN, and every item it
-failed is on the open list (section 15). signoff/vref.toml was not part of it, so the row
-body_reverse_bias, the bench vref_body and the drawn cell's DRC are quoted from the sign-off run
-on commit a1de33d, in which both configurations ended in SIGNOFF PASS. The reference core and
-its drawing have not changed since a1de33d.
+failed is on the open list (section 15). signoff/vref.toml was not part of it, so the rows
+body_reverse_bias and junction_reverse_bias, the bench vref_body and the drawn cell's DRC and
+LVS are quoted from the CI run on commit 416480c, which ran both configurations on the same
+reference core and ended in SIGNOFF OPEN with every failing item on the open list.
 
 2. Pins
 =======
@@ -262,10 +262,16 @@ picked code (7 at tt, 14 at slow, 2 at fast).
      - extracted reference
    * - body_reverse_bias: least of VMID - PW and VREF - PW (mV), extracted cell alone
      - >= 0
-     - 0.80 (slow, power-on)
-     - 1.27
-     - 2.04
-     - extracted cell alone, run on a1de33d
+     - 4.63 (slow, power-on)
+     - 6.20
+     - 10.27
+     - extracted cell alone, CI run on 416480c
+   * - junction_reverse_bias (project row): every junction of the cell (mV)
+     - >= 0
+     - -466.6 (fast, power-on)
+     - -465.6
+     - -465.1 (slow)
+     - extracted cell alone, CI run on 416480c, missed and open
    * - model_match: \|model - transistors\| over 16 codes, 27 C, 1.8 V, 1 mA (mV)
      - <= 4
      - 0.012
@@ -327,8 +333,8 @@ picked code (7 at tt, 14 at slow, 2 at fast).
      - 36464 (slow, missed)
      - extracted reference
 
-Every figure of the table comes from the sign-off run on 1236696, except body_reverse_bias,
-which comes from the run on a1de33d (signoff/vref.toml). The logic rows come from Icarus
+Every figure of the table comes from the sign-off run on 1236696, except body_reverse_bias
+and junction_reverse_bias, which come from the CI run on 416480c (signoff/vref.toml). The logic rows come from Icarus
 (trimreg_sim) and from the OpenROAD flow (trimreg_flow), which run once and have no process
 corner. The setup figure is set by the 5 ns bound on the asynchronous rst_n input, because
 register-to-register paths have about 30 us of slack at this clock. The rows ref_settle and
@@ -659,3 +665,5 @@ b0897e6 (notes/crossings.md).
      - 31.2 to 36.5 s over five fixed-seed samples at slow (bench ref_start), for the reason of ref_settle.
    * - settling_assist
      - The reference's settling assist is not built. Cell vref, its drawing and the planted fault aimed at it wait for a cut of the tree's turn-on charge (notes/settling-assist.md).
+   * - junction_reverse_bias
+     - Junctions of the reference core other than M2's body are forward-biased by the tree's channel charge on full-scale trim steps and at power-on: least -465.6 / -465.1 / -466.6 mV at tt / slow / fast (bench vref_body, extracted cell, CI run on 416480c). The best cut found on the schematic still leaves -55 to -325 mV on trim steps (notes/vref-junction-margins.md).

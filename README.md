@@ -54,9 +54,11 @@ The datasheet, doc/datasheet.rst, gives the whole characterisation. The figures 
 from one whole sign-off run of signoff/orrtrimwake.toml (`signoff run
 signoff/orrtrimwake.toml` in a clean clone) on commit 1236696. The run ended in SIGNOFF OPEN,
 and every item it failed is on the open list: the rows ref_settle and ref_settle_mc and the
-rows of the synthesizer's rail. signoff/vref.toml was not part of this run, so the row
-body_reverse_bias and the figures of bench vref_body are quoted from the sign-off run on
-a1de33d. The reference core and its drawing have not changed since that commit. In every
+rows of the synthesizer's rail. The figures of signoff/vref.toml (rows body_reverse_bias and
+junction_reverse_bias, bench vref_body) come from the CI run on commit 416480c, whose
+reference core and benches of signoff/orrtrimwake.toml are those of 1236696 but for the trim
+search's pivoting (notes/crossings.md). It ended in SIGNOFF OPEN for both configurations, with
+every failing item on the open list. In every
 whole-circuit bench the reference core is its C-only extraction from the drawn layout, and the
 other blocks are schematic with junction areas and estimated wire loads ("extracted reference"
 below). The row body_reverse_bias runs on the extracted cell alone. "Worst" is the worst value
@@ -80,7 +82,8 @@ mismatch samples a corner.
 | noise, 100 Hz-1 MHz, estimate from .noise (stretch) | <= 150 uVrms | 155.5 uVrms | tt | extracted reference | missed |
 | bias_startup | 1 | 1 | all | extracted reference | met |
 | ref_startup | 1 | 1 | all | extracted reference | met |
-| body_reverse_bias: least of VMID - PW and VREF - PW (run on a1de33d) | >= 0 mV | 0.80 mV | slow, power-on | extracted cell | met |
+| body_reverse_bias: least of VMID - PW and VREF - PW (run on 416480c) | >= 0 mV | 4.63 mV | slow, power-on | extracted cell | met |
+| junction_reverse_bias (project row): every junction of the cell (run on 416480c) | >= 0 mV | -466.6 mV | fast, power-on | extracted cell | missed, open |
 | model_match: \|model - transistors\| over 16 codes | <= 4 mV | 0.084 mV | fast | model against extracted reference | met |
 | logic_bench: failed checks of trimreg's bench | 0 | 0 | Icarus | RTL | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
@@ -99,9 +102,9 @@ The run's three planted faults were caught: the compensation capacitor returned 
 psrr_100k (21.2 dB at slow), a fifth unit in the divider's upper resistor (a gain of 2.0 in
 place of 1.8) fails trim_residual (108 mV at fast), and a trim write that does not restart
 trimreg's settling count fails logic_bench (135 failed checks). The fourth fault, M2's deep
-n-well left out of the drawing, is judged by signoff/vref.toml and was caught by LVS in the run
-on a1de33d. The drawn cell passed Magic's full DRC and the kit's KLayout deck in that run. In
-this run the cell was extracted again, and netgen matched the extraction to its schematic.
+n-well left out of the drawing, is judged by signoff/vref.toml and was caught by LVS in the CI
+run on 416480c, where the drawn cell also passed Magic's full DRC, the kit's KLayout deck and
+netgen LVS.
 
 The same run printed these figures beside its rows (extracted reference).
 
@@ -118,17 +121,20 @@ The same run printed these figures beside its rows (extracted reference).
 | 5 -> 0 mA load release, peak / back within 1% | +129 mV / 0.93 us | +138 mV / 1.20 us | +123 mV / 0.71 us |
 | bias current IB into the amplifier | 2.01 uA | 1.57 uA | 2.73 uA |
 
-The body margins below were printed by bench vref_body in the run on a1de33d (extracted cell
-alone).
+The body margins below were printed by bench vref_body in the CI run on 416480c (extracted
+cell alone). Power-on counts from the end of the 10 us ramp, and the ramp from 1 us is listed
+on its own line.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | least VMID - PW over the 16 codes at DC | 28.5 mV | 25.9 mV | 30.9 mV |
 | least margin through 1 us supply steps, codes 0 and 15 | 22.1 mV | 18.3 mV | 26.6 mV |
-| least margin through power-on, from 1 us | 1.27 mV | 0.80 mV | 2.04 mV |
+| least margin after the power-on ramp | 6.20 mV | 4.63 mV | 10.27 mV |
+| least margin through the ramp, from 1 us | 1.27 mV | 0.80 mV | 2.04 mV |
+| least margin of every junction of the cell | -465.6 mV | -465.1 mV | -466.6 mV |
 
-The power-on margin is read from 1 us into the 10 us ramp, where VDD has passed a tenth of its
-value; before that every node lies within microvolts of 0 V.
+The junctions other than M2's body are forward-biased by the tree's channel charge on
+full-scale trim steps and at power-on (notes/vref-junction-margins.md).
 
 The reference settles slowly after power-on because it runs on picoamperes, and at slow M2's
 body is charged through a ladder that carries femtoamperes. The settling times that bench
