@@ -72,3 +72,22 @@ tree's turn-on charge has to be cut first, so that the taps are right when a fol
 them (design review R15). A boost of the ladder's own current that keeps its ratio, for
 example every ladder gate moved by the same voltage below its drain while VMID is held by a
 follower, is the remaining way to settle the taps at slow.
+
+## Why the taps bound the settling at slow
+
+Every assist above needs a target for PW, and the only target in the cell is the selected tap.
+Each ladder PMOS drops VMID/16, about 28 mV, at 31 fA at slow, so it acts as a resistance of
+about 0.9 TOhm, and tap 8 sees about 3.6 TOhm. With the few femtofarads of the tree on it, the
+tap takes about 0.1 s to settle, before any channel charge of the tree is counted. The other
+ways to get a target were sized on paper and dropped:
+
+| way | why it fails |
+|---|---|
+| replica ladder of larger or resistive elements | the real ladder's taps sit up to 38 mV from k/16 under mismatch (five samples, slow, code 8), against a PW band of 4.5 mV |
+| capacitive divider across the ladder, so the taps jump to k/16 with VMID | PW's own 0.46 pF on one tap must stay below 1% of the divider's source capacitance, so each of the 16 units needs about 92 pF (1.5 nF in all), and the 38 mV of ladder mismatch remains |
+| the ladder's own current raised by a uniform factor, each gate moved from its own tap to the tap m below | the current rises by about 2.3 times a tap, so the 300 times needed at slow takes m = 7, which the lower seven elements cannot have without a voltage below VSS, and 16 more switches add their charge to the taps |
+
+PW within 10 ms at slow needs taps on a string that carries the core's own current (about
+40 pA at slow), for example M3's stack split into 16 diodes. That moves the trim curve, the
+temperature drift and the model of the reference, so it is a new core, not an assist in this
+one. Row ref_settle stays open with its figures.
