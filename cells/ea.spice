@@ -50,6 +50,10 @@ xcc   FOLDN VOUT sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5  $ Cc 2.8 pF, UGF ~1.7
 * Cd adds damping to GATE, because the cascode path alone rings near 20 MHz with the 100 pF
 * load (7 dB gain margin). The pass device's Cgs to VDD keeps the larger share of GATE.
 xcd   GATE  VOUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12      $ Cd 0.3 pF
+* Cc's twin on FOLDP. Noise of BC moves both fold nodes, and through Cc alone it would
+* reach GATE (the bias cell's noise, 155 uVrms at VOUT); through the twin it returns by the
+* load mirror and cancels.
+xcb   FOLDP VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32      $ 2.0 pF, 0.7 Cc: the full 2.8 pF cost 6 degrees at 0 mA
 
 * power-down holds
 xhib  IB    ENI  VDD   VDD  sky130_fd_pr__pfet_01v8     w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ mirrors off
