@@ -15,12 +15,16 @@ typical: layout
 gmid:
 	$(PYTHON) gmid/build_tables.py --out build/gmid
 
-# drawn reference core
-.PHONY: layout
-layout: build/gds/vref.gds
+# drawn blocks, one script each
+DRAWN := vref
 
-build/gds/vref.gds: layout/vref.py cells/vref_netlist.py
-	$(PYTHON) layout/vref.py --out $@
+.PHONY: layout
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/vref.gds: cells/vref_netlist.py
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(PYTHON) layout/$*.py --out $@
 
 # long model records, outside CI: VOUT over temperature, trim curves, noise spectrum
 records: layout
