@@ -14,13 +14,13 @@ LAYER = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "capm": (89, 44), "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvi": (75, 20),
-    "lvid": (81, 60), "npc": (95, 20),
+    "lvid": (81, 60), "npc": (95, 20), "polyres": (66, 13), "rpm": (86, 20),
 }
 TEXT, PIN = 5, 16
 GRID = 0.005
 
 # implants and markers: gaps under their spacing rule are closed
-CLOSE = {"nsdm": 0.19, "psdm": 0.19, "hvi": 0.35, "lvtn": 0.19, "lvid": 0.2, "npc": 0.135}
+CLOSE = {"nsdm": 0.19, "psdm": 0.19, "hvi": 0.35, "lvtn": 0.19, "lvid": 0.2, "npc": 0.135, "rpm": 0.42}
 
 # ------------------------------------------------------------------------------
 # Rules (um)
@@ -367,3 +367,59 @@ def write(drawing, out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.library().write_gds(str(out))
+
+
+# ------------------------------------------------------------------------------
+# Poly resistor (res_high_po)
+# ------------------------------------------------------------------------------
+HIPO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)   # Magic's xhrpoly takes no other width
+HIPO_HEAD = 2.08            # contact head past the body: 2.0 um licon slot, 0.08 poly around it
+HIPO_SLOT = 0.19
+HIPO_SLOT_PITCH = 0.71
+
+
+def resistor(d, x, y, w, l, vertical=True):
+    """res_high_po body of w x l from (x, y), the middle of its lower (or left) end.
+
+    Each end gets a contact head of licon slots under li and met1, as the kit's own cell
+    draws it; returns the met1 boxes of the lower and the upper head.
+    """
+    if w not in HIPO_WIDTHS:
+        raise ValueError(f"res_high_po width {w} is not one of {HIPO_WIDTHS}")
+
+    def rect(layer, u0, v0, u1, v1):
+        if vertical:
+            d.box(layer, x + v0, y + u0, x + v1, y + u1)
+        else:
+            d.box(layer, x + u0, y + v0, x + u1, y + v1)
+
+    half = w / 2
+    rect("poly", -HIPO_HEAD, -half, l + HIPO_HEAD, half)
+    rect("polyres", 0, -half, l, half)
+    rect("psdm", -HIPO_HEAD - 0.11, -half - 0.11, l + HIPO_HEAD + 0.11, half + 0.11)
+    rect("npc", -HIPO_HEAD - 0.095, -half - 0.095, l + HIPO_HEAD + 0.095, half + 0.095)
+    rpm = max(half + 0.2, 0.635)
+    rect("rpm", -HIPO_HEAD - 0.2, -rpm, l + HIPO_HEAD + 0.2, rpm)
+
+    slots = int((w - 2 * 0.08 - HIPO_SLOT) / HIPO_SLOT_PITCH + 1e-6) + 1
+    columns = int((w - LICON) / LICON_PITCH + 1e-6) + 1
+    rows = int((2.0 - LICON) / LICON_PITCH + 1e-6) + 1
+    heads = []
+    for start in (-HIPO_HEAD + 0.08, l):
+        for k in range(slots):
+            v = (k - (slots - 1) / 2) * HIPO_SLOT_PITCH
+            rect("licon", start, v - HIPO_SLOT / 2, start + 2.0, v + HIPO_SLOT / 2)
+        rect("li", start - 0.08, -half, start + 2.08, half)
+        us = [start + 0.095 + j * LICON_PITCH for j in range(rows)]
+        vs = [(k - (columns - 1) / 2) * LICON_PITCH for k in range(columns)]
+        for u in us:
+            for v in vs:
+                rect("mcon", u - LICON / 2, v - LICON / 2, u + LICON / 2, v + LICON / 2)
+        box = (us[0] - LICON / 2 - M1_END, vs[0] - LICON / 2 - M1_ENC,
+               us[-1] + LICON / 2 + M1_END, vs[-1] + LICON / 2 + M1_ENC)
+        rect("met1", *box)
+        if vertical:
+            heads.append((x + box[1], y + box[0], x + box[3], y + box[2]))
+        else:
+            heads.append((x + box[0], y + box[1], x + box[2], y + box[3]))
+    return heads[0], heads[1]
