@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot.py  picture of the drawn reference core
+# plot.py  pictures of the drawn blocks
 # ==============================================================================
 import argparse
 from pathlib import Path
@@ -29,40 +29,83 @@ LAYERS = [
 ]
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Plot the reference core's layout.")
-    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "vref.gds"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "vref_layout.png"))
-    args = parser.parse_args()
+BLOCKS = ("vref", "cref", "enbuf", "bias", "ea", "passfet", "fbdiv")
 
-    cell = gdstk.read_gds(args.gds).top_level()[0]
+
+def shapes_of(path):
+    cell = gdstk.read_gds(str(path)).top_level()[0]
     by_layer = {}
     for polygon in cell.get_polygons():
         by_layer.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
-    (x0, y0), (x1, y1) = cell.bounding_box()
+    return by_layer, cell.bounding_box()
 
-    figure, axes = plt.subplots(figsize=(6.6, 5.4), dpi=120)
-    handles = []
+
+def draw_layers(axes, by_layer, offset=(0.0, 0.0)):
+    handles, names = [], []
     for key, name, face, edge, alpha in LAYERS:
         shapes = by_layer.get(key, [])
         if not shapes:
             continue
-        collection = PolyCollection(shapes, facecolors=face, edgecolors=edge, alpha=alpha,
-                                    linewidths=0.6 if edge != "none" else 0)
-        axes.add_collection(collection)
+        moved = [points + offset for points in shapes]
+        axes.add_collection(PolyCollection(moved, facecolors=face, edgecolors=edge, alpha=alpha,
+                                           linewidths=0.6 if edge != "none" else 0))
         handles.append(plt.Rectangle((0, 0), 1, 1, facecolor=face, edgecolor=edge, alpha=alpha))
-    axes.set_xlim(x0 - 1, x1 + 1)
-    axes.set_ylim(y0 - 1, y1 + 1)
+        names.append(name)
+    return handles, names
+
+
+def finish(figure, axes, handles, names, title, out):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)", fontsize=8)
     axes.set_ylabel("y (um)", fontsize=8)
     axes.tick_params(labelsize=7)
-    axes.set_title(f"vref layout, {x1 - x0:.1f} x {y1 - y0:.1f} um (SKY130)", fontsize=9)
-    axes.legend(handles, [layer[1] for layer in LAYERS if by_layer.get(layer[0])],
-                fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
+    axes.set_title(title, fontsize=9)
+    axes.legend(handles, names, fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
     figure.tight_layout()
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.out)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out)
+
+
+def one_block(gds, out):
+    by_layer, ((x0, y0), (x1, y1)) = shapes_of(gds)
+    figure, axes = plt.subplots(figsize=(6.6, 5.4), dpi=120)
+    handles, names = draw_layers(axes, by_layer)
+    axes.set_xlim(x0 - 1, x1 + 1)
+    axes.set_ylim(y0 - 1, y1 + 1)
+    finish(figure, axes, handles, names, f"vref layout, {x1 - x0:.1f} x {y1 - y0:.1f} um (SKY130)", out)
+
+
+def all_blocks(folder, out):
+    """Every drawn block in one row at one scale, each with its size."""
+    figure, axes = plt.subplots(figsize=(9.0, 4.2), dpi=110)
+    handles, x, top = {}, 0.0, 0.0
+    for block in BLOCKS:
+        by_layer, ((x0, y0), (x1, y1)) = shapes_of(Path(folder) / f"{block}.gds")
+        drawn, labels = draw_layers(axes, by_layer, offset=(x - x0, -y0))
+        for handle, name in zip(drawn, labels):
+            handles.setdefault(name, handle)
+        axes.text(x + (x1 - x0) / 2, -6.0, f"{block}\n{x1 - x0:.0f} x {y1 - y0:.0f}", ha="center", va="top",
+                  fontsize=7)
+        top = max(top, y1 - y0)
+        x += (x1 - x0) + 12.0
+    axes.set_xlim(-4, x - 8)
+    axes.set_ylim(-22, top + 4)
+    finish(figure, axes, list(handles.values()), list(handles.keys()),
+           "Drawn blocks at one scale, sizes in um (SKY130)", out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plot the drawn layouts.")
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "vref.gds"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "vref_layout.png"))
+    parser.add_argument("--blocks", action="store_true",
+                        help="every block of build/gds side by side (default out doc/blocks_layout.png)")
+    args = parser.parse_args()
+    if args.blocks:
+        out = args.out if args.out != parser.get_default("out") else str(ROOT / "doc" / "blocks_layout.png")
+        all_blocks(Path(args.gds).parent, out)
+    else:
+        one_block(args.gds, args.out)
 
 
 if __name__ == "__main__":
