@@ -2,7 +2,7 @@
 # Makefile  orrtrimwake build, typical run and sign-off
 # ==============================================================================
 CONFIG  := signoff/orrtrimwake.toml
-CONFIGS := signoff/orrtrimwake.toml signoff/vref.toml
+CONFIGS := signoff/orrtrimwake.toml signoff/vref.toml signoff/enbuf.toml signoff/bias.toml
 PYTHON  ?= python3
 BENCHES := trim regulation wake stability psrr iq noise bias_start ref_start model
 
@@ -16,7 +16,7 @@ gmid:
 	$(PYTHON) gmid/build_tables.py --out build/gmid
 
 # drawn blocks, one script each
-DRAWN := vref
+DRAWN := vref enbuf bias
 
 .PHONY: layout
 layout: $(DRAWN:%=build/gds/%.gds)

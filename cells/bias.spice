@@ -13,8 +13,12 @@ xm2c  PBIAS NBIAS RTOP  VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58
 xm2d  PBIAS NBIAS RTOP  VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * degeneration resistor
-* 140/0.69 squares, ~66 kOhm: 1 uA a branch at tt, 0.78-1.36 uA over slow and fast
-xr    RTOP  VSS   VSS sky130_fd_pr__res_high_po w=0.69 l=140
+* ~66 kOhm: 1 uA a branch at tt, 0.79-1.35 uA over slow and fast. Drawn as three
+* straight segments; each one's contact heads add about 1% of the whole, so 3 x 45.7 um
+* gives the current of one 140 um body.
+xra   RTOP  r1    VSS sky130_fd_pr__res_high_po w=0.69 l=45.7
+xrb   r1    r2    VSS sky130_fd_pr__res_high_po w=0.69 l=45.7
+xrc   r2    VSS   VSS sky130_fd_pr__res_high_po w=0.69 l=45.7
 
 * pmos mirror
 * W=8 L=2: VSG ~1.05 V at 1 uA, so xm2 keeps ~0.4 V of VDS at 1.6 V, slow, 0 C
