@@ -2,7 +2,8 @@
 # Makefile  orrtrimwake build, typical run and sign-off
 # ==============================================================================
 CONFIG  := signoff/orrtrimwake.toml
-CONFIGS := signoff/orrtrimwake.toml signoff/vref.toml signoff/enbuf.toml signoff/bias.toml
+CONFIGS := signoff/orrtrimwake.toml signoff/vref.toml signoff/cref.toml signoff/enbuf.toml signoff/bias.toml \
+           signoff/passfet.toml signoff/fbdiv.toml
 PYTHON  ?= python3
 BENCHES := trim regulation wake stability psrr iq noise bias_start ref_start model
 
@@ -16,7 +17,7 @@ gmid:
 	$(PYTHON) gmid/build_tables.py --out build/gmid
 
 # drawn blocks, one script each
-DRAWN := vref enbuf bias
+DRAWN := vref cref enbuf bias passfet fbdiv
 
 .PHONY: layout
 layout: $(DRAWN:%=build/gds/%.gds)

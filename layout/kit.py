@@ -423,3 +423,35 @@ def resistor(d, x, y, w, l, vertical=True):
         else:
             heads.append((x + box[0], y + box[1], x + box[2], y + box[3]))
     return heads[0], heads[1]
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitor
+# ------------------------------------------------------------------------------
+MIM_ENC = 0.14              # met3 around capm, capm around via3
+MIM_SPACE = 0.84            # capm to capm
+MIM_CLEAR = 1.34            # capm to unrelated met3
+MIM_STRIP = 0.6             # met4 strip over the top plate
+MIM_VIA_PITCH = 2.0
+
+
+def mim(d, x, y, w, l, strips=None):
+    """cap_mim_m3_1 of w x l um with capm's lower left corner at (x, y).
+
+    The bottom plate is met3 around capm. The top plate is taken up by met4 strips along y,
+    not a sheet, because Magic counts met4 over the bottom plate as wiring capacitance even
+    where capm lies between them. Returns the strips' x centres; each strip spans the capm
+    less 0.7 um at both ends.
+    """
+    d.box("capm", x, y, x + w, y + l)
+    d.box("met3", x - MIM_ENC, y - MIM_ENC, x + w + MIM_ENC, y + l + MIM_ENC)
+    if strips is None:
+        strips = max(1, round(w / 8.0))
+    xs = [snap(x + w / 2 + (k - (strips - 1) / 2) * w / strips) for k in range(strips)]
+    rows = max(1, int((l - 2.0) / MIM_VIA_PITCH) + 1)
+    first = y + l / 2 - (rows - 1) * MIM_VIA_PITCH / 2
+    for sx in xs:
+        d.box("met4", sx - MIM_STRIP / 2, y + 0.7, sx + MIM_STRIP / 2, y + l - 0.7)
+        for j in range(rows):
+            d.square("via3", sx, first + j * MIM_VIA_PITCH, VIA3)
+    return xs
