@@ -3,7 +3,7 @@
 # ==============================================================================
 CONFIG  := signoff/orrtrimwake.toml
 CONFIGS := signoff/orrtrimwake.toml signoff/vref.toml signoff/cref.toml signoff/enbuf.toml signoff/bias.toml \
-           signoff/passfet.toml signoff/fbdiv.toml
+           signoff/ea.toml signoff/passfet.toml signoff/fbdiv.toml
 PYTHON  ?= python3
 BENCHES := trim regulation wake stability psrr iq noise bias_start ref_start model
 
@@ -17,12 +17,13 @@ gmid:
 	$(PYTHON) gmid/build_tables.py --out build/gmid
 
 # drawn blocks, one script each
-DRAWN := vref cref enbuf bias passfet fbdiv
+DRAWN := vref cref enbuf bias ea passfet fbdiv
 
 .PHONY: layout
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/vref.gds: cells/vref_netlist.py
+build/gds/ea.gds: cells/ea.spice
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON) layout/$*.py --out $@

@@ -15,7 +15,10 @@ xpc   BC    IB   VDD   VDD  sky130_fd_pr__pfet_01v8     w=8  l=2    nf=2 ad=1.16
 * tail start delay
 * ~100 kOhm and 0.5 pF delay the tail's gate by ~80 ns, so the tail follows the bias cell's
 * start-up overshoot after BN and the input stays out of triode.
-xrt   IB    IBT  VSS        sky130_fd_pr__res_high_po  w=0.5 l=150
+* w=0.69 l=213 (was w=0.5 l=150, which Magic cannot draw: its xhrpoly widths are 0.35, 0.69,
+* 1.41, 2.85 and 5.73 um): the same 100.8 kOhm at tt, 111.6 / 89.4 kOhm at slow / fast
+* against 110.8 / 90.0. Drawn as four segments of l=53.25 in series.
+xrt   IB    IBT  VSS        sky130_fd_pr__res_high_po  w=0.69 l=213
 xct   IBT   VDD             sky130_fd_pr__cap_mim_m3_1 w=16  l=16
 
 * NMOS bias

@@ -435,13 +435,13 @@ MIM_STRIP = 0.6             # met4 strip over the top plate
 MIM_VIA_PITCH = 2.0
 
 
-def mim(d, x, y, w, l, strips=None):
+def mim(d, x, y, w, l, strips=None, bar=None):
     """cap_mim_m3_1 of w x l um with capm's lower left corner at (x, y).
 
     The bottom plate is met3 around capm. The top plate is taken up by met4 strips along y,
     not a sheet, because Magic counts met4 over the bottom plate as wiring capacitance even
-    where capm lies between them. Returns the strips' x centres; each strip spans the capm
-    less 0.7 um at both ends.
+    where capm lies between them. A met4 bar at height `bar` joins the strips if asked.
+    Returns the strips' x centres; each strip spans the capm less 0.7 um at both ends.
     """
     d.box("capm", x, y, x + w, y + l)
     d.box("met3", x - MIM_ENC, y - MIM_ENC, x + w + MIM_ENC, y + l + MIM_ENC)
@@ -454,4 +454,6 @@ def mim(d, x, y, w, l, strips=None):
         d.box("met4", sx - MIM_STRIP / 2, y + 0.7, sx + MIM_STRIP / 2, y + l - 0.7)
         for j in range(rows):
             d.square("via3", sx, first + j * MIM_VIA_PITCH, VIA3)
+    if bar is not None:
+        d.hwire("met4", xs[0], xs[-1], bar, MIM_STRIP)
     return xs
