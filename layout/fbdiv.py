@@ -13,7 +13,7 @@ from kit import MIM_CLEAR, MIM_ENC, MIM_STRIP, Drawing, mim, resistor, tap, via_
 # ------------------------------------------------------------------------------
 # Sizes, as in cells/fbdiv.spice
 # ------------------------------------------------------------------------------
-UNIT_W, UNIT_L = 2.85, 38.475
+UNIT_W, UNIT_L = 2.85, 34.0
 CFF_SIDE = 24.0
 
 # ------------------------------------------------------------------------------
@@ -62,10 +62,13 @@ def draw_divider(d):
         heads[p] = resistor(d, column_x(p), 0.0, UNIT_W, UNIT_L)
 
     # taps on VSS, joined over the top
-    # The strip's middle must fall on the grid, or the contacts round to uneven spacing.
+    # The strip's middle must fall on the grid, or the contacts round to uneven spacing, so
+    # its length is a whole number of 10 nm.
     left, right = column_x(0) - TAP_OFFSET, column_x(10) + TAP_OFFSET
+    bottom = LOW_HEAD - 1.0
+    top = bottom + round((HIGH_HEAD + 1.0 - bottom) / 0.01) * 0.01
     for x in (left, right):
-        box = tap(d, "psdm", x - 0.205, LOW_HEAD - 1.0, x + 0.205, HIGH_HEAD + 1.005)
+        box = tap(d, "psdm", x - 0.205, bottom, x + 0.205, top)
         d.box("met1", box[0], box[1], box[2], TRACK_VSS + 0.15)
         d.via1(x, TRACK_VSS)
     d.hwire("met2", left, right, TRACK_VSS, W_LINE)

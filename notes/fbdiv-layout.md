@@ -3,8 +3,8 @@
 ## 1. Unit resistor
 
 Magic's xhrpoly, the drawn res_high_po, takes only the widths 0.35, 0.69, 1.41, 2.85 and
-5.73 um, so the schematic's w=2 l=27 unit cannot be drawn. The unit is now w=2.85 l=38.475, the
-same 13.5 squares at twice the area. The ratio stays exactly 5/9, because all nine units are
+5.73 um, so the schematic's w=2 l=27 unit cannot be drawn. The unit was first drawn as
+w=2.85 l=38.475, the same 13.5 squares at twice the area, and is now w=2.85 l=34 (section 4). The ratio stays exactly 5/9, because all nine units are
 equal. The two candidates are compared below (tt, 27 C, generic res_high_po model).
 
 | unit | squares | area | resistance | body mismatch, one sigma |
@@ -21,8 +21,8 @@ earlier units in the schematic.
 
 ## 2. Floorplan
 
-layout/fbdiv.py draws the cell into build/gds/fbdiv.gds. The cell is 74.64 x 49.74 um
-(3,712 um2), with its origin at the lower left corner.
+layout/fbdiv.py draws the cell into build/gds/fbdiv.gds. The cell is 74.64 x 45.26 um
+(3,378 um2), with its origin at the lower left corner.
 
 The eleven units stand as vertical columns at a pitch of 4.05 um. Columns 0 and 10 are dummies
 with both heads on VSS. R2 takes the odd columns 1, 3, 5, 7 and 9, and R1 the even columns 2, 4,
@@ -53,15 +53,25 @@ VOUT, 1.2 V * (5/9 / (FB/VOUT) - 1). The row ratio_error takes 30 fixed-seed mis
 every corner and bounds the mean plus or minus three sigma to 5 mV, half a trim step. Its figures
 are listed below.
 
-| corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | bleed |
+| corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | bleed, sample 1 |
 |---|---|---|---|---|---|
-| tt | 0.067 mV | 0.935 mV | -2.74 mV | 2.87 mV | 29.41-29.50 uA |
-| slow | 0.067 mV | 0.936 mV | -2.74 mV | 2.87 mV | 26.27-26.35 uA |
-| fast | 0.068 mV | 0.936 mV | -2.74 mV | 2.88 mV | 33.56-33.67 uA |
+| tt | 0.073 mV | 1.006 mV | -2.95 mV | 3.09 mV | 33.2 uA |
+| slow | 0.073 mV | 1.007 mV | -2.95 mV | 3.09 mV | 29.7 uA |
+| fast | 0.073 mV | 1.007 mV | -2.95 mV | 3.09 mV | 37.9 uA |
+
+## 4. Unit length and the loop's margin at no load
+
+With every block drawn and extracted, the stability bench at fast gave 43.7 degrees of phase
+margin at 0 mA with the 38.475 um units (29.5 uA of bleed at tt), under the 45 degrees aimed at
+there (notes/no-load-margin.md). The wider pass device and the wiring of the drawn blocks took
+about 1.5 degrees. Scratch copies at fast gave 44.9 degrees with 36 um units, 44.8 degrees with
+Cc's twin at 28 um, and 46.0 degrees with 34 um units, which were kept. The bleed rises by 3.8 uA
+at tt, and the ratio's spread by 7%.
 
 ## Design failures
 
 **Contacts of a tap strip at uneven spacing.** The first drawing failed mcon.2 (188 places in
 Magic) and ct.1_b and ct.2 in KLayout, along both tap strips. The strip's middle fell on half the
 0.005 um grid, so the contact centres did too, and rounding put some neighbours 0.185 um apart
-and merged others. Fix: the strip's ends were moved by 5 nm so that its middle lies on the grid.
+and merged others. Fix: the strip's length is a whole number of 10 nm, so that its middle lies
+on the grid for any unit length.
