@@ -35,7 +35,7 @@ vbias_supply vdd    vdd_bias dc 0
 * estimated wire loads of the top level
 cw_vref vref   0      20f
 cw_fb   fb     0      10f
-cw_gate gate   0      40f
+cw_gate gate   0      20f
 cw_eni  eni    0      15f
 cw_enbi enbi   0      15f
 

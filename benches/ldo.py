@@ -21,6 +21,11 @@ REPEAT_TOLERANCE = 10e-6
 # and with Sparse's default threshold (1e-3) the round-off on them kept code 3 from converging.
 PIVOTING = "option pivrel=1"
 
+# KLU, since with every block extracted Sparse found no operating point at one code of two mismatch
+# samples at slow (its transient op then settled in the bias cell's zero-current state). The noise
+# benches keep Sparse, because KLU breaks .noise.
+SOLVER = ".options klu\n"
+
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"unable to open|could not find a valid modelname|singular matrix|iteration limit reached|"
                      r"transient op finished")
@@ -82,10 +87,10 @@ xea      vdd 0 eni enbi ib {amplifier_input} vref gate vout ea
 xpass    vdd 0 eni enbi gate vout passfet
 xfb      vout fb 0 fbdiv
 
-* estimated wire loads of the top level
+* estimated wire loads between the blocks, as in the top level
 cw_vref  vref   0      20f
 cw_fb    fb     0      10f
-cw_gate  gate   0      40f
+cw_gate  gate   0      20f
 cw_eni   eni    0      15f
 cw_enbi  enbi   0      15f
 """
@@ -93,7 +98,7 @@ cw_enbi  enbi   0      15f
 
 def netlist(run):
     """The macro, its load and its drivers; identical text in every run of a bench."""
-    return includes(run) + f"""
+    return includes(run) + SOLVER + f"""
 * supply and enable
 vdd   vdd   0 dc {run.vdd}
 ven   en_in 0 dc 0 pwl(0 0 1u 0 1.001u {run.vdd})
@@ -107,7 +112,7 @@ rload vout 0 1e12
 """
 
 
-def quiet_netlist(run, options=""):
+def quiet_netlist(run, options=SOLVER):
     """The macro from quiet sources, with an AC unit on the supply, for the small-signal benches."""
     return includes(run) + options + f"""
 * supply with an AC unit; EN from a quiet level

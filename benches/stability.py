@@ -15,7 +15,7 @@ SETTLE_BAND = 0.01
 
 
 def circuit(run):
-    return ldo.includes(run) + f"""
+    return ldo.includes(run) + ldo.SOLVER + f"""
 * supply and enable
 vdd      vdd    0      dc {run.vdd}
 ven      en_in  0      dc 0

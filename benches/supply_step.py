@@ -11,7 +11,7 @@ LOW, HIGH = 1.6, 1.95
 
 
 def circuit(run):
-    return ldo.includes(run) + f"""
+    return ldo.includes(run) + ldo.SOLVER + f"""
 * macro supply: 1.6 V, then 1.95 V in 1 us, at every corner
 vdd   vdd   0 dc {run.vdd} pwl(0 {LOW} {STEP_AT} {LOW} {STEP_AT + STEP_RISE} {HIGH})
 

@@ -42,3 +42,15 @@ listed below for the old load and the amplifier itself.
 
 The VDD ramp runs from 0 to the corner's supply in 10 us, and its time counts from the start of
 the ramp. The bias starts in every case (bias_start.started = 1).
+
+## Solver with every block extracted
+
+With every block drawn and extracted, the whole sign-off run on b33cf34 lost two of the 60
+trim searches at slow (samples 1 and 19): at one code Sparse found no operating point after
+gmin and source stepping, and ngspice's transient op then settled in the bias cell's
+zero-current state (VOUT -0.98 V at 1 mA), which the bench refuses. The same decks converged
+at every code with KLU, and at code 8 the two solvers agree within 20 uV. Nodesets on the bias
+nodes and VOUT, finer gmin steps, more iterations and other pivot thresholds did not help.
+Fix: the command benches run on KLU (`.options klu`), except the noise and model benches,
+whose .noise needs Sparse. The sf crossing (section 6 of notes/crossings.md) was converged on
+Sparse and has not been run on KLU.
