@@ -32,9 +32,10 @@ xinn  FOLDN VREF TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=32 l=2    nf=4 ad=4.64
 
 * kick dummy on VREF
 * Its channel collapses as ENBI falls, against the input's settled charge (0.2-0.6 mV on VREF).
-* The dummy steps at the edge and the input only as FB nears VREF, so W=0.6 splits the two;
-* W=1 cancels the settled part but steps -0.6 mV at fast first.
-xdum  ENBI  VREF ENBI  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2   nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* The dummy steps at the edge and the input only as FB nears VREF, so W=0.8 splits the two
+* on the drawn amplifier (+0.34 / +0.35 / -0.47 mV at tt / slow / fast). W=0.6 left +0.52 mV
+* at fast once drawn, and W=1 steps -0.57 mV at fast first.
+xdum  ENBI  VREF ENBI  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.8 l=2   nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * folding sinks
 xnsp  FOLDP BN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=8  l=8    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 8 uA, 4 uA left per cascode branch

@@ -77,7 +77,7 @@ def one_block(gds, out):
 
 def all_blocks(folder, out):
     """Every drawn block in one row at one scale, each with its size."""
-    figure, axes = plt.subplots(figsize=(9.0, 4.2), dpi=110)
+    figure, axes = plt.subplots(figsize=(9.0, 3.0), dpi=110)
     handles, x, top = {}, 0.0, 0.0
     for block in BLOCKS:
         by_layer, ((x0, y0), (x1, y1)) = shapes_of(Path(folder) / f"{block}.gds")

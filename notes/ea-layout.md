@@ -133,3 +133,12 @@ first strip broke met4.2; the lines now run on to the middle of the capacitor's 
 - No LEF; the pins sit on the edges named above.
 - The extraction holds no junction to the n-wells beyond Magic's, and the MIM strips'
   capacitance to the bottom plates is Magic's, as above.
+
+## Enable kick once drawn
+
+The sign-off run on 3e26ec4, with every block extracted, printed a VREF kick after enable of
++0.40 / +0.37 / +0.52 mV at tt / slow / fast (bench wake), against the schematic's -0.20 /
++0.17 / -0.35 mV and the plan's 0.5 mV. The drawn pair's gate-to-drain wiring (2.4 fF from
+VREF to FOLDN) adds to the input's settled charge, which the kick dummy has to cancel. Scratch
+copies gave +0.34 / +0.35 / -0.47 mV with the dummy at W=0.8, and +0.34 / +0.33 / -0.57 mV
+at W=1. Fix: the dummy is W=0.8.
