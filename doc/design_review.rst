@@ -256,3 +256,61 @@ the reference cell's extraction at slow in scratch decks. Its findings are liste
        sf the psrr bench gives 35.23 dB at code 0, and a 40-80 s transient op agrees with every
        operating point within 0.1 mV.
      - notes/crossings.md, run once outside CI.
+
+5. Every block drawn
+====================
+
+The changes made when the six other blocks were drawn and their extractions returned to every
+bench are listed below, each with the run or test that covers it. Every figure comes from the
+sign-off run on 6ef2ef6 (``make signoff``, every configuration, every block extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - #
+     - item
+     - change
+     - covered by
+   * - D1
+     - Output noise 155.5 uVrms at tt against the 150 uVrms stretch row.
+     - The cascode bias's noise moved the fold node that carries Cc. A 2.05 pF twin of Cc on
+       the other fold node returns the same current through the load mirror, which cancels it
+       (notes/loop-noise.md).
+     - Row noise: 106.5 uVrms at tt. Phase margin at 0 mA 46.4 degrees at fast (aim 45).
+   * - D2
+     - One layout module for the kit's rules and device shapes.
+     - layout/kit.py holds the rules, MOS strips, taps, vias, the res_high_po resistor and the
+       MIM unit; layout/vref.py kept only its placement and wiring and drew the same shapes.
+     - The GDS of vref compared shape by shape before and after the move (scratch check, not
+       in CI); signoff/vref.toml passes drc and lvs.
+   * - D3
+     - Six blocks drawn, each with its own configuration and row.
+     - cref, enbuf, bias, ea, passfet and fbdiv, one script each. Sizes changed only where
+       Magic cannot draw them (resistor widths) or where a drawn figure moved (D5).
+     - SIGNOFF PASS of signoff/cref.toml, enbuf.toml, bias.toml, ea.toml, passfet.toml and
+       fbdiv.toml: drc, lvs, pex and the block's row at three corners.
+   * - D4
+     - Every row met again with every block extracted.
+     - Each drawn block has its layout key in signoff/orrtrimwake.toml, and the top level keeps
+       only the wire loads between the blocks. The command benches run on KLU, because Sparse
+       lost one code of two trim searches at slow (notes/loop-benches-trimmed.md).
+     - Every row of signoff/orrtrimwake.toml is met but the open ones (ref_settle,
+       ref_settle_mc, syn_*), as before.
+   * - D5
+     - Figures that moved once drawn.
+     - cref units 31 um (20.9 pF at the low-cap corner); pass device W=660 for its drive with
+       the drawn source and drain resistance; divider units 34 um for 45 degrees at 0 mA; kick
+       dummy W=0.8 for the enable kick within 0.5 mV; bias resistor in three segments in both
+       netlists (notes/cref-layout.md, passfet-layout.md, fbdiv-layout.md, ea-layout.md,
+       bias-layout.md).
+     - Rows hold_capacitance (20.9 pF), full_load_drive (459 mV), output_current (1.58 uA at
+       slow); stability bench at 0 mA; wake bench vref_kick_mv (-0.47 mV at fast).
+   * - D6
+     - A planted layout fault in a new block; the faults before it still caught.
+     - divider_open_join leaves a join of the divider's upper resistor out of the drawing.
+       cc_to_gate and divider_unit_shorted now change the drawing and the schematic alike, so
+       LVS matches and the row catches them.
+     - divider_open_join fails lvs of fbdiv; cc_to_gate fails psrr_100k (21.4 dB at slow);
+       divider_unit_shorted fails trim_residual (108 mV at fast); ready_kept_on_trim fails
+       logic_bench; no_deep_nwell fails lvs of vref.
