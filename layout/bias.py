@@ -2,14 +2,13 @@
 # ==============================================================================
 # bias.py  drawn beta-multiplier bias cell, written as GDS
 # ==============================================================================
-import argparse
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 from kit import (END_TERM, MID_TERM, PC_PDIFF, VIA3, Drawing, Mos, resistor, strip_to,  # noqa: E402
-                 tap, via_stack, write)
+                 tap, via_stack, run)
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -265,12 +264,5 @@ def build():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write the bias cell's layout as GDS.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "bias.gds"))
-    args = parser.parse_args()
-    write(build(), args.out)
-
-
 if __name__ == "__main__":
-    main()
+    run(build, "bias", "Write the bias cell's layout as GDS.")

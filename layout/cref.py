@@ -2,13 +2,12 @@
 # ==============================================================================
 # cref.py  drawn reference hold capacitor, written as GDS
 # ==============================================================================
-import argparse
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-from kit import MIM_ENC, MIM_STRIP, Drawing, mim, tap, write  # noqa: E402
+from kit import MIM_ENC, MIM_STRIP, Drawing, mim, tap, run  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -56,12 +55,5 @@ def build():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write the reference hold capacitor's layout as GDS.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "cref.gds"))
-    args = parser.parse_args()
-    write(build(), args.out)
-
-
 if __name__ == "__main__":
-    main()
+    run(build, "cref", "Write the reference hold capacitor's layout as GDS.")

@@ -11,7 +11,6 @@ the NMOS (bias diode, folding sinks in common centroid, cascodes, holds), the up
 devices and the capacitor column on the right (Cb, Cc, Cd); the tail's capacitor lies over
 the bias mirror.
 """
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -19,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 from kit import (HIPO_HEAD, LICON, MIM_CLEAR, MIM_ENC, PC_DIFF, PC_PDIFF, Drawing, Mos,  # noqa: E402
-                 mim, resistor, strip_to, tap, via_stack, write)
+                 mim, resistor, strip_to, tap, via_stack, run)
 
 SCHEMATIC = ROOT / "cells" / "ea.spice"
 
@@ -627,12 +626,5 @@ def build():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write the error amplifier's layout as GDS.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "ea.gds"))
-    args = parser.parse_args()
-    write(build(), args.out)
-
-
 if __name__ == "__main__":
-    main()
+    run(build, "ea", "Write the error amplifier's layout as GDS.")

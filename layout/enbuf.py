@@ -2,13 +2,12 @@
 # ==============================================================================
 # enbuf.py  drawn enable buffer, written as GDS
 # ==============================================================================
-import argparse
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-from kit import END_TERM, Drawing, Mos, strip_to, tap, write  # noqa: E402
+from kit import END_TERM, Drawing, Mos, strip_to, tap, run  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -91,12 +90,5 @@ def build():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write the enable buffer's layout as GDS.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "enbuf.gds"))
-    args = parser.parse_args()
-    write(build(), args.out)
-
-
 if __name__ == "__main__":
-    main()
+    run(build, "enbuf", "Write the enable buffer's layout as GDS.")

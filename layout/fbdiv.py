@@ -2,13 +2,12 @@
 # ==============================================================================
 # fbdiv.py  drawn feedback divider and feed-forward capacitor, written as GDS
 # ==============================================================================
-import argparse
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-from kit import MIM_CLEAR, MIM_ENC, MIM_STRIP, Drawing, mim, resistor, tap, via_stack, write  # noqa: E402
+from kit import MIM_CLEAR, MIM_ENC, MIM_STRIP, Drawing, mim, resistor, tap, via_stack, run  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Sizes, as in cells/fbdiv.spice
@@ -133,12 +132,5 @@ def build():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write the feedback divider's layout as GDS.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "fbdiv.gds"))
-    args = parser.parse_args()
-    write(build(), args.out)
-
-
 if __name__ == "__main__":
-    main()
+    run(build, "fbdiv", "Write the feedback divider's layout as GDS.")

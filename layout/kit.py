@@ -1,7 +1,9 @@
 # ==============================================================================
 # kit.py  sky130 rules and device shapes shared by every block
 # ==============================================================================
+import argparse
 from collections import defaultdict
+from pathlib import Path
 
 import gdstk
 
@@ -363,10 +365,16 @@ def ring(d, implant, x0, y0, x1, y1, width, metal_sides=False):
 # ------------------------------------------------------------------------------
 def write(drawing, out):
     """Writes the drawing as one GDS file, its folder made if needed."""
-    from pathlib import Path
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.library().write_gds(str(out))
+
+
+def run(build, name, description):
+    """Command line of a block's script: --out, by default build/gds/NAME.gds."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "build" / "gds" / f"{name}.gds"))
+    write(build(), parser.parse_args().out)
 
 
 # ------------------------------------------------------------------------------

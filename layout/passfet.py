@@ -2,13 +2,12 @@
 # ==============================================================================
 # passfet.py  drawn pass device and power-down clamps, written as GDS
 # ==============================================================================
-import argparse
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-from kit import LICON, PC_PDIFF, Drawing, Mos, strip_to, tap, write  # noqa: E402
+from kit import LICON, PC_PDIFF, Drawing, Mos, strip_to, tap, run  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Sizes, as in cells/passfet.spice
@@ -136,12 +135,5 @@ def build():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write the pass device's layout as GDS.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "passfet.gds"))
-    args = parser.parse_args()
-    write(build(), args.out)
-
-
 if __name__ == "__main__":
-    main()
+    run(build, "passfet", "Write the pass device's layout as GDS.")

@@ -2,7 +2,6 @@
 # ==============================================================================
 # vref.py  drawn reference core, written as GDS
 # ==============================================================================
-import argparse
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT / "cells"))
 sys.path.insert(0, str(ROOT / "layout"))
 import vref_netlist as sizes  # noqa: E402
 from kit import (END_TERM, LICON, MID_TERM, PC_DIFF, PC_PDIFF, VIA3, Drawing, Mos, ring,  # noqa: E402
-                 strip_to, tap, via_stack, write)
+                 strip_to, tap, via_stack, run)
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -536,12 +535,5 @@ def build():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write the reference core's layout as GDS.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "vref.gds"))
-    args = parser.parse_args()
-    write(build(), args.out)
-
-
 if __name__ == "__main__":
-    main()
+    run(build, "vref", "Write the reference core's layout as GDS.")
