@@ -2,8 +2,8 @@
 # Makefile  orrtrimwake build, typical run and sign-off
 # ==============================================================================
 CONFIG  := signoff/orrtrimwake.toml
-CONFIGS := signoff/orrtrimwake.toml signoff/vref.toml signoff/cref.toml signoff/enbuf.toml signoff/bias.toml \
-           signoff/ea.toml signoff/passfet.toml signoff/fbdiv.toml
+# every configuration in signoff/; *.limits.toml files are only included by them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 BENCHES := trim regulation wake stability psrr iq noise bias_start ref_start model
 

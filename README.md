@@ -236,7 +236,7 @@ The source tree is laid out as follows.
 | flow/ | the OpenROAD flow configuration of trimreg on sky130hd |
 | layout/ | kit.py, the kit's rules and device shapes; one gdstk script a block (vref.py, cref.py, enbuf.py, bias.py, ea.py, passfet.py, fbdiv.py); plot.py, which draws their pictures |
 | gmid/ | the script that builds gm/ID tables from the kit's models (`make gmid`, into build/gmid/) |
-| signoff/ | the sign-off configurations (orrtrimwake.toml, and one a drawn block sharing block.toml), the locked limits and the open list |
+| signoff/ | the sign-off configurations (orrtrimwake.toml, and one a drawn block, whose kind, kit and corners are in block.limits.toml), the locked limits and the open list |
 | tests/ | pytest cases; inputs written for them in tests/cases/; planted faults in tests/faults/ |
 | doc/ | the datasheet (datasheet.rst), the design review table (design_review.rst), the plots and plots.py, which draws them from a sign-off run |
 | notes/ | design failures met, with cause and fix, and the first measurement |
