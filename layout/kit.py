@@ -358,9 +358,6 @@ def ring(d, implant, x0, y0, x1, y1, width, metal_sides=False):
 
 
 # ------------------------------------------------------------------------------
-
-
-# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 def write(drawing, out):
@@ -437,7 +434,6 @@ def resistor(d, x, y, w, l, vertical=True):
 # MIM capacitor
 # ------------------------------------------------------------------------------
 MIM_ENC = 0.14              # met3 around capm, capm around via3
-MIM_SPACE = 0.84            # capm to capm
 MIM_CLEAR = 1.34            # capm to unrelated met3
 MIM_STRIP = 0.6             # met4 strip over the top plate
 MIM_VIA_PITCH = 2.0

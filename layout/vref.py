@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
 sys.path.insert(0, str(ROOT / "layout"))
 import vref_netlist as sizes  # noqa: E402
-from kit import (END_TERM, LICON, MID_TERM, PC_DIFF, PC_PDIFF, VIA3, Drawing, Mos, ring,  # noqa: E402
+from kit import (END_TERM, LICON, MID_TERM, PC_DIFF, PC_PDIFF, Drawing, Mos, mim, ring,  # noqa: E402
                  strip_to, tap, via_stack, run)
 
 # ------------------------------------------------------------------------------
@@ -438,17 +438,9 @@ def draw_kick(d):
 
 def draw_hold(d, pw_join):
     side = sizes.HOLD_SIDE
-    d.box("capm", CAP_X, CAP_Y, CAP_X + side, CAP_Y + side)
-    # Top plate contacted by met4 strips, not a sheet: Magic counts met4 over the bottom
-    # plate as wiring capacitance even where capm lies between them (134 fF as a sheet).
-    rows = int((side - 2.0) / 2.0) + 1
     x, y0, y1 = pw_join
     y = (y0 + y1) / 2
-    strips = [CAP_X + 4.0 + 8.0 * k for k in range(int(side / 8.0))]
-    for sx in strips:
-        d.box("met4", sx - 0.3, CAP_Y + 0.7, sx + 0.3, CAP_Y + side - 0.7)
-        for j in range(rows):
-            d.square("via3", sx, CAP_Y + 1.0 + 2.0 * j, VIA3)
+    strips = mim(d, CAP_X, CAP_Y, side, side)
     d.hwire("met4", strips[0], x, y, 0.5)
     # bottom plate on VSS, widened over the ladder to reach the shield
     d.box("met3", SHIELD_X - 0.3, CAP_Y - 0.14, CAP_X + side + 0.14, CAP_Y + side + 0.14)
