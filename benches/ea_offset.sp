@@ -17,7 +17,7 @@ ib       ib       0        2u
 
 * amplifier and the loop
 xdut     vdd      0        eni      enbi     ib       vout     vref     gate     vout     ea
-xpass    vout     gate     vdd      vdd      sky130_fd_pr__pfet_01v8 w=620 l=0.19 nf=62 ad=89.9 as=92.8 pd=637.98 ps=658.56
+xpass    vout     gate     vdd      vdd      sky130_fd_pr__pfet_01v8 w=660 l=0.19 nf=66 ad=95.7 as=98.6 pd=679.14 ps=699.72
 iload    vout     0        1m
 
 .control

@@ -85,14 +85,15 @@ Strips at 4 um pitch gave 62 and 55 fF; 8 um gives the numbers above.
 ## The row: input offset
 
 benches/ea_offset.sp closes the amplifier in a unity-feedback DC loop around a bench-only
-pass PMOS (the passfet's w=620 l=0.19), FB on VOUT, VREF = 0.67 V, IB = 2 uA ideal, 1 mA
+pass PMOS (the passfet's w=660 l=0.19), FB on VOUT, VREF = 0.67 V, IB = 2 uA ideal, 1 mA
 load, and prints offset_mv = FB - VREF (also gate_v and supply_ua for reading). ngspice's
 transient fallback for the operating point is turned off (optran with step 0), and a failed
 op sets sim_status, on which the deck prints no figure; tried with the op forced to fail
 (itl1=3, no stepping): "no operating point", and signoff voided the run.
 
 The row takes 60 fixed-seed samples at tt, slow and fast and holds mean -/+ 3 sigma within
--/+8 mV (the reasons are in its about). `signoff run signoff/ea.toml`, drawn and extracted:
+-/+8 mV (the reasons are in its about). `signoff run signoff/ea.toml`, drawn and extracted, with
+the bench's pass device at w=620 (w=660 moved each figure below by less than 0.01 mV):
 
 | corner | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
