@@ -7,8 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-from kit import (END_TERM, MID_TERM, PC_PDIFF, VIA3, Drawing, Mos, resistor, strip_to,  # noqa: E402
-                 tap, via_stack, run)
+from kit import (END_TERM, MID_TERM, PC_PDIFF, VIA3, Drawing, Mos, centre, resistor,  # noqa: E402
+                 strip_to, tap, via_stack, run)
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -46,10 +46,6 @@ LEFT, RIGHT = -0.5, 48.4
 VSS_RIGHT = 51.0
 W_LINE = 0.3
 W_RAIL = 0.5
-
-
-def centre(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
 def hop(d, x, y, track, width=W_LINE):

@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 from kit import (HIPO_HEAD, LICON, MIM_CLEAR, MIM_ENC, PC_DIFF, PC_PDIFF, Drawing, Mos,  # noqa: E402
-                 mim, resistor, strip_to, tap, via_stack, run)
+                 centre, mim, resistor, strip_to, tap, via_stack, run)
 
 SCHEMATIC = ROOT / "cells" / "ea.spice"
 
@@ -378,10 +378,6 @@ def upright(d, kind, x, y, name):
     mos = Mos(d, kind, x, y, w, l, "cc", vertical=True)
     pad = mos.gate_pad(0, "lo", PC_PDIFF if kind[0] == "p" else PC_DIFF)
     return mos.boxes[0], mos.boxes[1], pad
-
-
-def centre(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
 def met1_up(d, box, y, width=0.23):

@@ -327,6 +327,11 @@ def tap(d, kind, x0, y0, x1, y1, metal=True):
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
+def centre(box):
+    """Middle of a box (x0, y0, x1, y1)."""
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
 def via_stack(d, x, y, bottom, top):
     """Vias from metal `bottom` up to metal `top` (1..4) at one point."""
     for level in range(bottom, top):
