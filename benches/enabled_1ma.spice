@@ -1,8 +1,9 @@
 * ==============================================================================
-* enabled_1ma.spice  macro enabled at code 8, 1 mA and 100 pF
+* enabled_1ma.spice  one rail enabled at code 8, 1 mA and 100 pF
 * ==============================================================================
-.include ../top/orrtrimwake.spice
+.include ../top/rail.spice
 .include fixture.spice
+.include wire_loads.spice
 
 * supply with an AC source for rejection and noise; EN and TRIM from quiet levels
 vdd   vdd   0 dc {vdd} ac 1
@@ -16,7 +17,8 @@ rt1   trim1 0 10k
 rt2   trim2 0 10k
 rt3   t3_in trim3 10k
 
-* macro and load
-xdut  vdd 0 en trim0 trim1 trim2 trim3 vout orrtrimwake
+* rail, wire loads and load
+xdut  vdd 0 en trim0 trim1 trim2 trim3 vout rail
+xwires xdut.vref xdut.fb xdut.gate xdut.eni xdut.enbi 0 wire_loads
 xcl   vout 0 load_cap
 iload vout 0 dc 1m

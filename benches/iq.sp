@@ -1,36 +1,25 @@
-* orrtrimwake iq: power-down and no-load quiescent supply current
+* orrtrimwake iq: power-down and no-load quiescent current of the RF rail
 * ==============================================================================
-* iq.sp  supply current in power-down and active at no load
+* iq.sp  supply current, both down, RF rail on, both on
 * ==============================================================================
-.include ../top/orrtrimwake.spice
-.include fixture.spice
+.param first_rf = 1
+.include iq_macro.spice
 
-* supplies: the macro alone on vdd, the drivers on their own
-vdd   vdd   0 dc {vdd}
-vdrv  vdrv  0 dc {vdd}
-ven   en_in 0 dc 0 pwl(0 0 50u 0 50.001u {vdd})
-xen   vdrv 0 en_in en en_driver
-
-* code 8 through 10 kOhm
-vt3   t3_in 0 dc {vdd}
-rt0   trim0 0 10k
-rt1   trim1 0 10k
-rt2   trim2 0 10k
-rt3   t3_in trim3 10k
-
-xdut  vdd 0 en trim0 trim1 trim2 trim3 vout orrtrimwake
-xcl   vout 0 load_cap
-
-* power-down from the settled operating point, then enabled with no load
+* both down, then the RF rail alone at no load, then both
 .control
-save i(vdd) v(vout)
-tran 10n 120u 0 20n
-meas tran ipd_avg avg i(vdd) from=10u to=45u
-meas tran iq_avg avg i(vdd) from=100u to=120u
-meas tran vout_on find v(vout) at=120u
-let ipd_na = -ipd_avg*1e9
-let iq_ua = -iq_avg*1e6
+save i(vdd) v(vout) v(vout_syn)
+tran 10n 200u 0 20n
+meas tran ipd_avg  avg i(vdd) from=10u  to=45u
+meas tran iq_avg   avg i(vdd) from=100u to=120u
+meas tran both_avg avg i(vdd) from=180u to=200u
+meas tran off_max  max v(vout_syn) from=50u to=120u
+let ipd_na       = -ipd_avg*1e9
+let iq_ua        = -iq_avg*1e6
+let iq_both_ua   = -both_avg*1e6
+let vout_off_mv  = off_max*1e3
 print ipd_na
 print iq_ua
+print iq_both_ua
+print vout_off_mv
 .endc
 .end

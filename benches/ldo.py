@@ -2,11 +2,12 @@
 # ldo.py  netlists, ngspice runs and trim search of the command benches
 # ==============================================================================
 
+import argparse
 import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from benches.measure import MeasureError, read_values
@@ -35,6 +36,39 @@ class BenchError(RuntimeError):
     """A run that gives no figure: ngspice failed, or its output was not what was asked for."""
 
 
+# ==============================================================================
+# Rails
+# ==============================================================================
+@dataclass(frozen=True)
+class Rail:
+    """One rail of the macro: its instance, the suffix of its pins and bench sources, and its seed offset."""
+    name: str
+    instance: str
+    suffix: str
+    seed_offset: int
+
+
+# The two rails of one die draw independent mismatch. A one-rail bench of the synthesizer's rail
+# adds 1000 to the sample's seed, so its draws are never those of the RF rail's bench.
+RAILS = {
+    "rf":  Rail("rf",  "xrf",  "",     0),
+    "syn": Rail("syn", "xsyn", "_syn", 1000),
+}
+
+
+def other(rail):
+    return RAILS["syn" if rail.name == "rf" else "rf"]
+
+
+def rail_from_arguments(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rail", choices=sorted(RAILS), default="rf")
+    try:
+        return RAILS[parser.parse_args(arguments).rail]
+    except SystemExit:
+        raise BenchError(f"unreadable arguments: {arguments if arguments is not None else sys.argv[1:]}") from None
+
+
 @dataclass(frozen=True)
 class Run:
     header: Path
@@ -43,25 +77,60 @@ class Run:
     vdd: float
     temp: float
     corner: str
+    seed: int | None = None
+    rail: Rail = field(default=RAILS["rf"])
 
     @classmethod
-    def from_environment(cls):
+    def from_environment(cls, arguments=None):
         names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise BenchError(f"run under signoff: {', '.join(missing)} not set")
         values = {name: os.environ[name] for name in names}
+        # empty at a nominal run, a whole number at a mismatch sample
+        seed = os.environ.get("SIGNOFF_SEED", "")
+        if seed and not seed.isdigit():
+            raise BenchError(f"SIGNOFF_SEED = {seed!r} is not a whole number")
         return cls(Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"]), Path(values["SIGNOFF_DIR"]),
-                   float(values["SIGNOFF_VDD"]), float(values["SIGNOFF_TEMP"]), values["SIGNOFF_CORNER"])
+                   float(values["SIGNOFF_VDD"]), float(values["SIGNOFF_TEMP"]), values["SIGNOFF_CORNER"],
+                   int(seed) if seed else None, rail_from_arguments(arguments))
+
+
+SEED_OPTION = re.compile(r"(?im)^(\.options?\b.*?\bseed\s*=\s*)(\d+)")
+
+
+def rail_header(run):
+    """The corner's header; a mismatch sample of the synthesizer's rail gets its own seed in a copy.
+
+    ngspice takes the first seed option of a deck and ignores later ones, so the copy changes the
+    header's own line rather than adding one.
+    """
+    if run.seed is None or not run.rail.seed_offset:
+        return run.header
+    text = run.header.read_text()
+    found = SEED_OPTION.findall(text)
+    if len(found) != 1 or int(found[0][1]) != run.seed:
+        raise BenchError(f"{run.header}: expected one seed option of {run.seed}, found {[int(f[1]) for f in found]}")
+    header = run.folder / f"header_{run.rail.name}.spice"
+    header.write_text(SEED_OPTION.sub(lambda match: f"{match.group(1)}{run.seed + run.rail.seed_offset}", text))
+    return header
 
 
 def includes(run):
+    """Models, cells, top level and fixtures."""
     return f"""\
-.include "{run.header}"
+.include "{rail_header(run)}"
 .include "{run.netlist}"
 .include "{ROOT}/top/orrtrimwake.spice"
 .include "{ROOT}/benches/fixture.spice"
+.include "{ROOT}/benches/wire_loads.spice"
 """
+
+
+def wire_loads(prefix, name="xwires"):
+    """The estimated wire loads of one rail, on its inner nets below the instance path prefix."""
+    nets = " ".join(f"{prefix}.{net}" for net in ("vref", "fb", "gate", "eni", "enbi"))
+    return f"{name} {nets} 0 wire_loads\n"
 
 
 TRIM_PINS = """
@@ -78,64 +147,83 @@ rt3   t3_in trim3 10k
 
 
 def loop_blocks(amplifier_input="fb"):
-    """The enabled blocks and the top level's wire loads; amplifier_input is the net of the ea's FB pin."""
+    """The enabled blocks of one rail and their wire loads; amplifier_input is the net of the ea's FB pin."""
     return f"""
-* blocks of the loop as in the top level
+* blocks of the loop as in the rail
 xenbuf   vdd 0 en eni enbi enbuf
 xbias    vdd 0 eni enbi ib bias
 xea      vdd 0 eni enbi ib {amplifier_input} vref gate vout ea
 xpass    vdd 0 eni enbi gate vout passfet
 xfb      vout fb 0 fbdiv
+xwires   vref fb gate eni enbi 0 wire_loads
+"""
 
-* estimated wire loads between the blocks, as in the top level
-cw_vref  vref   0      20f
-cw_fb    fb     0      10f
-cw_gate  gate   0      20f
-cw_eni   eni    0      15f
-cw_enbi  enbi   0      15f
+
+RAIL_UNDER_TEST = """
+* one rail and its load
+xdut  vdd 0 en trim0 trim1 trim2 trim3 vout rail
+""" + wire_loads("xdut") + """xcl   vout 0 load_cap
+iload vout 0 dc 0
 """
 
 
 def netlist(run):
-    """The macro, its load and its drivers; identical text in every run of a bench."""
+    """One rail, its load and its drivers; identical text in every run of a bench."""
     return includes(run) + SOLVER + f"""
 * supply and enable
 vdd   vdd   0 dc {run.vdd}
 ven   en_in 0 dc 0 pwl(0 0 1u 0 1.001u {run.vdd})
 xen   vdd 0 en_in en en_driver
-""" + TRIM_PINS + """
-* macro and load
-xdut  vdd 0 en trim0 trim1 trim2 trim3 vout orrtrimwake
-xcl   vout 0 load_cap
-iload vout 0 dc 0
-rload vout 0 1e12
+""" + TRIM_PINS + RAIL_UNDER_TEST + """rload vout 0 1e12
 """
 
 
 def quiet_netlist(run, options=SOLVER):
-    """The macro from quiet sources, with an AC unit on the supply, for the small-signal benches."""
+    """One rail from quiet sources, with an AC unit on the supply, for the small-signal benches."""
     return includes(run) + options + f"""
 * supply with an AC unit; EN from a quiet level
 vdd   vdd   0 dc {run.vdd} ac 1
 ven   en_in 0 dc 0
 ren   en_in en 1k
-""" + TRIM_PINS + """
-* macro and load
-xdut  vdd 0 en trim0 trim1 trim2 trim3 vout orrtrimwake
-xcl   vout 0 load_cap
-iload vout 0 dc 0
+""" + TRIM_PINS + RAIL_UNDER_TEST
+
+
+def macro_pins(rail, vdd, enable_at=None):
+    """Enable driver, trim sources and load of one rail of the whole macro, named with the rail's suffix;
+    enable_at puts a 1 ns EN edge at that time in a transient."""
+    s = rail.suffix
+    trims = "".join(f"vt{bit}{s} t{bit}{s}_in 0 dc 0\nrt{bit}{s} t{bit}{s}_in trim{s}{bit} 10k\n" for bit in range(4))
+    edge = f" pwl(0 0 {enable_at:g} 0 {enable_at + 1e-9:g} {vdd})" if enable_at is not None else ""
+    return f"""
+* {rail.name} rail: enable, trim pins through 10 kOhm, load
+ven{s} en{s}_in 0 dc 0{edge}
+xen{s} vdd 0 en{s}_in en{s} en_driver
+{trims}xcl{s} vout{s} 0 load_cap
+iload{s} vout{s} 0 dc 0
+rload{s} vout{s} 0 1e12
+""" + wire_loads(f"xdut.{rail.instance}", f"xwires{s}")
+
+
+def macro_netlist(run, supply=None, woken=None, enable_at=1e-6):
+    """Both rails of the macro, each with its own drivers and load; supply lines replace the plain source,
+    and the woken rail's EN has an edge at enable_at."""
+    supply = supply or f"vdd vdd 0 dc {run.vdd}\n"
+    pins = [macro_pins(rail, run.vdd, enable_at if rail == woken else None) for rail in RAILS.values()]
+    return includes(run) + SOLVER + "\n* supply\n" + supply + "".join(pins) + """
+* macro
+xdut vdd 0 en trim0 trim1 trim2 trim3 vout en_syn trim_syn0 trim_syn1 trim_syn2 trim_syn3 vout_syn orrtrimwake
 """
 
 
-def code_lines(code, vdd):
-    """alter lines that set the TRIM sources to a code."""
+def code_lines(code, vdd, suffix=""):
+    """alter lines that set one rail's TRIM sources to a code."""
     if not 0 <= code <= 15:
         raise BenchError(f"code {code} is outside 0..15")
-    return [f"alter vt{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4)]
+    return [f"alter vt{bit}{suffix} dc={vdd if code >> bit & 1 else 0}" for bit in range(4)]
 
 
-def conditions_lines(temp, vdd, load):
-    return [f"option temp={temp}", f"alter vdd dc={vdd}", f"alter iload dc={load}"]
+def conditions_lines(temp, vdd, load, suffixes=("",)):
+    return [f"option temp={temp}", f"alter vdd dc={vdd}"] + [f"alter iload{s} dc={load}" for s in suffixes]
 
 
 def ngspice(run, name, control, circuit=None, minutes=30):
@@ -168,36 +256,68 @@ def values(text, names, run_name):
         raise BenchError(f"run {run_name}: {error}") from None
 
 
+def search(run, temp, vdd, load, circuit, suffixes):
+    """VOUT of each rail named by its suffix at all sixteen codes, every rail enabled and at one code.
+
+    One mismatch draw; code 8 is read twice. The rails share only the supply, so stepping them
+    together gives each rail's own curve.
+    """
+    control = [PIVOTING] + conditions_lines(temp, vdd, load, suffixes) + [f"alter ven{s} dc={vdd}" for s in suffixes]
+    for code, tag in [*((code, f"c{code}") for code in range(16)), (8, "c8_again")]:
+        control += [line for s in suffixes for line in code_lines(code, vdd, s)] + ["op"]
+        for s in suffixes:
+            control += [f"let vout{s}_{tag} = v(vout{s})", f"print vout{s}_{tag}"]
+    text = ngspice(run, "trim_search", control, circuit)
+    found = {}
+    for s in suffixes:
+        read = values(text, [f"vout{s}_c{code}" for code in range(16)] + [f"vout{s}_c8_again"], "trim_search")
+        check_same_circuit(read[f"vout{s}_c8"], read[f"vout{s}_c8_again"], 8)
+        found[s] = checked_outputs({code: read[f"vout{s}_c{code}"] for code in range(16)})
+    return found
+
+
 def trim_search(run, temp=TRIM_VOLTS[0], vdd=TRIM_VOLTS[1], load=TRIM_LOAD, circuit=None):
-    """VOUT at all sixteen codes, EN high, one mismatch draw; code 8 is read twice.
+    """VOUT of one rail at all sixteen codes, EN high, one mismatch draw; code 8 is read twice.
 
     A circuit handed in must name its sources as ldo's netlist does (vdd, ven, iload, vt0-vt3).
     The bench runs its own analysis on the same text, so that ngspice draws the same mismatch
     sample in both runs.
     """
-    control = [PIVOTING] + conditions_lines(temp, vdd, load) + [f"alter ven dc={vdd}"]
-    for code, label in [*((code, f"vout_c{code}") for code in range(16)), (8, "vout_c8_again")]:
-        control += code_lines(code, vdd) + ["op", f"let {label} = v(vout)", f"print {label}"]
-    text = ngspice(run, "trim_search", control, circuit)
-    found = values(text, [f"vout_c{code}" for code in range(16)] + ["vout_c8_again"], "trim_search")
-    check_same_circuit(found["vout_c8"], found["vout_c8_again"], 8)
-    return checked_outputs({code: found[f"vout_c{code}"] for code in range(16)})
+    return search(run, temp, vdd, load, circuit, ("",))[""]
 
 
-def trimmed_lines(code):
-    """Set the picked code at the trim conditions and read VOUT again as vout_trimmed."""
+def trimmed_lines(codes):
+    """Set each rail's picked code at the trim conditions and read its VOUT again as vout_trimmed."""
     temp, vdd = TRIM_VOLTS
-    return [PIVOTING] + code_lines(code, vdd) + conditions_lines(temp, vdd, TRIM_LOAD) + [
-        f"alter ven dc={vdd}", "op", "let vout_trimmed = v(vout)", "print vout_trimmed"]
+    control = [PIVOTING] + [line for s, code in codes.items() for line in code_lines(code, vdd, s)]
+    control += conditions_lines(temp, vdd, TRIM_LOAD, tuple(codes)) + [f"alter ven{s} dc={vdd}" for s in codes]
+    control += ["op"]
+    for s in codes:
+        control += [f"let vout{s}_trimmed = v(vout{s})", f"print vout{s}_trimmed"]
+    return control
+
+
+def corner_lines(run, codes):
+    """Move to the corner's temperature and supply with every searched rail enabled at its code."""
+    control = [f"option temp={run.temp}", f"alter vdd dc={run.vdd}"] + [f"alter ven{s} dc={run.vdd}" for s in codes]
+    return control + [line for s, code in codes.items() for line in code_lines(code, run.vdd, s)]
 
 
 def trimmed_start(run, circuit=None):
-    """Trim search and picked code, then control lines that set that code, read VOUT again
-    as vout_trimmed, and move to the corner's temperature and supply with EN high."""
+    """Trim search and picked code of one rail, then control lines that set that code, read VOUT
+    again as vout_trimmed, and move to the corner's temperature and supply with EN high."""
     outputs = trim_search(run, circuit=circuit)
     code = pick_code(outputs)
-    control = trimmed_lines(code) + [f"option temp={run.temp}", f"alter vdd dc={run.vdd}", f"alter ven dc={run.vdd}"]
-    return outputs, code, control + code_lines(code, run.vdd)
+    return outputs, code, trimmed_lines({"": code}) + corner_lines(run, {"": code})
+
+
+def trimmed_macro(run, circuit):
+    """Both rails of the macro trimmed by one search: {suffix: outputs}, {suffix: code}, control lines
+    as trimmed_start's, with vout_trimmed and vout_syn_trimmed read again."""
+    suffixes = tuple(rail.suffix for rail in RAILS.values())
+    outputs = search(run, *TRIM_VOLTS, TRIM_LOAD, circuit, suffixes)
+    codes = {s: pick_code(outputs[s]) for s in suffixes}
+    return outputs, codes, trimmed_lines(codes) + corner_lines(run, codes)
 
 
 def check_same_circuit(searched, again, code):

@@ -2,8 +2,9 @@
 * ==============================================================================
 * ref_start.sp  reference power-on and full-scale trim steps
 * ==============================================================================
-.include ../top/orrtrimwake.spice
+.include ../top/rail.spice
 .include fixture.spice
+.include wire_loads.spice
 
 * supply and pins, ramped and stepped by alter on their pwl
 vdd      vdd      0        dc {vdd} pwl(0 {vdd} 1 {vdd})
@@ -17,8 +18,9 @@ rt1      t1_in    trim1    10k
 rt2      t2_in    trim2    10k
 rt3      t3_in    trim3    10k
 
-* macro powered down, with its load
-xdut     vdd      0        en       trim0    trim1    trim2    trim3    vout     orrtrimwake
+* one rail powered down, with its wire loads and load
+xdut     vdd      0        en       trim0    trim1    trim2    trim3    vout     rail
+xwires   xdut.vref xdut.fb xdut.gate xdut.eni xdut.enbi 0 wire_loads
 xcl      vout     0        load_cap
 
 .control

@@ -17,12 +17,7 @@ vdd   vdd   0 dc {run.vdd} pwl(0 {LOW} {STEP_AT} {LOW} {STEP_AT + STEP_RISE} {HI
 
 * EN and TRIM from the always-on logic supply at the corner's level
 ven   en    0 dc 0
-""" + ldo.TRIM_PINS + """
-* macro and load
-xdut  vdd 0 en trim0 trim1 trim2 trim3 vout orrtrimwake
-xcl   vout 0 load_cap
-iload vout 0 dc 0
-"""
+""" + ldo.TRIM_PINS + ldo.RAIL_UNDER_TEST
 
 
 def step_lines(code, label, vdd):

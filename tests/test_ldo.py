@@ -102,3 +102,63 @@ def test_ngspice_writes_the_handed_circuit(tmp_path, monkeypatch):
 def test_netlists_name_the_searched_sources(tmp_path, text):
     names = {line.split()[0] for line in text(fake_run(tmp_path)).splitlines() if line and not line.startswith(("*", "."))}
     assert {"vdd", "ven", "iload", "vt0", "vt1", "vt2", "vt3"} <= names
+
+
+# ------------------------------------------------------------------------------
+# Rails
+# ------------------------------------------------------------------------------
+HEADER = "* tt\n.param MC_MM_SWITCH=1\n.option seed=3 gmin=1e-17 abstol=1e-17\n.temp 27\n"
+
+
+def sample_run(tmp_path, rail, seed=3, header=HEADER):
+    (tmp_path / "header.spice").write_text(header)
+    return ldo.Run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0, "tt", seed, ldo.RAILS[rail])
+
+
+def test_synthesizer_sample_gets_its_own_seed(tmp_path):
+    header = ldo.rail_header(sample_run(tmp_path, "syn")).read_text()
+    assert ".option seed=1003 gmin=1e-17 abstol=1e-17" in header
+    assert "seed=3 " not in header and header.count("seed=") == 1
+
+
+def test_rf_sample_and_nominal_keep_the_header(tmp_path):
+    assert ldo.rail_header(sample_run(tmp_path, "rf")) == tmp_path / "header.spice"
+    assert ldo.rail_header(sample_run(tmp_path, "syn", seed=None)) == tmp_path / "header.spice"
+
+
+@pytest.mark.parametrize("header", ["* no seed\n.temp 27\n", HEADER + ".option seed=4\n", HEADER.replace("seed=3", "seed=5")])
+def test_unexpected_seed_lines_fail(tmp_path, header):
+    with pytest.raises(ldo.BenchError):
+        ldo.rail_header(sample_run(tmp_path, "syn", header=header))
+
+
+def test_rail_argument():
+    assert ldo.rail_from_arguments([]) == ldo.RAILS["rf"]
+    assert ldo.rail_from_arguments(["--rail", "syn"]) == ldo.RAILS["syn"]
+    assert ldo.other(ldo.RAILS["syn"]) == ldo.RAILS["rf"]
+    with pytest.raises(ldo.BenchError):
+        ldo.rail_from_arguments(["--rail", "nokit"])
+
+
+def test_macro_netlist_drives_each_rail_on_its_own_pins(tmp_path):
+    text = ldo.macro_netlist(fake_run(tmp_path), woken=ldo.RAILS["syn"], enable_at=2e-6)
+    names = {line.split()[0] for line in text.splitlines() if line and not line.startswith(("*", "."))}
+    assert {"ven", "ven_syn", "iload", "iload_syn", "vt0", "vt3_syn", "xwires", "xwires_syn"} <= names
+    lines = {line.split()[0]: line for line in text.splitlines() if line and not line.startswith(("*", "."))}
+    assert "pwl" in lines["ven_syn"] and "2e-06" in lines["ven_syn"] and "pwl" not in lines["ven"]
+    assert "xdut.xsyn.vref" in lines["xwires_syn"] and "xdut.xrf.vref" in lines["xwires"]
+
+
+def test_search_keeps_each_rail_its_own_curve(tmp_path, monkeypatch):
+    rf = {code: 1.1 + 0.01 * code for code in range(16)}
+    syn = {code: 1.12 + 0.011 * code for code in range(16)}
+
+    def ngspice(run, name, control, circuit=None, minutes=30):
+        lines = [f"vout_c{code} = {rf[code]:.9e}\nvout_syn_c{code} = {syn[code]:.9e}" for code in range(16)]
+        return "\n".join(lines + [f"vout_c8_again = {rf[8]:.9e}", f"vout_syn_c8_again = {syn[8]:.9e}"]) + "\n"
+
+    monkeypatch.setattr(ldo, "ngspice", ngspice)
+    outputs, codes, control = ldo.trimmed_macro(fake_run(tmp_path), "* macro\n")
+    assert outputs[""] == pytest.approx(rf) and outputs["_syn"] == pytest.approx(syn)
+    assert codes == {"": 10, "_syn": 7}
+    assert "alter vt0_syn dc=1.8" in control and "alter vt1 dc=1.8" in control and "alter vt0 dc=0" in control

@@ -1,0 +1,17 @@
+* ==============================================================================
+* rail.spice  one regulator: reference, loop and pass device
+* ==============================================================================
+.subckt rail VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VOUT
+
+* always on
+xvref  VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF vref
+xcref  VREF VSS cref
+
+* switched by EN
+xenbuf VDD VSS EN ENI ENBI enbuf
+xbias  VDD VSS ENI ENBI IB bias
+xea    VDD VSS ENI ENBI IB FB VREF GATE VOUT ea
+xpass  VDD VSS ENI ENBI GATE VOUT passfet
+xfb    VOUT FB VSS fbdiv
+
+.ends rail
