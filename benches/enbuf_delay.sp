@@ -4,11 +4,12 @@
 * ==============================================================================
 .include fixture.spice
 
-* supply, and EN through the bench's own driver
+* supply, VREF, and EN through the bench's own driver
 vdd    vdd    0      dc {vdd}
 vdrv   vdrv   0      dc {vdd}
 ven    en_in  0      pulse(0 {vdd} 5n 1n 1n 20n 50n)
 xen    vdrv   0      en_in  en  en_driver
+vref   vref   0      dc 0.67
 
 xdut   vdd    0      en     eni  enbi  enbuf
 
@@ -22,12 +23,11 @@ xa_hmr   vdd  eni  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 
 xp_pu    vdd  eni  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ENBI load: wire, then the gates of bias, ea and passfet
-* The amplifier's dummy has its channel on ENBI under a gate on VREF. Its gate is put on
-* VSS, which holds a little more channel charge: a 0.67 V source here failed to converge
-* at abstol = 1e-17.
+* The amplifier's kick dummy has its channel on ENBI under a gate on VREF, held here at
+* 0.67 V. With the gate on VSS in its place, the tt run stopped at its last time point.
 cw_enbi  enbi 0      15f
 xb_offn  0    enbi 0    0    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xa_dum   enbi 0    enbi vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6  l=2    nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xa_dum   enbi vref enbi vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8  l=2    nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xa_hbn   0    enbi 0    0    sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa_hbc   0    enbi 0    0    sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa_htl   0    enbi 0    0    sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
