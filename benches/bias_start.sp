@@ -3,16 +3,20 @@ bias start-up into the amplifier, on an EN edge and on a VDD ramp
 * bias_start.sp  bias start-up, EN edge and VDD ramp
 * ==============================================================================
 .include fixture.spice
+.include wire_loads.spice
 
 * run selection
 * run 1: supply_start = 1, en_start = 0 (VDD up, EN edge at 1 us)
-* run 2: supply_start = 0, en_start = 1 (EN high, VDD 0 -> vdd in 10 us)
+* run 2: supply_start = 0, en_start = 1 (EN tied to VDD, VDD 0 -> vdd in 10 us)
 .param supply_start = 1
 .param en_start     = 0
 
 * supply, enable and code 8
+* EN is the edge of ven in run 1 and follows VDD through een in run 2, so it never
+* stands above the supply during the ramp.
 vdd    vdd    0      pwl(0 {vdd*supply_start} 10u {vdd})
-ven    en_in  0      pulse({vdd*en_start} {vdd} 1u 1n 1n 100u 200u)
+ven    en_edge 0     pulse(0 {vdd*(1-en_start)} 1u 1n 1n 100u 200u)
+een    en_in  en_edge vdd 0 {en_start}
 ren    en_in  en     1k
 rt0    trim0  0      10k
 rt1    trim1  0      10k
@@ -33,11 +37,7 @@ vib          ib_amp ib_bias  dc 0
 vbias_supply vdd    vdd_bias dc 0
 
 * estimated wire loads of the top level
-cw_vref vref   0      20f
-cw_fb   fb     0      10f
-cw_gate gate   0      20f
-cw_eni  eni    0      15f
-cw_enbi enbi   0      15f
+xwires vref fb gate eni enbi 0 wire_loads
 
 * 100 pF and 1 mA at 1.2 V
 xcl    vout   0      load_cap
@@ -70,7 +70,7 @@ set itot_ua     = "$&itot_ua"
 set ipd_na      = "$&ipd_na"
 set start_en_us = "$&start_en_us"
 
-* run 2: EN high, VDD ramp 0 -> vdd in 10 us
+* run 2: EN on VDD, VDD ramp 0 -> vdd in 10 us
 alterparam supply_start = 0
 alterparam en_start = 1
 reset
