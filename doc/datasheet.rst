@@ -362,15 +362,15 @@ extraction in the same run. Their figures are listed below.
    * - enbuf
      - enable_delay, EN to ENI, worse edge (ns)
      - <= 20
-     - 0.71
-     - 1.06
-     - 0.56
+     - 0.69
+     - 1.02
+     - 0.55
    * - bias
-     - output_current, IB into 0.5 V after a supply ramp and after an enable (uA)
+     - output_current, IB into the amplifier's mirror input after a supply ramp and after an enable (uA)
      - 1.56 to 2.8
-     - 2.00
+     - 2.02
      - 1.58
-     - 2.70
+     - 2.75
    * - ea
      - input_offset, mean -/+ 3 sigma of 60 samples (mV)
      - +/-8
@@ -389,6 +389,16 @@ extraction in the same run. Their figures are listed below.
      - -2.95, +3.09
      - -2.95, +3.09
      - -2.95, +3.09
+
+The enable_delay and output_current figures come from later runs of benches enbuf_delay and
+bias_current at tt, slow and fast, extracted, with each block loaded as in the macro. ENI and
+ENBI drive the same switch devices as in bias, ea and passfet, the amplifier's W=0.8 kick dummy
+included with its gate at 0.67 V, and 15 fF of wire each. IB feeds a copy of the amplifier's
+mirror input (xpb, pfet_01v8 8/2), so it settles at 0.449 V at slow and 0.885 V at fast, and
+the bias cell gives the same current as in the macro (bench bias_start). The bias_startup row
+was run again on bench bias_start at tt, slow and fast, extracted, with EN following VDD through
+1 kOhm during the supply ramp, and the bias starts in 6.09 / 7.12 / 5.41 us from the start of
+the ramp.
 
 5. Power-on and trim-step settling
 ==================================

@@ -102,11 +102,16 @@ extraction in the same run. Their figures are listed below.
 | block | row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | cref | hold_capacitance, VREF to VSS at 10 kHz | >= 20 pF | 23.6 pF | 26.4 pF | 20.9 pF |
-| enbuf | enable_delay, EN to ENI, worse edge | <= 20 ns | 0.71 ns | 1.06 ns | 0.56 ns |
-| bias | output_current, IB into 0.5 V after a ramp and after an enable | 1.56-2.8 uA | 2.00 uA | 1.58 uA | 2.70 uA |
+| enbuf | enable_delay, EN to ENI, worse edge | <= 20 ns | 0.69 ns | 1.02 ns | 0.55 ns |
+| bias | output_current, IB into the amplifier's mirror input after a ramp and after an enable | 1.56-2.8 uA | 2.02 uA | 1.58 uA | 2.75 uA |
 | ea | input_offset, mean +/- 3 sigma of 60 samples | +/-8 mV | -6.12..+5.78 mV | -6.17..+5.85 mV | -5.93..+5.90 mV |
 | passfet | full_load_drive, gate for 5 mA at 0.4 V across | >= 450 mV | 742 mV | 459 mV | 1007 mV |
 | fbdiv | ratio_error at VOUT, mean +/- 3 sigma of 30 samples | +/-5 mV | -2.95..+3.09 mV | -2.95..+3.09 mV | -2.95..+3.09 mV |
+
+The enbuf and bias figures come from later runs of benches enbuf_delay and bias_current at tt,
+slow and fast, extracted, with each block loaded as in the macro: ENI and ENBI by the switch
+devices of bias, ea and passfet with the amplifier's W=0.8 kick dummy, and IB by a copy of the
+amplifier's mirror input.
 
 The run's planted faults were all caught. The compensation capacitor returned to GATE, drawn
 and in the schematic, fails psrr_100k (21.4 dB at slow). One unit of the divider's lower

@@ -40,10 +40,11 @@ The ports are labelled in the top cell as listed below (positions in the cell's 
 
 ## 2. Output current row
 
-The bench benches/bias_current.sp holds IB at 0.5 V, the level that the amplifier's diode load
-keeps it near, and reads IB as the mean over 19-20 us in two runs. In the first, VDD ramps from
-0 V in 10 us with ENI following it. In the second, VDD is up and ENI rises at 1 us from
-power-down. Both values are judged, and a run that ends in the zero-current state reads
+The bench benches/bias_current.sp sinks IB from a copy of the amplifier's mirror input (xpb of
+cells/ea.spice, pfet_01v8 8/2 with its n-well on VDD), so IB finds the level it has in the
+macro at every corner. It reads IB as the mean over 19-20 us in two runs. In the first, VDD
+ramps from 0 V in 10 us with ENI following it. In the second, VDD is up and ENI rises at 1 us
+from power-down. Both values are judged, and a run that ends in the zero-current state reads
 near 0 uA. With xken's gate tied off (no kick), the schematic read 0.89 pA and 0.14 pA and the
 row failed, so a dead start-up cannot pass.
 
@@ -51,17 +52,22 @@ The window is 1.56 to 2.8 uA, 0.78 to 1.4 of the 2 uA design current. The schema
 140 um resistor gave 1.57 to 2.68 uA over slow and fast, the spread with which the loop's rows
 were met.
 
-The results of `signoff run signoff/bias.toml` and of the same bench on the schematic are
-listed below (DC values agree to four digits, since the extraction adds only capacitance).
+The results of `signoff sim signoff/bias.toml bias_current` at each corner, extracted and on
+the schematic, are listed below (DC values agree to four digits, since the extraction adds
+only capacitance).
 
-| corner | IB, schematic | IB, extracted | VDD current | start after ENI | power-down |
-|---|---|---|---|---|---|
-| tt | 2.003 uA | 2.003 uA | 2.02 uA | 0.056 us | 0.9 pA |
-| slow | 1.583 uA | 1.583 uA | 1.60 uA | 0.088 us | 0.1 pA |
-| fast | 2.699 uA | 2.699 uA | 2.71 uA | 0.047 us | 13.8 pA |
+| corner | IB, schematic | IB, extracted | IB level | VDD current | start after ENI | power-down |
+|---|---|---|---|---|---|---|
+| tt | 2.023 uA | 2.023 uA | 0.684 V | 2.02 uA | 0.063 us | 0.9 pA |
+| slow | 1.578 uA | 1.578 uA | 0.449 V | 1.60 uA | 0.097 us | 0.1 pA |
+| fast | 2.745 uA | 2.745 uA | 0.885 V | 2.71 uA | 0.051 us | 14.3 pA |
 
-Both runs give the same IB to five digits. The cell draws about 3.9 uA at tt with IB included,
-within the 8 uA budget. On the ramp IB reaches half its final value at 5.4 to 7.1 us, when VDD
+These are the currents that bench bias_start reads in the macro. The bench first held IB at a
+fixed 0.5 V, which read 2.003 / 1.583 / 2.699 uA at tt / slow / fast. The sink's output
+conductance accounts for the difference, most of it at fast, where IB sits 0.39 V higher.
+
+Both runs give the same IB to five digits. The cell draws about 4.0 uA at tt with IB included,
+within the 8 uA budget. On the ramp IB reaches half its final value at 5.6 to 7.3 us, when VDD
 is near 1.1 V.
 
 Magic extracts 61 fF of wiring. The nets carry 16.9 fF (NBIAS), 11.0 fF (PBIAS), 7.3 fF (KICK,

@@ -29,17 +29,20 @@ The ports are labelled in the top cell as listed below (positions in the cell's 
 The bench benches/enbuf_delay.sp drives EN from the bench's two-inverter driver with 1 ns
 edges and measures EN to ENI at 50% of VDD on both edges. ENI carries 15 fF of wire and the
 same devices whose gates it drives in the top level: xoffp, xreset and xken of bias, xhib and
-xhmr of ea, and xpu of passfet (about 12 fF of gate). ENBI carries 15 fF and its own gates in
-those blocks (about 25 fF, with the amplifier's dummy channel). The limit is 20 ns, the
-0.02 us of the 5 us wake that is given to the enable path.
+xhmr of ea, and xpu of passfet. ENBI carries 15 fF and the same devices on it in those blocks:
+xoffn of bias, the five holds and the W=0.8 kick dummy of ea (channel on ENBI, gate on a 0.67 V
+source for VREF), and xpd of passfet. Over a full swing at tt the devices add 8.0 fF to ENI and
+15.7 fF to ENBI. The limit is 20 ns, the 0.02 us of the 5 us wake that is given to the enable
+path.
 
-The extracted cell gives the delays below (`signoff run signoff/enbuf.toml`).
+The extracted cell gives the delays below (`signoff sim signoff/enbuf.toml enbuf_delay` at each
+corner).
 
 | corner | rising | falling | row figure |
 |---|---|---|---|
-| tt | 0.71 ns | 0.33 ns | 0.71 ns |
-| slow | 1.06 ns | 0.50 ns | 1.06 ns |
-| fast | 0.56 ns | 0.27 ns | 0.56 ns |
+| tt | 0.69 ns | 0.31 ns | 0.69 ns |
+| slow | 1.02 ns | 0.49 ns | 1.02 ns |
+| fast | 0.55 ns | 0.25 ns | 0.55 ns |
 
 The rising edge is the slower one, because xp2 is 0.5 um long for its power-down leakage.
 Magic extracts 5.0 fF of wiring in the cell.
@@ -51,8 +54,11 @@ xp2's 0.5 um gate. Between the pad and xp2's wider poly this left a notch of 0.2
 0.21 um). Fix: the line takes the PMOS gate's own width from the pad up.
 
 **Bench source on VREF.** The amplifier's dummy has its channel on ENBI and its gate on VREF.
-A 0.67 V source for that gate failed to converge at abstol = 1e-17 at tt. Fix: the gate is on
-VSS in the bench, which holds a little more channel charge, so the figure errs long.
+A 0.67 V source for that gate failed to converge at abstol = 1e-17 at tt with the dummy at
+W=0.6, so the gate was put on VSS. Once the dummy is at the amplifier's W=0.8, the gate on VSS
+stops the tt run at its last time point (50 ns), and the 0.67 V source converges at every
+corner. Fix: the gate is on the 0.67 V source. The gate on VSS read 1.08 / 0.58 ns at slow /
+fast, 0.02 to 0.06 ns longer than the gate on VREF.
 
 **Initial time point at slow.** With a 2 ps print step the slow corner stopped at its first time
 point (trouble with the EN source's branch). Fix: `tran 10p 50n 0 5p`, a 5 ps step cap.
