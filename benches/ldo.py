@@ -127,10 +127,10 @@ def includes(run):
 """
 
 
-def wire_loads(prefix, name="xwires"):
+def wire_loads(prefix, name="xwires", ground="0"):
     """The estimated wire loads of one rail, on its inner nets below the instance path prefix."""
     nets = " ".join(f"{prefix}.{net}" for net in ("vref", "fb", "gate", "eni", "enbi"))
-    return f"{name} {nets} 0 wire_loads\n"
+    return f"{name} {nets} {ground} wire_loads\n"
 
 
 TRIM_PINS = """
@@ -188,30 +188,48 @@ ren   en_in en 1k
 """ + TRIM_PINS + RAIL_UNDER_TEST
 
 
-def macro_pins(rail, vdd, enable_at=None):
-    """Enable driver, trim sources and load of one rail of the whole macro, named with the rail's suffix;
-    enable_at puts a 1 ns EN edge at that time in a transient."""
+def macro_pins(rail, vdd, enable_at=None, ground="0", waves=None):
+    """Enable driver, trim sources and load of one rail of the whole macro, named with the rail's suffix.
+
+    enable_at puts a 1 ns EN edge at that time in a transient; waves gives other sources a transient
+    function by base name ("ven", "vt0".."vt3", "iload"). Loads and wire loads return to ground.
+    """
     s = rail.suffix
-    trims = "".join(f"vt{bit}{s} t{bit}{s}_in 0 dc 0\nrt{bit}{s} t{bit}{s}_in trim{s}{bit} 10k\n" for bit in range(4))
-    edge = f" pwl(0 0 {enable_at:g} 0 {enable_at + 1e-9:g} {vdd})" if enable_at is not None else ""
+    waves = dict(waves or {})
+    if enable_at is not None:
+        waves["ven"] = f"pwl(0 0 {enable_at:.10g} 0 {enable_at + 1e-9:.10g} {vdd})"
+    unknown = set(waves) - {"ven", "iload", *(f"vt{bit}" for bit in range(4))}
+    if unknown:
+        raise BenchError(f"no source named {sorted(unknown)} on a rail")
+
+    def wave(name):
+        return f" {waves[name]}" if name in waves else ""
+
+    trims = "".join(f"vt{bit}{s} t{bit}{s}_in 0 dc 0{wave(f'vt{bit}')}\nrt{bit}{s} t{bit}{s}_in trim{s}{bit} 10k\n"
+                    for bit in range(4))
     return f"""
 * {rail.name} rail: enable, trim pins through 10 kOhm, load
-ven{s} en{s}_in 0 dc 0{edge}
+ven{s} en{s}_in 0 dc 0{wave("ven")}
 xen{s} vdd 0 en{s}_in en{s} en_driver
-{trims}xcl{s} vout{s} 0 load_cap
-iload{s} vout{s} 0 dc 0
-rload{s} vout{s} 0 1e12
-""" + wire_loads(f"xdut.{rail.instance}", f"xwires{s}")
+{trims}xcl{s} vout{s} {ground} load_cap
+iload{s} vout{s} {ground} dc 0{wave("iload")}
+rload{s} vout{s} {ground} 1e12
+""" + wire_loads(f"xdut.{rail.instance}", f"xwires{s}", ground)
 
 
-def macro_netlist(run, supply=None, woken=None, enable_at=1e-6):
-    """Both rails of the macro, each with its own drivers and load; supply lines replace the plain source,
-    and the woken rail's EN has an edge at enable_at."""
+def macro_netlist(run, supply=None, woken=None, enable_at=1e-6, pins=("vdd", "0"), waves=None):
+    """Both rails of the macro, each with its own drivers and load.
+
+    supply lines replace the plain source; pins are the macro's VDD and VSS nets; the woken rail's EN
+    has an edge at enable_at; waves holds each rail's transient sources by suffix, as macro_pins takes them.
+    """
     supply = supply or f"vdd vdd 0 dc {run.vdd}\n"
-    pins = [macro_pins(rail, run.vdd, enable_at if rail == woken else None) for rail in RAILS.values()]
-    return includes(run) + SOLVER + "\n* supply\n" + supply + "".join(pins) + """
+    waves = waves or {}
+    pins_text = [macro_pins(rail, run.vdd, enable_at if rail == woken else None, pins[1], waves.get(rail.suffix))
+                 for rail in RAILS.values()]
+    return includes(run) + SOLVER + "\n* supply\n" + supply + "".join(pins_text) + f"""
 * macro
-xdut vdd 0 en trim0 trim1 trim2 trim3 vout en_syn trim_syn0 trim_syn1 trim_syn2 trim_syn3 vout_syn orrtrimwake
+xdut {pins[0]} {pins[1]} en trim0 trim1 trim2 trim3 vout en_syn trim_syn0 trim_syn1 trim_syn2 trim_syn3 vout_syn orrtrimwake
 """
 
 

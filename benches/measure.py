@@ -184,3 +184,17 @@ def peak_deviation(times, values, final, start):
     if not after:
         raise MeasureError(f"the record holds no sample after {start:g} s")
     return max(after, key=abs)
+
+
+def window_peak(times, values, start, stop, before):
+    """Largest deviation, with its sign, in start <= t < stop from the mean over the span before start."""
+    _checked(times, values)
+    if not (before > 0 and times[0] <= start - before and start < stop <= times[-1]):
+        raise MeasureError(f"window {start:g}..{stop:g} s after {before:g} s of baseline lies outside "
+                           f"the record {times[0]:g}..{times[-1]:g} s")
+    baseline = [value for time, value in zip(times, values) if start - before <= time < start]
+    inside = [value for time, value in zip(times, values) if start <= time < stop]
+    if len(baseline) < 2 or len(inside) < 2:
+        raise MeasureError(f"too few samples around {start:g} s to read a peak")
+    level = sum(baseline) / len(baseline)
+    return max((value - level for value in inside), key=abs)

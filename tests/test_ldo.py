@@ -162,3 +162,68 @@ def test_search_keeps_each_rail_its_own_curve(tmp_path, monkeypatch):
     assert outputs[""] == pytest.approx(rf) and outputs["_syn"] == pytest.approx(syn)
     assert codes == {"": 10, "_syn": 7}
     assert "alter vt0_syn dc=1.8" in control and "alter vt1 dc=1.8" in control and "alter vt0 dc=0" in control
+
+
+# ------------------------------------------------------------------------------
+# Supply edges
+# ------------------------------------------------------------------------------
+def test_edge_move_keeps_the_larger_excursion_and_its_sign():
+    from benches.supply_step import edge_move
+    assert edge_move(1.2, 1.253, 1.198) == pytest.approx(0.053)
+    assert edge_move(1.2, 1.202, 1.155) == pytest.approx(-0.045)
+    assert edge_move(1.2, 1.245, 1.155) == pytest.approx(0.045)
+    with pytest.raises(ldo.BenchError):
+        edge_move(1.2, 1.15, 1.25)
+
+
+# ------------------------------------------------------------------------------
+# EN glitches
+# ------------------------------------------------------------------------------
+def glitch_record(recover_us):
+    """VOUT at 1.2 V that drops to 0.4 V at each pulse and climbs back linearly in recover_us[width]."""
+    from benches import glitch
+    times = [index * 20e-9 for index in range(int((glitch.glitch_starts()[-1] + glitch.SPACING) / 20e-9))]
+    vout = []
+    for time in times:
+        value = 1.2
+        for start, width in zip(glitch.glitch_starts(), glitch.WIDTHS_NS):
+            end = start + width * 1e-9 + glitch.EDGE
+            if start <= time < end:
+                value = 0.4
+            elif end <= time < end + recover_us[width] * 1e-6:
+                value = 0.4 + 0.8 * (time - end) / (recover_us[width] * 1e-6)
+        vout.append(value)
+    return times, vout
+
+
+def test_glitch_recovery_known_answer():
+    from benches import glitch
+    recover = {width: 2.0 for width in glitch.WIDTHS_NS} | {4: 6.0}
+    found = glitch.recoveries(*glitch_record(recover))
+    # back within 1% when the ramp reaches 1.188 V, 98.5% of the way
+    assert found["recovery_4ns_us"] == pytest.approx(6.0 * 0.788 / 0.8, rel=0.01)
+    assert found["recovery_50ns_us"] == pytest.approx(2.0 * 0.788 / 0.8, rel=0.01)
+    assert found["dip_4ns_v"] == pytest.approx(0.4)
+
+
+def test_glitch_that_never_recovers_fails():
+    from benches import glitch
+    from benches.measure import MeasureError
+    recover = {width: 2.0 for width in glitch.WIDTHS_NS} | {50: 40.0}
+    with pytest.raises(MeasureError):
+        glitch.recoveries(*glitch_record(recover))
+
+
+def pwl_times(text):
+    words = text.replace("pwl(", "").replace(")", "").replace("[", "").replace("]", "").split()
+    return [float(word) for word in words[0::2]]
+
+
+def test_glitch_and_isolation_waves_keep_time_rising():
+    from benches import glitch, isolation
+    times = pwl_times(glitch.enable_wave(1.6))
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert len(times) == 1 + 4 * len(glitch.WIDTHS_NS)
+    for wave in isolation.rf_waves(7, 1.6).values():
+        times = pwl_times(wave)
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))

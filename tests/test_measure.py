@@ -6,7 +6,7 @@ import math
 import pytest
 
 from benches.measure import MeasureError, edge_time, loop_margins, peak_deviation, read_complex_table, read_table, \
-    read_values, settle_time, tian_return_ratio
+    read_values, settle_time, tian_return_ratio, window_peak
 
 
 def exponential(tau=1e-6, start=1e-6, final=1.2, stop=20e-6, step=1e-9, above=False):
@@ -217,3 +217,55 @@ def test_peak_deviation_garbled_fails():
         peak_deviation(times, [1.2, 1.3], 1.2, 0.0)
     with pytest.raises(MeasureError):
         peak_deviation(times, [1.2, 1.3, 1.2], 1.2, 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# window_peak
+# ------------------------------------------------------------------------------
+def dip(depth, at=10e-6):
+    times = [index * 0.1e-6 for index in range(301)]
+    values = [1.2 + (depth if abs(time - at) < 0.25e-6 else 0.0) for time in times]
+    return times, values
+
+
+def test_window_peak_known_answer_and_sign():
+    times, values = dip(-1.5e-3)
+    assert window_peak(times, values, 8e-6, 20e-6, 1e-6) == pytest.approx(-1.5e-3)
+    times, values = dip(+0.8e-3)
+    assert window_peak(times, values, 8e-6, 20e-6, 1e-6) == pytest.approx(0.8e-3)
+
+
+def test_window_peak_takes_the_larger_excursion_either_order():
+    times, values = dip(-1.5e-3)
+    values = [value + (0.7e-3 if abs(time - 15e-6) < 0.25e-6 else 0.0) for time, value in zip(times, values)]
+    assert window_peak(times, values, 8e-6, 20e-6, 1e-6) == pytest.approx(-1.5e-3)
+    values = [1.2 + (0.7e-3 if abs(time - 10e-6) < 0.25e-6 else 0) + (-1.5e-3 if abs(time - 15e-6) < 0.25e-6 else 0)
+              for time in times]
+    assert window_peak(times, values, 8e-6, 20e-6, 1e-6) == pytest.approx(-1.5e-3)
+
+
+def test_window_peak_ignores_what_lies_outside_the_window():
+    times, values = dip(-5e-3, at=25e-6)
+    assert window_peak(times, values, 8e-6, 20e-6, 1e-6) == pytest.approx(0.0)
+
+
+def test_window_peak_reads_from_the_baseline_not_zero():
+    times, values = dip(-1e-3)
+    values = [value + (0.0 if time < 9e-6 else 2e-3) for time, value in zip(times, values)]
+    assert window_peak(times, values, 9e-6, 20e-6, 1e-6) == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("start, stop, before", [(0.5e-6, 20e-6, 1e-6), (8e-6, 40e-6, 1e-6), (8e-6, 5e-6, 1e-6),
+                                                 (8e-6, 20e-6, 0.0)])
+def test_window_peak_outside_the_record_fails(start, stop, before):
+    times, values = dip(-1e-3)
+    with pytest.raises(MeasureError):
+        window_peak(times, values, start, stop, before)
+
+
+def test_window_peak_garbled_waveform_fails():
+    times, values = dip(-1e-3)
+    with pytest.raises(MeasureError):
+        window_peak(times, values[:-1], 8e-6, 20e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        window_peak(times, values[:-1] + [float("nan")], 8e-6, 20e-6, 1e-6)
