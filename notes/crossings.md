@@ -322,3 +322,49 @@ supply_step, model), the psrr bench at fs, and mismatch samples. At the locked c
 regulation, noise, supply_step and model benches were not run again either, although they take
 the trim search too and so run with pivrel 1. The deck benches (iq, bias_start, gmin_check,
 ref_start) do not use benches/ldo.py.
+
+### 6.4 KLU at sf
+
+Since the command benches moved to KLU, the stability bench stops at sf in its trim search.
+The run below is the recipe of section 3 ($SF on the tt folder of stability) on the cells at
+commit b6f0ae8, every block extracted. Of the 17 operating points of the search, 16 converge
+through dynamic gmin stepping, which 16 of the 17 need at tt as well.
+Code 1 at 1 mA fails dynamic gmin stepping, true gmin stepping and source stepping, and its
+transient op leaves VOUT at 0.474 V and VREF at 0.263 V, which is no DC point. Sparse with
+pivrel 1 finds the point at VOUT 1.256415 V, VREF 0.697868 V and PW 0.443500 V.
+
+The failing nodes are PW, the ladder taps and the tree's level nodes. No node lacks a DC path.
+The impedances seen at the nodes of the converged point (a tf analysis at each node, Sparse,
+code 1) are listed below.
+
+| nodes | impedance | conductance |
+|---|---|---|
+| PW and the selected path (tap14, level1_0 to level3_0) | 195 GOhm | 5.1 pS |
+| other taps and level nodes | 95 to 405 GOhm | 2.5 to 10.5 pS |
+| VREF, VMID and the native chain | 15 to 40 MOhm | 25 to 68 nS |
+
+The runs that located the fault are listed below, all at sf, code 1, 27 C, 1.8 V and 1 mA, with
+KLU and the configured gmin, abstol, reltol and itl.
+
+| run | result |
+|---|---|
+| transient op disabled (`optran 1 1 1 0 0 0`) | gmin and source stepping fail; only PW, taps and level nodes miss their tolerance |
+| dynamic gmin stepping alone | converges with 1e-17 S on every diagonal, fails when it is removed |
+| Newton alone from a nodeset of all 174 nodes at the Sparse point | no convergence in 500 iterations: a period-2 cycle between PW 0.443441 and 0.443518 V (VREF 0.697880 and 0.697865 V, VOUT 1.25644 and 1.25641 V) about the Sparse point |
+| 1e-16 or 1e-17 S from every node to VSS | converges; 1e-18 S does not, nor 1e-17 S on the reference's nodes alone or on the other nodes alone |
+| current source from PW to VSS, Newton from the nodeset | 10, 1 and 0.1 fA converge (8, 8 and 16 iterations), 0.03 and 0.01 fA cycle |
+| 0.1 fA from tap14 through the switches to PW, no net injection | cycles |
+| trim search with a 0.3 fA sink on PW | all 17 points converge |
+| trim search with a 1 fA sink on PW | code 0 falls to the transient op |
+| PW held by a source and swept over 0.4433 to 0.4437 V in 4 uV steps (Sparse, reltol 1e-6) | the current into PW falls by about 7 pS but scatters by 0.4 fA from step to step |
+
+The cycle is the failure. Its half amplitude (38 uV on PW) on the cluster's 5 pS is 0.2 fA,
+the size of the scatter of PW's current with its voltage, and it exceeds PW's tolerance
+(reltol x 0.44 V + 1 uV = 45 uV). Which device makes PW's current rough at that level was not
+found. Whether an operating point lands inside the tolerance then depends on the path that
+the solver takes, so a change of solver, pivot threshold, nodeset or a sub-fA sink only moves
+the failure to another code.
+
+Status. Not mended. A nodeset does not help, since the iteration cycles from the exact point,
+and no sink on PW converged every code. The stability figures at tt are those of the tt run at
+the same commit (code 7, pm_deg 76.30, pm_0ma_deg 51.92, release_peak_mv 142.11).
