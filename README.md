@@ -1,9 +1,11 @@
 # orrtrimwake
 
 orrtrimwake is a capless low-dropout regulator macro in SKY130 for the RF supply of a low-power
-radio. It delivers 1.2 V at 0 to 5 mA from a 1.6 to 1.95 V supply over 0 to 70 C, with 100 pF
-on its output. A picowatt reference stays on while the rest of the macro is powered down, so
-the rail is back within 1% at most 5 us after EN rises.
+radio. It holds two independent rails, VOUT for the RF circuits and VOUT_SYN for the synthesizer,
+each delivering 1.2 V at 0 to 5 mA from a 1.6 to 1.95 V supply over 0 to 70 C, with 100 pF on
+its output. Each rail has its own picowatt reference, trim code and enable, and its reference
+stays on while the rest of the rail is powered down, so the rail is back within 1% at most 5 us
+after its enable rises. The two rails share only VDD and VSS.
 
 ## 1. Design
 
@@ -25,8 +27,14 @@ node cancels the noise of the cascode bias. In power-down the bias and amplifier
 current, the pass gate is pulled to VDD and the output to ground. Every block is drawn by its
 own script in layout/ and simulated from its extraction in every bench.
 
+One rail is the subcircuit rail (top/rail.spice), which holds these seven blocks. The macro
+(top/orrtrimwake.spice) holds two instances of it, xrf and xsyn, and nothing else, so the two
+rails are the same circuit with their own mismatch, trim and enable. The estimated wire loads
+between the blocks of a rail are a bench-only subcircuit (benches/wire_loads.spice) that the
+benches hang on the rail's inner nets, so the top level holds no ideal element.
+
 ```
- VDD 1.6-1.95 V (always on)
+ VDD 1.6-1.95 V (always on)                      one rail (top/rail.spice)
   |
   +--[vref]--------VREF--[cref]--VSS          always on: native chain, M2/M3 stack, 16-PMOS ladder,
   |    ^ TRIM[3:0] (static, inverters inside)   |       4-bit TG tree; deep n-well of M2 on VREF
@@ -37,6 +45,10 @@ own script in layout/ and simulated from its extraction in every bench.
                                                    PD: GATE->VDD          |-- 0..5 mA (bench)
                                                    PD: VOUT->VSS          |
                                        FB <--[fbdiv]----------------------+
+
+ the macro (top/orrtrimwake.spice)
+   VDD, VSS --+--[xrf:  rail]<-- EN,     TRIM0..TRIM3       --> VOUT      (RF circuits)
+              +--[xsyn: rail]<-- EN_SYN, TRIM_SYN0..TRIM_SYN3 --> VOUT_SYN  (synthesizer)
 ```
 
 The pins of the macro are listed in the table below.
@@ -45,9 +57,12 @@ The pins of the macro are listed in the table below.
 |---|---|---|
 | VDD | supply | 1.6 to 1.95 V, always on |
 | VSS | supply | ground |
-| EN | input | high enables the regulator; low powers it down, the reference stays on |
+| EN | input | high enables the RF rail; low powers it down, its reference stays on |
 | TRIM0..TRIM3 | input | static trim code, binary; code 0 gives the lowest VOUT, 15 the highest, 8 is the reset code |
-| VOUT | output | 1.2 V rail |
+| VOUT | output | 1.2 V RF rail |
+| EN_SYN | input | the same as EN, for the synthesizer's rail |
+| TRIM_SYN0..TRIM_SYN3 | input | the same as TRIM0..TRIM3, for the synthesizer's rail |
+| VOUT_SYN | output | 1.2 V synthesizer's rail |
 
 ## 2. Results
 
@@ -234,7 +249,7 @@ The source tree is laid out as follows.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; vref.spice is typed out by vref_netlist.py |
-| top/ | the top level, orrtrimwake.spice |
+| top/ | the top level, orrtrimwake.spice, and one rail, rail.spice |
 | benches/ | ngspice decks, the Python command benches and their measurement code, the trimreg testbench |
 | model/ | the trim picker (trim.py), the model of output error and noise (ldo_model.py) and its long records (records.py) |
 | logic/ | trimreg.sv, the always-on enable and trim register |
