@@ -31,6 +31,10 @@ SWITCH_W, SWITCH_L = 0.42, 0.5
 KICK_L = 8.0
 OFFP_X, OFFP_Y = 23.0, 9.0  # xoffp and xreset, one diffusion
 KICK_X, KICK_Y = 31.2, 1.0  # xkick, xken and xoffn, one diffusion
+HOLD_X, HOLD_Y = 5.0, 14.1  # xhold2 and xhold1, one diffusion above the VDD rail
+HOLD_L = 20.0
+HOLD_WELL = (4.8, 13.0, 46.1, 14.8)
+ENBI_RISE_X = 40.85         # ENBI up on met1 from xoffn's pad, clear of NBIAS's via
 
 # Three segments, as in the schematic. Each adds a pair of contact heads (about 0.5 kOhm in
 # the kit's model), so the count is kept low and the length is cut to 3 x 45.7 um.
@@ -175,6 +179,30 @@ def draw_nmos_switches(d):
 
 
 # ------------------------------------------------------------------------------
+# KICK hold: xhold2 and xhold1 in series on one diffusion
+# ------------------------------------------------------------------------------
+# Terminals: KICK, HOLD (shared, no contact), VDD. The gates are bridged by poly above the
+# HOLD diffusion and contacted once on xhold2, under the ENBI riser.
+def draw_hold(d, enbi):
+    mos = Mos(d, "plv", HOLD_X, HOLD_Y, SWITCH_W, HOLD_L, "csc", poly_hi=0.45)
+    gap = (mos.gates[0][1], mos.gates[1][0])
+    d.box("poly", HOLD_X + gap[0] - 0.2, HOLD_Y + SWITCH_W + 0.15,
+          HOLD_X + gap[1] + 0.2, HOLD_Y + SWITCH_W + 0.45)
+    pad = mos.gate_pad(1, "hi", PC_PDIFF, at=ENBI_RISE_X - HOLD_X)
+    strip_to(d, mos.boxes[2], VDD_Y)
+    kick = centre(mos.boxes[0])
+    via_stack(d, *kick, 1, 3)
+
+    # ENBI: met1 up to below the VDD rail, met2 across it
+    turn = (ENBI_RISE_X, VDD_Y - 0.55)
+    d.vwire("met1", ENBI_RISE_X, enbi[1], turn[1], 0.26)
+    d.via1(*turn)
+    d.vwire("met2", ENBI_RISE_X, turn[1], pad[1], W_LINE)
+    d.via1(*pad)
+    return kick
+
+
+# ------------------------------------------------------------------------------
 # Degeneration resistor: straight segments in series, joined on met1
 # ------------------------------------------------------------------------------
 def draw_resistor(d):
@@ -225,6 +253,7 @@ def build():
     draw_mirror(d, mid_x)
     eni, reset_kick = draw_pmos_switches(d)
     kick_pad, eni_join, enbi, nbias_x, pbias_x = draw_nmos_switches(d)
+    hold_kick = draw_hold(d, enbi)
     rtop_x = draw_resistor(d)
     draw_cap(d, kick_pad[0], kick_pad[1])
 
@@ -234,8 +263,9 @@ def build():
     d.hwire("met2", UNIT_PITCH * 2 + UNIT_W / 2, pbias_x, PBIAS_Y, W_LINE)
     d.hwire("met2", rtop_x, UNIT_PITCH * 6 + UNIT_W / 2, RTOP_Y, W_LINE)
 
-    # KICK on met3: xreset, xsense, xkick
-    d.vwire("met3", reset_kick[0], reset_kick[1], KICK_TRACK_Y, W_LINE)
+    # KICK on met3: xhold1, xreset, xsense, xkick
+    d.hwire("met3", hold_kick[0], reset_kick[0], hold_kick[1], W_LINE)
+    d.vwire("met3", reset_kick[0], hold_kick[1], KICK_TRACK_Y, W_LINE)
     d.hwire("met3", reset_kick[0], kick_pad[0], KICK_TRACK_Y, W_LINE)
     d.vwire("met3", kick_pad[0], kick_pad[1], KICK_TRACK_Y, W_LINE)
 
@@ -246,9 +276,10 @@ def build():
     # rails
     tap(d, "psdm", LEFT, VSS_Y - 0.205, VSS_RIGHT, VSS_Y + 0.205)
     d.hwire("met1", LEFT, VSS_RIGHT, VSS_Y, W_RAIL)
-    tap(d, "nsdm", WELL[0] + 0.2, VDD_Y - 0.205, WELL[2] - 0.2, VDD_Y + 0.205)
+    tap(d, "nsdm", WELL[0] + 0.2, VDD_Y - 0.205, HOLD_WELL[2] - 0.2, VDD_Y + 0.205)
     d.hwire("met1", WELL[0] + 0.2, RIGHT, VDD_Y, W_RAIL)
     d.box("nwell", *WELL)
+    d.box("nwell", *HOLD_WELL)
 
     # ports
     d.label("met1", "VSS", LEFT + 0.3, VSS_Y, pin=(LEFT, VSS_Y - 0.25, LEFT + 0.5, VSS_Y + 0.25))
