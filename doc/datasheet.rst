@@ -694,7 +694,8 @@ Magic's DRC, the kit's KLayout deck, netgen LVS and a C-only extraction, and jud
 the block alone (section 4). In the sign-off run on 6ef2ef6 every block passed DRC, LVS and
 extraction, and every bench of the whole circuit simulated the seven extractions. The wires
 between the blocks stay estimated loads in the top level until the macro is assembled. The
-blocks are listed below.
+blocks are listed below. The bias cell gained its KICK hold devices after that run, and its
+size is from the run of signoff/bias.toml on 79b758e, which passed DRC, LVS and output_current.
 
 .. list-table::
    :header-rows: 1
@@ -721,9 +722,9 @@ blocks are listed below.
      - two inverters on one diffusion pair
      - enable_delay
    * - bias
-     - 52.9 x 22.6
-     - 1,197
-     - the K = 4 pair in one row with xm1 in the centre, the output sinks about it and end dummies; mirror interdigitated; the resistor in three straight segments
+     - 52.9 x 23.7
+     - 1,251
+     - the K = 4 pair in one row with xm1 in the centre, the output sinks about it and end dummies; mirror interdigitated; the resistor in three straight segments; the KICK hold pair on one diffusion above the VDD rail
      - output_current
    * - ea
      - 90.2 x 72.2
@@ -742,7 +743,7 @@ blocks are listed below.
      - ratio_error
    * - sum
      -
-     - 30,630
+     - 30,684
      - before placement, straps and supply rails
      -
 

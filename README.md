@@ -187,8 +187,9 @@ curves.
 ![Wake from power-down at 1 mA](doc/wake.png)
 
 The seven drawn blocks are shown below at one scale (`python3 layout/plot.py --blocks`). Their
-areas add up to 30,630 um2 before they are placed and strapped into a macro. Each block's
-size, matching and row are in the datasheet's layout section.
+areas add up to 30,684 um2 before they are placed and strapped into a macro, with bias at
+1,251 um2 as drawn on 79b758e with its KICK hold devices. Each block's size, matching and row
+are in the datasheet's layout section.
 
 ![Drawn blocks](doc/blocks_layout.png)
 

@@ -3,7 +3,7 @@
 ## 1. Floorplan
 
 layout/bias.py draws cells/bias.spice with gdstk into build/gds/bias.gds (`make layout`). The
-cell is 52.89 x 22.64 um (1197 um2) with its origin at the lower left corner. Every device
+cell is 52.89 x 23.66 um (1251 um2) with its origin at the lower left corner. Every device
 keeps its schematic size, and the resistor is the schematic's three straight segments of 45.7 um.
 
 The matched NMOS stand as one row of nine vertical units (W = 2 um, L = 4 um, pitch 3 um):
@@ -27,6 +27,15 @@ The degeneration resistor lies under the row as three horizontal segments of 45.
 schematic's three devices, joined on met1 at alternate ends (RTOP at the lower left, VSS at the upper right).
 The 8 x 8 um MIM sits at the right edge with its bottom plate (met3) on VDD and its top plate
 on KICK through one met4 strip, as in vref's hold capacitor. KICK and ENI are routed on met3.
+
+The KICK hold pair (xhold1 and xhold2, 0.42 / 20 um each) is one horizontal diffusion of
+40.9 um just above the VDD rail, with KICK contacted at the left end, VDD at the right end and
+node HOLD as the uncontacted 0.3 um of diffusion between the two gates. The gates are joined by
+a poly bridge over HOLD and contacted once on xhold2. ENBI reaches that contact from xoffn's
+pad on a met1 line that passes 0.14 um from NBIAS's via, then on met2 across the VDD rail. The
+KICK end goes up to met3 and joins xreset's drain. The n-well and the VDD tap under the rail
+are extended to the right end of the pair. The pair adds 1.03 um to the cell's height and no
+width, and every port stays where it was.
 
 The ports are labelled in the top cell as listed below (positions in the cell's own um).
 
@@ -54,24 +63,27 @@ were met.
 
 The results of `signoff sim signoff/bias.toml bias_current` at each corner, extracted and on
 the schematic, are listed below (DC values agree to four digits, since the extraction adds
-only capacitance).
+only capacitance). The VDD current and the start time are those of the extraction with the
+KICK hold pair drawn (signoff/bias.toml on 79b758e), which left IB unchanged.
 
 | corner | IB, schematic | IB, extracted | IB level | VDD current | start after ENI | power-down |
 |---|---|---|---|---|---|---|
-| tt | 2.023 uA | 2.023 uA | 0.684 V | 2.02 uA | 0.063 us | 0.9 pA |
-| slow | 1.578 uA | 1.578 uA | 0.449 V | 1.60 uA | 0.097 us | 0.1 pA |
-| fast | 2.745 uA | 2.745 uA | 0.885 V | 2.71 uA | 0.051 us | 14.3 pA |
+| tt | 2.023 uA | 2.023 uA | 0.684 V | 2.29 uA | 0.074 us | 0.9 pA |
+| slow | 1.578 uA | 1.578 uA | 0.449 V | 1.75 uA | 0.113 us | 0.1 pA |
+| fast | 2.745 uA | 2.745 uA | 0.885 V | 3.12 uA | 0.062 us | 14.3 pA |
 
 These are the currents that bench bias_start reads in the macro. The bench first held IB at a
 fixed 0.5 V, which read 2.003 / 1.583 / 2.699 uA at tt / slow / fast. The sink's output
 conductance accounts for the difference, most of it at fast, where IB sits 0.39 V higher.
 
-Both runs give the same IB to five digits. The cell draws about 4.0 uA at tt with IB included,
-within the 8 uA budget. On the ramp IB reaches half its final value at 5.6 to 7.3 us, when VDD
+Both runs give the same IB to five digits. The cell draws about 4.3 uA at tt with IB included,
+within the 8 uA budget, of which 0.27 uA is the KICK hold current (0.15 uA at slow, 0.41 uA at
+fast). On the ramp IB reaches half its final value at 5.6 to 7.3 us, when VDD
 is near 1.1 V.
 
-Magic extracts 61 fF of wiring. The nets carry 16.9 fF (NBIAS), 11.0 fF (PBIAS), 7.3 fF (KICK,
-next to the 0.15 pF MIM) and 5.1 fF (RTOP).
+Magic extracts 79.6 fF of wiring. The nets carry 17.3 fF (NBIAS), 11.3 fF (PBIAS), 11.3 fF
+(ENBI), 10.2 fF (KICK, next to the 0.15 pF MIM) and 5.1 fF (RTOP). The hold pair's gates add
+16.8 um2 of gate area to ENBI, far more than its wiring.
 
 ## 3. Design failures met while drawing
 
