@@ -27,6 +27,8 @@ xp_pu    vdd  eni  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58 
 * 0.67 V. With the gate on VSS in its place, the tt run stopped at its last time point.
 cw_enbi  enbi 0      15f
 xb_offn  0    enbi 0    0    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb_hold1 vdd  enbi vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb_hold2 vdd  enbi vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xa_dum   enbi vref enbi vdd  sky130_fd_pr__pfet_01v8_lvt w=0.8  l=2    nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xa_hbn   0    enbi 0    0    sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa_hbc   0    enbi 0    0    sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
