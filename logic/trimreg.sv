@@ -37,64 +37,67 @@ module trimreg #(
 
     assign rst_sync_n = rst_pipe[1];
 
-    // field state
-    logic [FIELDS-1:0]                field_en, field_ready;
-    logic [FIELDS-1:0][3:0]           field_trim;
-    logic [FIELDS-1:0][REF_BITS-1:0]  ref_count;
-    logic [FIELDS-1:0][WAKE_BITS-1:0] wake_count;
-
     // write port
     logic       write_field, write_en;
     logic [3:0] write_trim;
 
     assign {write_field, write_en, write_trim} = wdata;
 
-    // next state
+    // fields
     // A write loads only the field it selects; the other field keeps counting.
-    logic [FIELDS-1:0]                en_next, ready_next;
-    logic [FIELDS-1:0][3:0]           trim_next;
-    logic [FIELDS-1:0][REF_BITS-1:0]  ref_next;
-    logic [FIELDS-1:0][WAKE_BITS-1:0] wake_next;
+    wire [FIELDS-1:0]      field_en, field_ready;
+    wire [FIELDS-1:0][3:0] field_trim;
 
-    always_comb
-        for (int field = 0; field < FIELDS; field++) begin
-            en_next[field]   = (wr && write_field == field) ? write_en   : field_en[field];
-            trim_next[field] = (wr && write_field == field) ? write_trim : field_trim[field];
+    for (genvar field = 0; field < FIELDS; field++) begin : rail
+        logic                 selected;
+        logic                 en_reg, en_next, ready_reg;
+        logic [3:0]           trim_reg, trim_next;
+        logic [REF_BITS-1:0]  ref_count, ref_next;
+        logic [WAKE_BITS-1:0] wake_count, wake_next;
 
-            if (trim_next[field] != field_trim[field])
-                ref_next[field] = REF_BITS'(REF_SETTLE_CYCLES);
-            else if (ref_count[field] != 0)
-                ref_next[field] = ref_count[field] - 1'b1;
+        // next state
+        assign selected  = wr && write_field == field;
+        assign en_next   = selected ? write_en   : en_reg;
+        assign trim_next = selected ? write_trim : trim_reg;
+
+        always_comb begin
+            if (trim_next != trim_reg)
+                ref_next = REF_BITS'(REF_SETTLE_CYCLES);
+            else if (ref_count != 0)
+                ref_next = ref_count - 1'b1;
             else
-                ref_next[field] = ref_count[field];
+                ref_next = ref_count;
 
-            if (en_next[field] && !field_en[field])
-                wake_next[field] = WAKE_BITS'(WAKE_CYCLES);
-            else if (wake_count[field] != 0)
-                wake_next[field] = wake_count[field] - 1'b1;
+            if (en_next && !en_reg)
+                wake_next = WAKE_BITS'(WAKE_CYCLES);
+            else if (wake_count != 0)
+                wake_next = wake_count - 1'b1;
             else
-                wake_next[field] = wake_count[field];
-
-            ready_next[field] = en_next[field] && ref_next[field] == 0 && wake_next[field] == 0;
+                wake_next = wake_count;
         end
 
-    // registers
-    // ready is registered from the next state, so it falls on the edge that clears en
-    // or changes trim, never one cycle later.
-    always_ff @(posedge clk or negedge rst_sync_n)
-        if (!rst_sync_n) begin
-            field_en    <= '0;
-            field_trim  <= {FIELDS{TRIM_RESET}};
-            ref_count   <= {FIELDS{REF_BITS'(REF_SETTLE_CYCLES)}};
-            wake_count  <= {FIELDS{WAKE_BITS'(WAKE_CYCLES)}};
-            field_ready <= '0;
-        end else begin
-            field_en    <= en_next;
-            field_trim  <= trim_next;
-            ref_count   <= ref_next;
-            wake_count  <= wake_next;
-            field_ready <= ready_next;
-        end
+        // registers
+        // ready is registered from the next state, so it falls on the edge that clears en
+        // or changes trim, never one cycle later.
+        always_ff @(posedge clk or negedge rst_sync_n)
+            if (!rst_sync_n) begin
+                en_reg     <= 1'b0;
+                trim_reg   <= TRIM_RESET;
+                ref_count  <= REF_BITS'(REF_SETTLE_CYCLES);
+                wake_count <= WAKE_BITS'(WAKE_CYCLES);
+                ready_reg  <= 1'b0;
+            end else begin
+                en_reg     <= en_next;
+                trim_reg   <= trim_next;
+                ref_count  <= ref_next;
+                wake_count <= wake_next;
+                ready_reg  <= en_next && ref_next == 0 && wake_next == 0;
+            end
+
+        assign field_en[field]    = en_reg;
+        assign field_trim[field]  = trim_reg;
+        assign field_ready[field] = ready_reg;
+    end
 
     // outputs
     assign en        = field_en[RF];
