@@ -13,47 +13,48 @@ CASES = Path(__file__).parent / "cases"
 
 
 def transcript():
-    return (CASES / "trimreg_sim_three_failures.txt").read_text()
+    return (CASES / "trimreg_sim_ready_kept_on_trim.txt").read_text()
 
 
 def test_known_answer():
-    assert trimreg_sim.read_counts(transcript()) == {"failures": 3, "reset_unknowns": 0}
+    assert trimreg_sim.read_counts(transcript()) == {"failures": 386, "reset_unknowns": 0}
 
 
 def test_counts_kept_apart():
-    text = transcript().replace("failures = 3", "failures = 0").replace("reset_unknowns = 0", "reset_unknowns = 2")
+    text = transcript().replace("failures = 386", "failures = 0").replace("reset_unknowns = 0", "reset_unknowns = 2")
     assert trimreg_sim.read_counts(text) == {"failures": 0, "reset_unknowns": 2}
 
 
 def test_counts_in_either_order():
-    text = transcript().replace("failures = 3\nreset_unknowns = 0", "reset_unknowns = 5\nfailures = 7")
+    text = transcript().replace("failures = 386\nreset_unknowns = 0", "reset_unknowns = 5\nfailures = 7")
     assert trimreg_sim.read_counts(text) == {"failures": 7, "reset_unknowns": 5}
 
 
 def test_failed_checks_listed():
     listed = trimreg_sim.failed_checks(transcript())
-    assert len(listed) == 3
-    assert listed[0].startswith("80.000000 s  trim changed while enabled")
+    assert len(listed) == 20
+    assert listed[0].startswith("48.000137 s  RF trim changed while enabled")
+    assert any(line.startswith("96.000167 s  RF trim changed while enabled: RF ready high") for line in listed)
 
 
-@pytest.mark.parametrize("line", ["failures = 3\n", "reset_unknowns = 0\n"])
+@pytest.mark.parametrize("line", ["failures = 386\n", "reset_unknowns = 0\n"])
 def test_missing_count_fails(line):
     with pytest.raises(ldo.BenchError):
         trimreg_sim.read_counts(transcript().replace(line, ""))
 
 
-@pytest.mark.parametrize("line", ["failures = 3\n", "reset_unknowns = 0\n", "failures = 0\n"])
+@pytest.mark.parametrize("line", ["failures = 386\n", "reset_unknowns = 0\n", "failures = 0\n"])
 def test_repeated_count_fails(line):
     text = transcript().replace("trimreg_tb: end of run", line + "trimreg_tb: end of run")
     with pytest.raises(ldo.BenchError):
         trimreg_sim.read_counts(text)
 
 
-@pytest.mark.parametrize("garbled", ["failures = 3x", "failures = -3", "failures = 3.0", "failures = ",
-                                     "failures = x", "failures: 3", "failures = 3 4", "failures=3"])
+@pytest.mark.parametrize("garbled", ["failures = 386x", "failures = -386", "failures = 386.0", "failures = ",
+                                     "failures = x", "failures: 386", "failures = 386 4", "failures=386"])
 def test_garbled_count_fails(garbled):
     with pytest.raises(ldo.BenchError):
-        trimreg_sim.read_counts(transcript().replace("failures = 3", garbled))
+        trimreg_sim.read_counts(transcript().replace("failures = 386", garbled))
 
 
 def test_missing_end_fails():
