@@ -14,3 +14,22 @@ trimreg runs on the 32.768 kHz always-on clock, so one full REF_SETTLE_CYCLES co
 (0.5-0.65 M cycles/s). The bench keeps the real count, and its random part (300 operations,
 seed 20117) mixes short gaps with few full settles, so that the run stays near 70 s.
 At a 1 MHz clock the same count would have been 40 M cycles a settle, too long for CI.
+
+## Second field
+
+trimreg grew a second field for the synthesizer's rail, selected by wdata[5]. Two problems
+came up while the bench was extended to both fields.
+
+The first version of the register held both fields in packed arrays and computed the next
+state in one always_comb loop over the fields. Synthesis was the same (56 flip-flops, 279
+cells in Yosys), but Icarus ran it five times slower than the one-field register, about
+3 s of simulated time a second, and the bench would have taken over ten minutes. Each
+field is now a generate block of scalar registers, which runs at about 13 s a second.
+
+The model's ready timer was first a task forked with join_none and given the field as an
+argument. Icarus 13.0 handed every pending fork the argument of the last call, so both timers
+acted on the same field. Each field now has its own timer process in a generate loop, which
+waits for its due time or for a write or reset that moves it, and the bench says why beside it.
+
+The bench now runs 400 random operations (seed 20117) over both fields and about 2200 s of
+simulated time, in under three minutes.
