@@ -43,7 +43,8 @@ and the output to ground.
                                                  PD: VOUT->VSS           |
                                        FB <--[fbdiv]--------------------+
 
-   clk, rst_n, wr, wdata[4:0] -->[trimreg]--> EN, TRIM[3:0], ready
+   clk, rst_n, wr, wdata[5:0] -->[trimreg]--> EN, TRIM[3:0], ready
+                                          --> EN_SYN, TRIM_SYN[3:0], ready_syn
 
 Every figure below names its run and its source. "Extracted" means the whole circuit with
 every block simulated from the C-only extraction of its drawn layout, and the wires between
@@ -83,8 +84,9 @@ The macro's pins are listed below.
      - output
      - 1.2 V rail, 0 to 5 mA, 100 pF load
 
-The register trimreg (logic/trimreg.sv) drives EN and TRIM from the always-on clock domain. Its
-ports are listed below.
+The register trimreg (logic/trimreg.sv) drives the enable and trim inputs of both rails from the
+always-on clock domain, EN and TRIM for the RF rail and EN_SYN and TRIM_SYN for the
+synthesizer's rail. Its ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -102,18 +104,27 @@ ports are listed below.
    * - wr
      - input
      - loads wdata on a rising edge of clk
-   * - wdata[4:0]
+   * - wdata[5:0]
      - input
-     - {en, trim[3:0]}
+     - {field, en, trim[3:0]}, written to the field that bit 5 selects (section 13)
    * - en
      - output
-     - to the macro's EN pin; 0 after reset
+     - to the macro's EN pin, 0 after reset
    * - trim[3:0]
      - output
-     - to TRIM3..TRIM0; 8 after reset
+     - to TRIM3..TRIM0, 8 after reset
    * - ready
      - output
-     - the rail is usable; see section 13
+     - the RF rail is usable (section 13)
+   * - en_syn
+     - output
+     - to the macro's EN_SYN pin, 0 after reset
+   * - trim_syn[3:0]
+     - output
+     - to TRIM_SYN3..TRIM_SYN0, 8 after reset
+   * - ready_syn
+     - output
+     - the synthesizer's rail is usable (section 13)
 
 3. Operating conditions
 =======================
@@ -293,13 +304,13 @@ picked code (7 at tt, 14 at slow, 2 at fast).
    * - flow_setup_slack, slow and fast Liberty, 5% derate (ns)
      - >= 0
      -
-     - 4.995 (fast)
+     - 4.975 (fast)
      -
      - routed trimreg
    * - flow_hold_slack, slow and fast Liberty, 5% derate (ns)
      - >= 0
      -
-     - 0.114 (fast)
+     - 0.115 (fast)
      -
      - routed trimreg
    * - flow_violations after routing
@@ -334,9 +345,9 @@ picked code (7 at tt, 14 at slow, 2 at fast).
      - extracted
 
 Every figure of the table comes from the sign-off run on 6ef2ef6, body_reverse_bias and
-junction_reverse_bias from its run of signoff/vref.toml. The logic rows come from Icarus
-(trimreg_sim) and from the OpenROAD flow (trimreg_flow), which run once and have no process
-corner. The setup figure is set by the 5 ns bound on the asynchronous rst_n input, because
+junction_reverse_bias from its run of signoff/vref.toml, except the logic rows. These come from
+Icarus (trimreg_sim) and from the OpenROAD flow (trimreg_flow) with both fields of trimreg,
+sign-off sim at tt on fa01ca9. The two benches run once and have no process corner. The setup figure is set by the 5 ns bound on the asynchronous rst_n input, because
 register-to-register paths have about 30 us of slack at this clock. The rows ref_settle and
 ref_settle_mc are open (section 5 and section 15).
 
@@ -627,11 +638,39 @@ and 2. Its noise from 100 Hz to 1 MHz is 106.6 uVrms at tt, 112.1 uVrms at slow 
 13. Control logic
 =================
 
-trimreg is an always-on register of 29 flip-flops on the 32.768 kHz clock. A write loads en and
-trim. ready is 0 whenever en is 0 and drops on the same clock edge as en. It also drops on the
-edge that changes trim and stays low for REF_SETTLE_CYCLES after reset release and after every
-trim change, and for WAKE_CYCLES after en rises. A write of the present trim changes nothing.
-Its parameters are listed below.
+trimreg is an always-on register of 56 flip-flops on the 32.768 kHz clock. It holds one field
+for each rail, the RF rail (outputs en, trim and ready) and the synthesizer's rail (en_syn,
+trim_syn and ready_syn). A write loads en and trim into the field that wdata[5] selects and
+leaves the other field as it was, including its counts. The write format is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 58 20
+
+   * - bit
+     - name
+     - meaning
+     - reset value
+   * - 5
+     - field
+     - 0 writes the RF rail's field, 1 the synthesizer's rail's field
+     - not stored
+   * - 4
+     - en
+     - enable of the selected rail, to EN or EN_SYN
+     - 0
+   * - 3:0
+     - trim
+     - trim code of the selected rail, to TRIM or TRIM_SYN
+     - 8
+
+Each field has its own reference settling count and wake count. A field's ready is 0 whenever
+its en is 0 and drops on the same clock edge as en. It also drops on the edge that changes the
+field's trim and stays low for REF_SETTLE_CYCLES after reset release and after every trim
+change of that field, and for WAKE_CYCLES after its en rises. A write of the present trim
+changes nothing. Reset gives both fields code 8 with en and ready low. The two fields share
+one pair of parameters, because the rails are the same circuit. The parameters are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -650,26 +689,66 @@ Its parameters are listed below.
      - 30.5 us
      - at least the 5 us of row wake_settle, against 1.80 us at slow from the wake bench in the run on 6ef2ef6
 
-The bench trimreg_sim runs trimreg in Icarus around a behavioural model of the macro. The
+The bench trimreg_sim runs trimreg in Icarus around a behavioural model of each rail. The
 model takes the longest times of the five samples at slow (36.5 s after power-on, 7.19 s after
 a downward trim step and 0.123 s after an upward one) and 1.65 us after EN, the slow wake of
-the run on a1de33d. It counts a failure whenever ready is 1 while the modelled rail is outside
-1% of its final value, and whenever an output differs from the contract's reference model on
-any edge. In the sign-off run on 6ef2ef6 it ran its directed sequences and 300 random
-operations (seed 20117), with 349 writes and 1102.9 s of simulated time in all. ready rose 23
-times, and the trim was stepped 11 times while ready (7 down, 4 up) and written unchanged 6
-times. Resets came in every state (13 during settling, 1 during the wake count, 4 while ready,
-11 with en low) and at every position against the clock edge (12 between edges, 3 before, 6 at
-and 8 after). It found no failure and no unknown output after reset. The smallest margin of a
-ready rise over the modelled rail was 11.5 s for the reference and 28.9 us for the enable,
-which also covers the 1.80 us wake of the run on 6ef2ef6. The planted fault ready_kept_on_trim
-(a trim write that does not restart the count) gave 135 failures in the same run.
+the run on a1de33d, for both rails. It counts a failure whenever a ready is 1 while its
+modelled rail is outside 1% of its final value, and whenever an output of either field differs
+from the contract's reference model on any edge. Its directed sequences take each field through
+trim steps, same-trim writes, en toggles and writes during settling while the other field is
+ready, and write the two fields on neighbouring edges, so that a count reloaded or a ready
+cleared in the wrong field moves a rise by one edge or drops a ready that must stay high.
+Reset asserted at any point clears both fields, and every output of both fields is tested for
+unknown values around it.
+
+The figures of the run are listed below (trimreg_sim, sign-off sim at tt on fa01ca9, 400 random
+operations over both fields, seed 20117, 2206.2 s of simulated time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 18 18
+
+   * - item
+     - RF
+     - synthesizer's
+   * - writes
+     - 265
+     - 261
+   * - ready rises
+     - 33
+     - 30
+   * - trim steps while ready, down and up
+     - 6 and 14
+     - 7 and 8
+   * - same trim written while ready
+     - 14
+     - 12
+   * - writes that change the field while the other field is ready
+     - 42
+     - 46
+   * - writes that change the field while the other field is counting
+     - 102
+     - 106
+   * - resets during settling, during the wake count, while ready and with en low
+     - 18, 1, 3, 13
+     - 17, 1, 3, 14
+   * - smallest margin of a ready rise over the modelled rail, reference and enable
+     - 11.5 s, 28.9 us
+     - 11.5 s, 28.9 us
+
+Resets were asserted 15 times between edges, 8 times just before an edge, 4 times on an edge
+and 8 times just after. The run found no failure and no unknown output after reset. The enable
+margin also covers the 1.80 us wake of the run on 6ef2ef6. The planted fault
+ready_kept_on_trim (a trim write that does not restart its field's count) gave 386 failures in
+the same bench on the same commit.
 
 trimreg is hardened by the kit's stock OpenROAD flow on sky130hd (flow/trimreg/), with the
-ss_100C_1v60 and ff_n40C_1v95 Liberty corners and a 5% derate. In the sign-off run on
-6ef2ef6 it routes into a die of 3958 um2 with 233 cells, no DRC, antenna, slew or capacitance
-violation, and worst slacks of 4.995 ns (setup, fast) and 0.114 ns (hold, fast). The flow's
-``make lvs`` fails as installed and is not run, so the hardened logic has no LVS.
+ss_100C_1v60 and ff_n40C_1v95 Liberty corners and a 5% derate. In the run trimreg_flow,
+sign-off sim at tt on fa01ca9, it routes into a die of 8021 um2 at 40% core utilisation, with
+471 cells (56 flip-flops and 99 tap cells among them) besides the fill. It has no DRC, antenna,
+slew or capacitance violation, and worst slacks of 4.975 ns (setup, fast) and 0.115 ns (hold,
+fast). The flow's ``make lvs`` fails as installed and is not run, so the hardened logic has no
+LVS.
 
 .. image:: trimreg_layout.png
 
