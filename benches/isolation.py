@@ -38,18 +38,21 @@ def source_volts(vdd):
 
 
 def supply_lines(vdd):
-    """Source, then 1 Ohm and 1 nH to each pin.
+    """Source on the board, then 1 Ohm and 1 nH to each pin.
 
-    Each inductor is damped by a parallel 100 Ohm, which acts above 16 GHz only. Without it
-    ngspice stopped 12 ps into the transient at fast with its timestep too small at VSS.
+    The macro's VSS pin is the simulator's ground and the board's ground is node board, so the
+    victims read against the pin directly. With the board as ground, ngspice stopped within the
+    first nanosecond of the transient (timestep too small at the VSS pin) at one corner or
+    another. Each inductor is damped by a parallel 100 Ohm, which acts above 16 GHz only.
+    The enable drivers and trim sources sit on the macro's ground, as the logic that drives them.
     """
-    return f"""vdd     vdd     0       dc {vdd}
+    return f"""vdd     vdd     board   dc {vdd}
 rvdd    vdd     vdd_l   {PIN_OHMS}
 lvdd    vdd_l   vdd_pin {PIN_HENRIES}
 rdvdd   vdd_l   vdd_pin {DAMPING_OHMS}
-rvss    0       vss_l   {PIN_OHMS}
-lvss    vss_l   vss_pin {PIN_HENRIES}
-rdvss   vss_l   vss_pin {DAMPING_OHMS}
+rvss    board   vss_l   {PIN_OHMS}
+lvss    vss_l   0       {PIN_HENRIES}
+rdvss   vss_l   0       {DAMPING_OHMS}
 """
 
 
@@ -79,7 +82,7 @@ def rf_waves(code, vdd):
 
 def circuit(run, code=0):
     waves = {"": rf_waves(code, run.vdd), "_syn": {"iload": load_wave(SYN_LOAD_UP, SYN_LOAD_DOWN)}}
-    return ldo.macro_netlist(run, supply_lines(run.vdd), pins=("vdd_pin", "vss_pin"), waves=waves)
+    return ldo.macro_netlist(run, supply_lines(run.vdd), pins=("vdd_pin", "0"), waves=waves)
 
 
 def peaks(columns):
@@ -102,9 +105,8 @@ def main():
     text = circuit(run, codes[""])
     control += [f"alter vdd dc={source}", f"alter rload resistance={STANDING_OHMS}",
                 f"alter rload_syn resistance={STANDING_OHMS}", "alter iload dc=0", "alter iload_syn dc=0",
-                "save v(vout) v(vout_syn) v(vdd_pin) v(vss_pin)", f"tran 5n {STOP} 0 20n",
-                "let victim_rf = v(vout) - v(vss_pin)", "let victim_syn = v(vout_syn) - v(vss_pin)",
-                "let pins = v(vdd_pin) - v(vss_pin)", "wrdata isolation.txt victim_rf victim_syn pins"]
+                "save v(vout) v(vout_syn) v(vdd_pin)", f"tran 5n {STOP} 0 20n",
+                "wrdata isolation.txt v(vout) v(vout_syn) v(vdd_pin)"]
     found = ldo.values(ldo.ngspice(run, "isolation", control, text), ["vout_trimmed", "vout_syn_trimmed"], "isolation")
     for suffix in codes:
         ldo.check_same_circuit(outputs[suffix][codes[suffix]], found[f"vout{suffix}_trimmed"], codes[suffix])

@@ -205,11 +205,14 @@ def macro_pins(rail, vdd, enable_at=None, ground="0", waves=None):
     def wave(name):
         return f" {waves[name]}" if name in waves else ""
 
+    # Each logic source also drives 100 kOhm to ground. Its branch current is otherwise a few fA of
+    # gate current, which the isolation bench's transient could not converge on at abstol 1e-17.
     trims = "".join(f"vt{bit}{s} t{bit}{s}_in 0 dc 0{wave(f'vt{bit}')}\nrt{bit}{s} t{bit}{s}_in trim{s}{bit} 10k\n"
-                    for bit in range(4))
+                    f"rlt{bit}{s} t{bit}{s}_in 0 100k\n" for bit in range(4))
     return f"""
 * {rail.name} rail: enable, trim pins through 10 kOhm, load
 ven{s} en{s}_in 0 dc 0{wave("ven")}
+rlen{s} en{s}_in 0 100k
 xen{s} vdd 0 en{s}_in en{s} en_driver
 {trims}xcl{s} vout{s} {ground} load_cap
 iload{s} vout{s} {ground} dc 0{wave("iload")}

@@ -6,9 +6,11 @@ orrtrimwake, capless 1.2 V, 5 mA LDO macro
 =========
 
 orrtrimwake is a capless low-dropout regulator macro in SKY130 for the RF supply of a low-power
-radio. It delivers 1.2 V at 0 to 5 mA from a 1.6 to 1.95 V supply over 0 to 70 C, with 100 pF
-on its output. A picowatt reference stays on while the rest of the macro is powered down, so
-the rail is back within 1% at most 5 us after EN rises. An always-on register, trimreg, holds
+radio. It holds two independent rails, VOUT for the RF circuits and VOUT_SYN for the
+synthesizer. Each delivers 1.2 V at 0 to 5 mA from a 1.6 to 1.95 V supply over 0 to 70 C, with
+100 pF on its output. Each rail has its own picowatt reference, trim code and enable, and its
+reference stays on while the rest of the rail is powered down, so the rail is back within 1% at
+most 5 us after its enable rises. The rails share only VDD and VSS. An always-on register, trimreg, holds
 the enable and the trim code and tells the system when the rail is usable.
 
 The reference is a three-transistor threshold-difference cell. A chain of 72 native NMOS
@@ -29,6 +31,12 @@ twin of the compensation capacitor on the other fold node cancels the noise of t
 bias. In power-down the bias and the amplifier draw no current, the pass gate is pulled to VDD
 and the output to ground.
 
+These seven blocks make one rail, the subcircuit rail (top/rail.spice). The macro
+(top/orrtrimwake.spice) holds two instances of it, xrf and xsyn, and only their wires, so both
+rails are the same circuit with their own mismatch, trim and enable. The benches hang the
+estimated wire loads between the blocks of a rail (benches/wire_loads.spice) on its inner nets,
+so the top level holds no ideal element.
+
 ::
 
    VDD 1.6-1.95 V (always on)
@@ -42,13 +50,17 @@ and the output to ground.
                                                  PD: GATE->VDD           |-- 0..5 mA
                                                  PD: VOUT->VSS           |
                                        FB <--[fbdiv]--------------------+
+                                                          one rail (top/rail.spice)
+
+   VDD, VSS --+--[xrf:  rail]<-- EN,     TRIM0..TRIM3         --> VOUT
+              +--[xsyn: rail]<-- EN_SYN, TRIM_SYN0..TRIM_SYN3 --> VOUT_SYN
 
    clk, rst_n, wr, wdata[5:0] -->[trimreg]--> EN, TRIM[3:0], ready
                                           --> EN_SYN, TRIM_SYN[3:0], ready_syn
 
 Every figure below names its run and its source. "Extracted" means the whole circuit with
 every block simulated from the C-only extraction of its drawn layout, and the wires between
-the blocks as estimated loads in the top level. "Extracted reference" in a figure of an
+the blocks as estimated loads hung on the rail's nets by the benches. "Extracted reference" in a figure of an
 earlier run means the reference core extracted and the other blocks schematic. "Model" means
 model/ldo_model.py with parameters from block simulations. Unless stated otherwise, the
 figures come from the sign-off run on commit 6ef2ef6 (``make signoff``, every configuration in
@@ -76,13 +88,22 @@ The macro's pins are listed below.
      - ground
    * - EN
      - input
-     - high enables the regulator; low powers it down, and the reference stays on
+     - high enables the RF rail; low powers it down, and its reference stays on
    * - TRIM0..TRIM3
      - input
      - static trim code, binary; code 0 gives the lowest VOUT, 15 the highest, 8 is the reset code
    * - VOUT
      - output
-     - 1.2 V rail, 0 to 5 mA, 100 pF load
+     - 1.2 V RF rail, 0 to 5 mA, 100 pF load
+   * - EN_SYN
+     - input
+     - as EN, for the synthesizer's rail
+   * - TRIM_SYN0..TRIM_SYN3
+     - input
+     - as TRIM0..TRIM3, for the synthesizer's rail
+   * - VOUT_SYN
+     - output
+     - 1.2 V synthesizer's rail, 0 to 5 mA, 100 pF load
 
 The register trimreg (logic/trimreg.sv) drives the enable and trim inputs of both rails from the
 always-on clock domain, EN and TRIM for the RF rail and EN_SYN and TRIM_SYN for the
