@@ -62,11 +62,13 @@ Every figure below names its run and its source. "Extracted" means the whole cir
 every block simulated from the C-only extraction of its drawn layout, and the wires between
 the blocks as estimated loads hung on the rail's nets by the benches. "Extracted reference" in a figure of an
 earlier run means the reference core extracted and the other blocks schematic. "Model" means
-model/ldo_model.py with parameters from block simulations. Unless stated otherwise, the
-figures come from the sign-off run on commit 6ef2ef6 (``make signoff``, every configuration in
-signoff/). signoff/orrtrimwake.toml and signoff/vref.toml ended in SIGNOFF OPEN, with every
-item they failed on the open list (section 15), and the configurations of the six other drawn
-blocks ended in SIGNOFF PASS.
+model/ldo_model.py with parameters from block simulations. The rows of section 4 and the
+figures of sections 7, 15 and 16 come from the sign-off run on commit 356e7a6 (``make signoff``,
+every configuration in signoff/, both rails). signoff/orrtrimwake.toml and signoff/vref.toml
+ended in SIGNOFF OPEN, with every item they failed on the open list (section 17), and the
+configurations of the six other drawn blocks ended in SIGNOFF PASS. Sections that name the run
+on 6ef2ef6 quote that earlier run, made before the second rail and the bias cell's KICK pull-up
+were added.
 
 2. Pins
 =======
@@ -193,8 +195,9 @@ resistors and capacitors low).
 The table below holds every row of the specification and the project's own rows with the
 limit and the least, typical and greatest value over the three corners, the row's temperature
 and supply sweep and, where the row asks for it, 20 fixed-seed mismatch samples a corner.
-"Typical" is the tt corner without mismatch. The rows of the synthesizer's rail (syn_*) are
-left out, because that rail is not built yet and has no bench (section 15). Benches that act
+"Typical" is the tt corner without mismatch. The rows of the synthesizer's rail (syn_*) are in
+section 15, and the project's isolation, supply-edge and EN-pulse rows in sections 15 and 16.
+Benches that act
 on the trimmed part first run their own trim search at 27 C, 1.8 V and 1 mA and take the
 picked code (7 at tt, 14 at slow, 2 at fast).
 
@@ -234,15 +237,15 @@ picked code (7 at tt, 14 at slow, 2 at fast).
      - extracted
    * - trim_residual_mc: best code, 20 samples a corner (mV)
      - <= 12
-     - 0.09
+     - 0.06
      -
-     - 5.93 (slow)
+     - 6.19 (tt)
      - extracted
    * - untrimmed_error at code 8, 27 C, 20 samples (mV, printed)
      - none
-     - 0.91
+     - 0.49
      - 7.19
-     - 69.6 (slow)
+     - 80.5 (slow)
      - extracted
    * - phase_margin, 0.1-5 mA (deg)
      - >= 45
@@ -258,20 +261,20 @@ picked code (7 at tt, 14 at slow, 2 at fast).
      - extracted
    * - wake_settle to 1% after the EN edge, 1 mA (us)
      - <= 5
-     - 0.82
-     - 1.23
-     - 1.80 (slow)
+     - 0.84
+     - 1.25
+     - 1.83 (slow)
      - extracted
-   * - pd_current, EN low, tt only (nA)
+   * - pd_current, EN and EN_SYN low, tt only (nA)
      - <= 40
      -
-     - 0.370
+     - 0.740
      -
      - extracted
-   * - quiescent_current, no load, tt only (uA)
+   * - quiescent_current, no load, EN_SYN low, tt only (uA)
      - <= 80
      -
-     - 63.4
+     - 63.7
      -
      - extracted
    * - noise, 100 Hz-1 MHz, 1 mA, tt, estimate from .noise (uVrms, stretch)
@@ -342,35 +345,35 @@ picked code (7 at tt, 14 at slow, 2 at fast).
      - routed trimreg
    * - gmin_independence (project row): VREF shift when gmin drops tenfold (mV)
      - <= 0.1
-     - 0.0004
-     - 0.0006
-     - 0.016 (slow)
+     - 0.0003
+     - 0.0008
+     - 0.022 (slow)
      - extracted
-   * - pd_current_corners (project row, stretch): power-down current at every corner, EN low, code 8 (nA)
+   * - pd_current_corners (project row, stretch): power-down current at every corner, both rails down, code 8 (nA)
      - <= 20
-     - 0.045 (slow)
-     - 0.370
-     - 7.75 (fast)
+     - 0.091 (slow)
+     - 0.740
+     - 15.5 (fast)
      - extracted
    * - ref_settle (project row): longest settling of VREF and PW after power-on at codes 0, 8 and 15 and both full-scale trim steps, EN low (ms)
      - <= 10
-     - 4.51 (fast)
-     - 332 (missed)
-     - 33829 (slow, missed)
+     - 4.35 (fast)
+     - 329 (missed)
+     - 33789 (slow, missed, out of reach)
      - extracted
    * - ref_settle_mc (project row): ref_settle over five fixed-seed samples at slow (ms)
      - <= 10
-     - 31419
+     - 31527
      -
-     - 36156 (slow, missed)
+     - 36197 (slow, missed, out of reach)
      - extracted
 
-Every figure of the table comes from the sign-off run on 6ef2ef6, body_reverse_bias and
+Every figure of the table comes from the sign-off run on 356e7a6, body_reverse_bias and
 junction_reverse_bias from its run of signoff/vref.toml, except the logic rows. These come from
 Icarus (trimreg_sim) and from the OpenROAD flow (trimreg_flow) with both fields of trimreg,
 sign-off sim at tt on fa01ca9. The two benches run once and have no process corner. The setup figure is set by the 5 ns bound on the asynchronous rst_n input, because
 register-to-register paths have about 30 us of slack at this clock. The rows ref_settle and
-ref_settle_mc are open (section 5 and section 15).
+ref_settle_mc are open (section 5 and section 17).
 
 Each drawn block has its own configuration with one row on the block alone, judged on its
 extraction in the same run. Their figures are listed below.
@@ -394,9 +397,9 @@ extraction in the same run. Their figures are listed below.
    * - enbuf
      - enable_delay, EN to ENI, worse edge (ns)
      - <= 20
-     - 0.69
-     - 1.02
-     - 0.55
+     - 1.29
+     - 1.90
+     - 1.04
    * - bias
      - output_current, IB into the amplifier's mirror input after a supply ramp and after an enable (uA)
      - 1.56 to 2.8
@@ -480,7 +483,8 @@ settling assist. notes/settling-assist.md records three attempts and shows why P
 within 10 ms at slow while its only target is a ladder tap that carries femtoamperes. The supply
 ramp must not lift PW above VMID or VREF at any time (row body_reverse_bias).
 
-The power-on of VREF, VMID and PW at code 8 is shown below on a logarithmic time axis.
+The power-on of VREF, VMID and PW at code 8 in the sign-off run on 356e7a6 is shown below on a
+logarithmic time axis.
 
 .. image:: power_on.png
 
@@ -490,7 +494,8 @@ The power-on of VREF, VMID and PW at code 8 is shown below on a logarithmic time
 The part is trimmed once at 27 C, 1.8 V and 1 mA. VOUT is measured at all sixteen codes with EN
 high, and the trim picker (model/trim.py, ``pick_code``) chooses the code whose output is
 nearest 1.2 V, the lower code on a tie. The picked code is then written to trimreg with en = 1.
-The trim curves of the sign-off run are shown below. The codes are monotonic at every corner and
+The trim curves of the sign-off run on 356e7a6 are shown below, and the figures of this
+paragraph come from the run on 6ef2ef6. The codes are monotonic at every corner and
 sample, the range is 132 to 153 mV, and the largest step is 11.3 mV without mismatch and
 19.7 mV over the mismatch samples.
 
@@ -503,16 +508,17 @@ slow and 1-3 at fast.
 7. Power-down and wake
 ======================
 
-With EN low only the reference, its inverters and the leakage of the other blocks draw
-current, 0.370 nA at tt, 27 C, 1.8 V (row pd_current). The same bench gives 0.045 nA at slow and
-7.75 nA at fast (row pd_current_corners, aim 20 nA). At fast most of it is the pass device's off
-leakage and the reference's own current (notes/pd-leakage.md splits it by block). The enabled
-macro draws 63.4 uA at no load, of which the divider's bleed is 33 uA. On a 1 ns EN edge the
-bias starts within 0.09 us at slow, the amplifier pulls the pass gate down, and VOUT settles
-within 1% of its final value in 1.23 us at tt and 1.80 us at slow (1 mA). The final value is
-the DC operating point with EN high. The reference moves by at most 0.47 mV at the enable edge
-(vref_kick_mv of the wake bench, +0.34 / +0.35 / -0.47 mV at tt / slow / fast). Every figure of
-this section comes from the sign-off run on 6ef2ef6 (extracted).
+With EN and EN_SYN low only the two references, their inverters and the leakage of the other
+blocks draw current, 0.740 nA at tt, 27 C, 1.8 V (row pd_current). The same bench gives
+0.091 nA at slow and 15.5 nA at fast (row pd_current_corners, aim 20 nA). At fast most of it is
+the pass devices' off leakage and the references' own current (notes/pd-leakage.md splits one
+rail's share by block). One enabled rail draws 63.7 uA at no load, of which the divider's bleed
+is 33 uA, and both rails draw 127.4 uA (section 15). On a 1 ns EN edge the bias starts within
+0.12 us at slow, the amplifier pulls the pass gate down, and VOUT settles within 1% of its final
+value in 1.25 us at tt and 1.83 us at slow (1 mA), with the other rail enabled at 5 mA. The
+final value is the DC operating point with EN high. The reference moves by at most 0.47 mV at
+the enable edge (vref_kick_mv of the wake bench). Every figure of this section comes from the
+sign-off run on 356e7a6 (extracted).
 
 .. image:: wake.png
 
@@ -858,7 +864,188 @@ by the reference core.
 
 .. image:: vref_layout.png
 
-15. Open items
+15. The synthesizer's rail
+==========================
+
+The synthesizer's rail (xsyn, pins EN_SYN, TRIM_SYN0..TRIM_SYN3 and VOUT_SYN) is the same
+circuit as the RF rail, trimmed and enabled on its own. Its rows run on benches that
+instantiate one rail, like the RF rail's, and a mismatch sample of the synthesizer's rail draws
+from seed + 1000, so its 20 samples a corner differ from the RF rail's. Only the benches that
+judge the macro as a whole simulate both rails: wake and wake_syn run with the other rail
+enabled at 5 mA, iq and iq_syn hold the other rail down, and pd_current has both rails down.
+The figures below come from the sign-off run on 356e7a6 (extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - syn_function_tt / syn_function: \|VOUT_SYN - 1.2 V\| after wake, 1 mA (mV)
+     - <= 12 / 36
+     - 2.24
+     - 10.7
+     - 10.1
+   * - syn_regulation: worst over 0-70 C, 1.6-1.95 V, 0-5 mA (mV)
+     - <= 36
+     - 7.41
+     - 13.5
+     - 10.5
+   * - syn_trim_residual_mc: worst of 20 samples (mV)
+     - <= 12
+     - 7.33
+     - 11.2
+     - 6.03
+   * - syn_phase_margin, 0.1-5 mA (deg)
+     - >= 45
+     - 76.3
+     - 79.8
+     - 71.3
+   * - syn_psrr_100k (dB)
+     - >= 24
+     - 36.2
+     - 36.2
+     - 35.8
+   * - syn_wake_settle (us)
+     - <= 5
+     - 1.25
+     - 1.83
+     - 0.84
+   * - syn_quiescent_current, RF rail down (uA)
+     - <= 80
+     - 63.7
+     - 
+     - 
+   * - syn_noise, 100 Hz-1 MHz (uVrms)
+     - <= 150
+     - 106.5
+     - 
+     - 
+
+Without mismatch the two rails are the same circuit under the same conditions, so the nominal
+figures equal the RF rail's in section 4. The mismatch figures differ: the synthesizer's rail's
+worst trimmed sample is 11.2 mV at slow (sample 11), against 6.19 mV for the RF rail, both within
+the 12 mV row. syn_quiescent_current and syn_noise are set at tt only.
+
+The supply current of the macro in each state is listed below (benches iq and iq_syn, no load,
+code 8). With both rails enabled the macro draws more than the specification's 80 uA, which
+the quiescent-current rows set for one rail with the other down. A system that needs both rails
+at once must budget the both-on current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - state
+     - tt
+     - slow
+     - fast
+   * - both rails down, EN and EN_SYN low (row pd_current at tt)
+     - 0.740 nA
+     - 0.091 nA
+     - 15.5 nA
+   * - one rail enabled, the other down (rows quiescent_current, syn_quiescent_current at tt)
+     - 63.7 uA
+     - 51.6 uA
+     - 80.9 uA
+   * - both rails enabled (iq_both_ua)
+     - 127.4 uA
+     - 103.2 uA
+     - 161.7 uA
+
+Isolation is measured by bench isolation. VDD and VSS each reach the macro through 1 Ohm and
+1 nH (each inductor damped by 100 Ohm in parallel, which acts above 16 GHz only). The source is
+raised to at least 1.62 V, so the pins stay at or above 1.6 V with 10 mA drawn. Both rails are
+trimmed and carry 1 mA standing, and the victim rail is read against the macro's VSS pin. The
+RF rail is the aggressor for a 0 -> 5 mA load step in 100 ns and back, for EN falling and
+rising with 1 ns edges, and for trim steps to code 0, from 0 to 15 and from 15 to 0. The
+synthesizer's rail is the aggressor for the same load step. Each figure below is the largest
+move of the victim over 15 us windows after each edge, against the mean of the microsecond
+before it. The rows allow 2 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - row (victim, aggressor's event)
+     - limit
+     - tt
+     - slow
+     - fast
+   * - isolation_rf_load: VOUT_SYN, RF load step (mV)
+     - <= 2
+     - 1.33
+     - 1.55
+     - 1.13
+   * - isolation_syn_load: VOUT, synthesizer's load step (mV)
+     - <= 2
+     - 1.33
+     - 1.58
+     - 1.13
+   * - isolation_rf_enable: VOUT_SYN, EN edges (mV)
+     - <= 2
+     - 0.88
+     - 0.92
+     - 0.83
+   * - isolation_rf_trim: VOUT_SYN, RF trim steps (mV)
+     - <= 2
+     - 0.021
+     - 0.015
+     - 0.026
+
+The load step reaches the victim through the shared supply. It lowers the supply across the
+macro by 10 mV (5 mA through 2 Ohm), and the victim passes about 15% of that, because the step's
+edge lies near the loop's unity-gain frequency, where supply rejection is low.
+
+16. Supply edges and EN pulses
+==============================
+
+Bench supply_step moves VDD from 1.6 to 1.95 V and back with 100 ns and 1 us edges, at 0 and
+5 mA and the trimmed code. The largest distance of VOUT from 1.2 V over each record, static
+error included, is listed below (sign-off run on 356e7a6, extracted). The 36 mV window holds
+for supply slews up to 0.35 V/us (1 us edges, project row line_transient_1us). Edges of 100 ns
+(3.5 V/us) move VOUT outside the window for about a microsecond.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - edges, load
+     - tt
+     - slow
+     - fast
+   * - 1 us edges, 0 mA: peak move up / down; \|VOUT - 1.2 V\| worst
+     - +8.5 / -9.0 mV; 6.5 mV
+     - +8.8 / -9.6 mV; 15.6 mV
+     - +8.3 / -8.6 mV; 13.1 mV
+   * - 1 us edges, 5 mA
+     - +8.7 / -9.4 mV; 7.1 mV
+     - +9.1 / -10.2 mV; 16.6 mV
+     - +8.5 / -9.0 mV; 14.3 mV
+   * - 100 ns edges, 0 mA
+     - +49.1 / -38.5 mV; 47.1 mV
+     - +53.4 / -37.9 mV; 43.9 mV
+     - +44.9 / -38.6 mV; 43.2 mV
+   * - 100 ns edges, 5 mA
+     - +40.8 / -52.3 mV; 50.0 mV
+     - +44.4 / -59.8 mV; 66.2 mV
+     - +36.8 / -45.7 mV; 51.0 mV
+
+Bench glitch pulls EN low once for each width of 2, 3, 4, 5, 6, 8, 10, 20 and 50 ns, 15 us
+apart, at code 8 and 1 mA. Every one of these pulses powers the rail down: the pass gate is
+pulled to VDD and VOUT falls to 0.2-0.45 V before the loop takes it back. The bias restarts
+after every width, because its start-up keeps a weak pull-up on KICK while enabled
+(notes/bias-glitch.md). The longest time from the end of a pulse until VOUT is back within 1%
+of its level before the pulse is 1.06 us at tt, 1.77 us at slow and 0.59 us at fast (project
+row glitch_recovery, 5 us). The minimum EN low time is therefore 2 ns, the shortest pulse run;
+shorter pulses were not simulated. A low pulse of any length costs a full wake, so a system
+that must keep the rail up must hold EN free of glitches. The register trimreg drives EN from a
+flip-flop.
+
+17. Open items
 ==============
 
 The items below are open, each with its figure and reason. They are also listed in
@@ -880,12 +1067,14 @@ signoff/pending, which CI prints. The figures of rows come from the sign-off run
      - The largest step under mismatch is 19.7 mV at VOUT against the plan's 15 mV (bench trim, 20 samples a corner). The 12 mV residual row holds at 5.93 mV.
    * - pwell_junction
      - M2's p-well to deep n-well junction is a capacitance only in both netlists (38.6 fF extracted at 0.12 fF/um2), and its few fA of leakage are not simulated.
-   * - syn_* (rows of the synthesizer's rail)
-     - The synthesizer's rail is not built yet. Its rows (benches wake_syn, regulation_syn, trim_syn, stability_syn, psrr_syn, iq_syn and noise_syn) have no bench and no circuit.
+   * - sf_operating_point
+     - At the kit's sf section one code of the command benches' trim search (code 1, 1 mA) has an operating point that neither gmin nor source stepping reaches, and the benches refuse the transient op that follows. Newton swings by +-38 uV about the true point on M2's p-well, whose current is rough at the femtoampere level (notes/crossings.md, section 6.4).
+   * - assembled_macro
+     - The two rails are not drawn as one cell yet: no assembled GDS, no LEF and no antenna diodes on the input pins. The wires between the blocks are estimated loads.
    * - ref_settle
-     - The reference settles in 33.8 s at slow (PW after power-on at code 8), 0.33 s at tt and 4.5 ms at fast (bench ref_start), against 10 ms. No settling assist is in the cell. Three attempts with followers on VREF and PW forward-biased M2 at power-on or left the taps unsettled, and at slow PW's only target, a ladder tap on femtoamperes, takes about 0.1 s itself (notes/settling-assist.md).
+     - Out of reach in the specified cell (the row carries out_of_reach with three records, notes/ref-settle/). The reference settles in 33.8 s at slow (PW after power-on at code 8), 0.33 s at tt and 4.5 ms at fast (bench ref_start), against 10 ms. Ideal followers copying the selected tap onto PW and the core onto VREF would still need 0.69 s at slow, because the ladder's taps carry femtoamperes.
    * - ref_settle_mc
-     - 31.4 to 36.2 s over five fixed-seed samples at slow (bench ref_start), for the reason of ref_settle.
+     - Out of reach for the reason of ref_settle: 31.4 to 36.2 s over five fixed-seed samples at slow (bench ref_start).
    * - settling_assist
      - The reference's settling assist is not built, so cell vref has none drawn and no planted fault is aimed at one. PW within 10 ms at slow needs taps on a string that carries the core's own current, a new core rather than an assist (notes/settling-assist.md).
    * - junction_reverse_bias

@@ -314,3 +314,102 @@ sign-off run on 6ef2ef6 (``make signoff``, every configuration, every block extr
      - divider_open_join fails lvs of fbdiv; cc_to_gate fails psrr_100k (21.4 dB at slow);
        divider_unit_shorted fails trim_residual (108 mV at fast); ready_kept_on_trim fails
        logic_bench; no_deep_nwell fails lvs of vref.
+
+6. Fourth review: the synthesizer's rail and the reference's settling bound
+============================================================================
+
+The findings of the fourth review are listed below with the fix in the design and the run or
+test that covers it. Figures without another source come from the sign-off run on 356e7a6
+(``make signoff``, every configuration, every block extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R19
+     - At sf the trim search of the command benches still meets an operating point that needs a
+       transient op (code 1 at 1 mA, with every block extracted).
+     - medium
+     - Not mended. Newton swings by +-38 uV about the true point on M2's p-well, whose current
+       is rough at the femtoampere level. A nodeset from the true point, extra conductance on
+       every node and a femtoampere sink on PW each moved the failure to another code; no
+       solver setting was loosened (notes/crossings.md, section 6.4).
+     - Run once outside CI and recorded in notes/crossings.md; listed as sf_operating_point in
+       signoff/pending.
+   * - R20
+     - ref_settle (10 ms) is out of reach in the specified cell at slow.
+     - high
+     - ref_settle and ref_settle_mc carry out_of_reach with three records
+       (notes/ref-settle/attempt-1.md to attempt-3.md, the last with the 0.69 s bound of ideal
+       followers) and stay on the open list with their figures. The assist and a ready that
+       follows the reference are later work.
+     - Bench ref_start: 33.8 s at slow (PW after power-on at code 8), 36.2 s worst of five
+       samples.
+   * - R21
+     - Supply edges of 100 ns move VOUT outside the 36 mV window.
+     - medium
+     - supply_step runs both directions with 100 ns and 1 us edges at 0 and 5 mA. The project
+       row line_transient_1us holds \|VOUT - 1.2 V\| within 36 mV through 1 us edges. The
+       datasheet states the supply slew (0.35 V/us) under which the window holds, and the
+       100 ns figures.
+     - Row line_transient_1us: 16.6 mV worst (slow, 5 mA). 100 ns edges: +53.4 / -59.8 mV at
+       slow, outside the window, as stated in the datasheet.
+   * - R22
+     - An EN low pulse of a few ns can leave the bias in its zero-current state.
+     - high
+     - Bench glitch runs pulses of 2 to 50 ns. At slow, pulses of 4 to 10 ns left VOUT low for
+       over 10 us, because xoffn stopped the core before xreset had lifted KICK. The bias cell
+       now keeps a weak pull-up on KICK while enabled (two 0.42/20 um PMOS in series), so the
+       kick fires whenever the core has stopped (notes/bias-glitch.md). The datasheet states
+       the behaviour for short pulses.
+     - Project row glitch_recovery: 1.77 us worst (slow, 3 ns pulse) against 5 us. Row
+       output_current unchanged (2.02 / 1.58 / 2.75 uA).
+   * - R23
+     - EN and TRIM land on gates with no diffusion on the net (antenna).
+     - medium
+     - Antenna diodes are placed when the macro is assembled, the next work item.
+     - Not covered yet.
+   * - R24
+     - Block benches load their block with stand-ins.
+     - low
+     - enbuf_delay loads ENBI with the amplifier's W=0.8 kick dummy and the bias cell's KICK
+       pull-up gates, bias_current sinks IB from a copy of the amplifier's xpb, and bias_start
+       has EN follow VDD in its ramp run.
+     - Rows enable_delay (1.90 ns at slow), output_current (1.58 uA at slow) and bias_startup.
+   * - R25
+     - A two-rail top level doubles every bench's run time.
+     - medium
+     - top/rail.spice holds one rail. trim, regulation, stability, psrr, noise, model,
+       ref_start, supply_step, glitch and their _syn twins instantiate one rail; only wake,
+       wake_syn, iq, iq_syn, enable_split and isolation simulate both. A synthesizer's-rail
+       mismatch sample of a one-rail bench takes seed + 1000, so its draws differ from the RF
+       rail's.
+     - CI prints its wall time.
+   * - R26
+     - Both rails enabled draw 126.8 uA, over the 80 uA row.
+     - medium
+     - iq and iq_syn hold the other rail down for their rows and print the both-on current
+       as iq_both_ua; pd_current has both rails down. Halving each rail's current is later
+       work.
+     - Benches iq and iq_syn: 63.7 uA a rail and 127.4 uA both on at tt.
+   * - R27
+     - The top level held the wire loads as ideal capacitors.
+     - medium
+     - The loads are the bench-only subcircuit wire_loads (benches/wire_loads.spice), hung on
+       each rail's inner nets; top/orrtrimwake.spice and top/rail.spice hold blocks only.
+     - Every bench of signoff/orrtrimwake.toml; LVS of the assembled macro is the next work
+       item.
+   * - R28
+     - Isolation cases fed VDD only and measured against an unstated ground.
+     - medium
+     - Bench isolation: VDD and VSS each through 1 Ohm and 1 nH, the source at least 1.62 V so
+       the pins stay at or above 1.6 V at 10 mA, both rails trimmed at 1 mA standing, the
+       macro's VSS pin as the simulator's ground. Project rows of at most 2 mV peak for the RF
+       rail's load step, enable edges and trim steps and for the synthesizer's load step.
+     - Rows isolation_rf_load 1.55 mV, isolation_syn_load 1.58 mV, isolation_rf_enable
+       0.92 mV and isolation_rf_trim 0.026 mV (fast), the others worst at slow.

@@ -67,13 +67,14 @@ The pins of the macro are listed in the table below.
 ## 2. Results
 
 The datasheet, doc/datasheet.rst, gives the whole characterisation. The figures below come
-from one whole sign-off run of every configuration in signoff/ (`make signoff`) on commit
-6ef2ef6. signoff/orrtrimwake.toml and signoff/vref.toml ended in SIGNOFF OPEN, with every item
-they failed on the open list: the rows ref_settle, ref_settle_mc and junction_reverse_bias and
-the rows of the synthesizer's rail. The configurations of the six other blocks ended in
-SIGNOFF PASS. Every block is drawn, and every bench of the whole circuit simulates the C-only
-extraction of all seven ("extracted" below). The wires between the blocks are estimated loads
-in the top level until the macro is assembled. The rows body_reverse_bias and
+from one whole sign-off run of every configuration in signoff/ (`bash .ci/run` on a clean clone
+of commit 356e7a6, 1489 s of wall time). signoff/orrtrimwake.toml and signoff/vref.toml ended in
+SIGNOFF OPEN, with every item they failed on the open list: the rows ref_settle and
+ref_settle_mc, which carry out_of_reach with three records (notes/ref-settle/), and
+junction_reverse_bias. The configurations of the six other blocks ended in SIGNOFF PASS. Every
+block is drawn, and every bench of the whole circuit simulates the C-only extraction of all
+seven ("extracted" below). The wires between the blocks are estimated loads that the benches
+hang on each rail's nets until the macro is assembled. The rows body_reverse_bias and
 junction_reverse_bias run on the extracted reference core alone. "Worst" is the worst value
 over the corners (tt; slow = ss, 1.6 V, 0 C, res and cap high; fast = ff, 1.95 V, 70 C, res and
 cap low), the row's temperature and supply sweep and, where the row asks, 20 fixed-seed
@@ -85,31 +86,49 @@ mismatch samples a corner.
 | function: the same at every corner | <= 36 mV | 10.7 mV | slow | extracted | met |
 | regulation: 0-70 C, 1.6-1.95 V, 0-5 mA after trim at 27 C | <= 36 mV | 13.5 mV | slow, 70 C, 1.95 V | extracted | met |
 | trim_residual: best code at 27 C | <= 12 mV | 2.24 mV | tt | extracted | met |
-| trim_residual_mc: best code, 20 samples a corner | <= 12 mV | 5.93 mV | slow, sample 5 | extracted | met |
-| untrimmed_error at code 8 (printed) | none | 69.6 mV | slow, sample 15 | extracted | measured |
+| trim_residual_mc: best code, 20 samples a corner | <= 12 mV | 6.19 mV | tt, sample 8 | extracted | met |
+| untrimmed_error at code 8 (printed) | none | 80.5 mV | slow | extracted | measured |
 | phase_margin, 0.1-5 mA | >= 45 deg | 71.3 deg | fast | extracted | met |
 | psrr_100k at 1 mA | >= 24 dB | 35.8 dB | fast | extracted | met |
-| wake_settle to 1% after the EN edge | <= 5 us | 1.80 us | slow | extracted | met |
-| pd_current | <= 40 nA | 0.370 nA | tt | extracted | met |
-| quiescent_current, no load | <= 80 uA | 63.4 uA | tt | extracted | met |
+| wake_settle to 1% after the EN edge, other rail at 5 mA | <= 5 us | 1.83 us | slow | extracted | met |
+| pd_current, both rails down | <= 40 nA | 0.740 nA | tt | extracted | met |
+| quiescent_current, no load, EN_SYN low | <= 80 uA | 63.7 uA | tt | extracted | met |
 | noise, 100 Hz-1 MHz, estimate from .noise (stretch) | <= 150 uVrms | 106.5 uVrms | tt | extracted | met |
 | bias_startup | 1 | 1 | all | extracted | met |
 | ref_startup | 1 | 1 | all | extracted | met |
 | body_reverse_bias: least of VMID - PW and VREF - PW | >= 0 mV | 3.94 mV | slow, power-on | extracted cell | met |
 | junction_reverse_bias (project row): every junction of the cell | >= 0 mV | -467.6 mV | fast, power-on | extracted cell | missed, open |
 | model_match: \|model - transistors\| over 16 codes | <= 4 mV | 0.083 mV | fast | model against extracted | met |
-| logic_bench: failed checks of trimreg's bench | 0 | 0 | Icarus | RTL | met |
+| logic_bench: failed checks of trimreg's bench, both fields | 0 | 0 | Icarus | RTL | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
-| flow_setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 4.995 ns | fast | routed trimreg | met |
-| flow_hold_slack, slow and fast Liberty, 5% derate | >= 0 ns | 0.114 ns | fast | routed trimreg | met |
+| flow_setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 4.975 ns | fast | routed trimreg | met |
+| flow_hold_slack, slow and fast Liberty, 5% derate | >= 0 ns | 0.115 ns | fast | routed trimreg | met |
 | flow_violations after routing | 0 | 0 | | routed trimreg | met |
-| gmin_independence (project row): VREF shift for gmin / 10 | <= 0.1 mV | 0.016 mV | slow | extracted | met |
-| pd_current_corners (project row, stretch): EN low, every corner | <= 20 nA | 7.75 nA | fast | extracted | met |
-| ref_settle (project row): VREF and PW settled after power-on and trim steps, EN low | <= 10 ms | 33.8 s | slow, PW after power-on at code 8 | extracted | missed, open |
-| ref_settle_mc (project row): ref_settle over five samples at slow | <= 10 ms | 36.2 s | slow, sample 1 | extracted | missed, open |
+| syn_function_tt / syn_function: \|VOUT_SYN - 1.2 V\| after wake | <= 12 / 36 mV | 2.24 / 10.7 mV | tt / slow | extracted | met |
+| syn_regulation | <= 36 mV | 13.5 mV | slow, 70 C, 1.95 V | extracted | met |
+| syn_trim_residual / syn_trim_residual_mc | <= 12 mV | 2.24 / 11.2 mV | tt / slow, sample 11 | extracted | met |
+| syn_phase_margin, 0.1-5 mA | >= 45 deg | 71.3 deg | fast | extracted | met |
+| syn_psrr_100k | >= 24 dB | 35.8 dB | fast | extracted | met |
+| syn_wake_settle, RF rail at 5 mA | <= 5 us | 1.83 us | slow | extracted | met |
+| syn_quiescent_current, EN low | <= 80 uA | 63.7 uA | tt | extracted | met |
+| syn_noise (stretch) | <= 150 uVrms | 106.5 uVrms | tt | extracted | met |
+| gmin_independence (project row): VREF shift for gmin / 10 | <= 0.1 mV | 0.022 mV | slow | extracted | met |
+| pd_current_corners (project row, stretch): both rails down, every corner | <= 20 nA | 15.5 nA | fast | extracted | met |
+| rail_enable_split (project row): the rail held down while the other runs | <= 10 mV | 0.004 mV | fast | extracted | met |
+| glitch_recovery (project row): back within 1% after EN low pulses of 2-50 ns | <= 5 us | 1.77 us | slow, 3 ns | extracted | met |
+| line_transient_1us (project row): \|VOUT - 1.2 V\| through 1 us VDD edges, 0 and 5 mA | <= 36 mV | 16.6 mV | slow, 5 mA | extracted | met |
+| isolation_rf_load (project row): VOUT_SYN, RF 0 -> 5 mA in 100 ns and back | <= 2 mV | 1.55 mV | slow | extracted | met |
+| isolation_syn_load (project row): VOUT, synthesizer's load step | <= 2 mV | 1.58 mV | slow | extracted | met |
+| isolation_rf_enable (project row): VOUT_SYN, EN falling and rising | <= 2 mV | 0.92 mV | slow | extracted | met |
+| isolation_rf_trim (project row): VOUT_SYN, RF trim steps to 0, 0 -> 15, 15 -> 0 | <= 2 mV | 0.026 mV | fast | extracted | met |
+| ref_settle (project row): VREF and PW settled after power-on and trim steps, EN low | <= 10 ms | 33.8 s | slow, PW after power-on at code 8 | extracted | missed, out of reach, open |
+| ref_settle_mc (project row): ref_settle over five samples at slow | <= 10 ms | 36.2 s | slow, sample 1 | extracted | missed, out of reach, open |
 
-The rows of the synthesizer's rail (syn_*) are in the locked limits, but that rail is not built
-yet, so the run has no bench for them and lists them open.
+With both rails enabled the macro draws 127.4 uA at no load (tt, iq_both_ua of benches iq and
+iq_syn), over the 80 uA that the quiescent-current rows set for one rail with the other down.
+The isolation rows hold with VDD and VSS each through 1 Ohm and 1 nH and the victim read against
+the macro's VSS pin (datasheet section 15). The 36 mV window holds through supply edges of up to
+0.35 V/us; 100 ns edges move VOUT by up to +53 / -60 mV (datasheet section 16).
 
 Each drawn block also has its own configuration with one row on the block alone, judged on its
 extraction in the same run. Their figures are listed below.
@@ -117,26 +136,27 @@ extraction in the same run. Their figures are listed below.
 | block | row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | cref | hold_capacitance, VREF to VSS at 10 kHz | >= 20 pF | 23.6 pF | 26.4 pF | 20.9 pF |
-| enbuf | enable_delay, EN to ENI, worse edge | <= 20 ns | 0.69 ns | 1.02 ns | 0.55 ns |
+| enbuf | enable_delay, EN to ENI, worse edge | <= 20 ns | 1.29 ns | 1.90 ns | 1.04 ns |
 | bias | output_current, IB into the amplifier's mirror input after a ramp and after an enable | 1.56-2.8 uA | 2.02 uA | 1.58 uA | 2.75 uA |
 | ea | input_offset, mean +/- 3 sigma of 60 samples | +/-8 mV | -6.12..+5.78 mV | -6.17..+5.85 mV | -5.93..+5.90 mV |
 | passfet | full_load_drive, gate for 5 mA at 0.4 V across | >= 450 mV | 742 mV | 459 mV | 1007 mV |
 | fbdiv | ratio_error at VOUT, mean +/- 3 sigma of 30 samples | +/-5 mV | -2.95..+3.09 mV | -2.95..+3.09 mV | -2.95..+3.09 mV |
 
-The enbuf and bias figures come from later runs of benches enbuf_delay and bias_current at tt,
-slow and fast, extracted, with each block loaded as in the macro: ENI and ENBI by the switch
-devices of bias, ea and passfet with the amplifier's W=0.8 kick dummy, and IB by a copy of the
-amplifier's mirror input.
+Each block bench loads its block as in the macro: ENI and ENBI carry the switch devices of
+bias, ea and passfet, the amplifier's W=0.8 kick dummy and the bias cell's KICK pull-up gates,
+and IB is sunk by a copy of the amplifier's mirror input.
 
 The run's planted faults were all caught. The compensation capacitor returned to GATE, drawn
 and in the schematic, fails psrr_100k (21.4 dB at slow). One unit of the divider's lower
 resistor shorted, drawn and in the schematic (a gain of 2.0 in place of 1.8), fails
-trim_residual (108 mV at fast). A trim write that does not restart trimreg's settling count
-fails logic_bench (135 failed checks). M2's deep n-well left out of the drawing fails LVS of
+trim_residual (108 mV at fast). The synthesizer's rail enabled by EN in the top level fails
+rail_enable_split (1139 to 1253 mV on the rail that should be down, every corner). A trim
+write that does not restart trimreg's settling count fails logic_bench (386 failed checks). M2's deep n-well left out of the drawing fails LVS of
 the reference core, and a join of the divider's upper resistor left out of its drawing fails
 LVS of the divider.
 
-The same run printed these figures beside its rows (extracted).
+The run on 6ef2ef6, before the second rail and the bias cell's KICK pull-up, printed these
+figures beside its rows (extracted, one rail).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -151,7 +171,8 @@ The same run printed these figures beside its rows (extracted).
 | 5 -> 0 mA load release, peak / back within 1% | +142 mV / 0.92 us | +153 mV / 1.19 us | +134 mV / 0.70 us |
 | bias current IB into the amplifier | 2.02 uA | 1.58 uA | 2.75 uA |
 
-The body margins below were printed by bench vref_body in the same run (extracted cell alone).
+The body margins below were printed by bench vref_body in the run on 356e7a6 (extracted cell
+alone).
 Power-on counts from the end of the 10 us ramp, and the ramp from 1 us is listed on its own
 line.
 
@@ -168,10 +189,11 @@ full-scale trim steps and at power-on (notes/vref-junction-margins.md).
 
 The reference settles slowly after power-on because it runs on picoamperes, and at slow M2's
 body is charged through a ladder that carries femtoamperes. The settling times that bench
-ref_start printed in the same run are listed below (EN low, VREF within 1% of its operating
-point, PW within 1% of VMID). Row ref_settle (10 ms) is met at fast only, because the cell has
-no settling assist (notes/settling-assist.md gives the attempts and why the ladder's taps bound
-PW at slow).
+ref_start printed in the run on 6ef2ef6 are listed below (EN low, VREF within 1% of its operating
+point, PW within 1% of VMID). The run on 356e7a6 gave the same
+longest times within 3% (33.8 s at slow, 0.33 s at tt, 4.3 ms at fast). Row ref_settle (10 ms)
+is met at fast only, and it is out of reach at slow in this cell: ideal followers would still
+need 0.69 s (notes/ref-settle/ holds the three attempts and the bound).
 
 | event | tt, VREF / PW | slow, VREF / PW | fast, VREF / PW |
 |---|---|---|---|
@@ -182,7 +204,7 @@ PW at slow).
 | trim step, code 15 -> 0 | 21 ms / 50 ms | 1.61 s / 5.73 s | 1.0 ms / 0.5 ms |
 
 Over five fixed-seed mismatch samples at slow the longest time, PW after power-on at code 8,
-lies from 31.4 to 36.2 s (row ref_settle_mc). trimreg keeps ready low for 48.0 s after reset
+lies from 31.5 to 36.2 s in the run on 356e7a6 (row ref_settle_mc). trimreg keeps ready low for 48.0 s after reset
 release and after every trim change, which covers these samples (datasheet section 13). The
 power-on at code 8 is shown below on a logarithmic time axis.
 
@@ -192,7 +214,7 @@ The crossings outside the locked corners (ff at 70 C and 1.6 V, passives against
 sf and fs) were run once outside CI on the schematic (notes/crossings.md). Every row that their
 benches judge holds, except at sf and fs, where the reference cannot be trimmed to 1.2 V.
 
-The trim curves and the wake transient of the run on 6ef2ef6 are shown below (`python3
+The trim curves and the wake transient of the run on 356e7a6 are shown below (`python3
 doc/plots.py RUN_FOLDER --label ...` draws these, the power-on curves and the datasheet's
 loop-gain and supply-rejection curves from a run folder). The datasheet holds the rest of the
 curves.
