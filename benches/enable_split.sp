@@ -2,28 +2,14 @@
 * ==============================================================================
 * enable_split.sp  one rail enabled, the other down, both ways
 * ==============================================================================
-.include ../top/orrtrimwake.spice
-.include fixture.spice
-.include wire_loads.spice
+.include macro_code8.spice
 
-* supply, enables and code 8 on both rails through 10 kOhm
+* supply and enables
 vdd     vdd       0 dc {vdd}
 ven     en        0 dc {vdd}
 ven_syn en_syn    0 dc 0
-vt3     t3_in     0 dc {vdd}
-rt0     trim0     0 10k
-rt1     trim1     0 10k
-rt2     trim2     0 10k
-rt3     t3_in     trim3 10k
-rts0    trim_syn0 0 10k
-rts1    trim_syn1 0 10k
-rts2    trim_syn2 0 10k
-rts3    t3_in     trim_syn3 10k
 
-* macro, wire loads and 1 mA on each output
-xdut    vdd 0 en trim0 trim1 trim2 trim3 vout en_syn trim_syn0 trim_syn1 trim_syn2 trim_syn3 vout_syn orrtrimwake
-xwires     xdut.xrf.vref  xdut.xrf.fb  xdut.xrf.gate  xdut.xrf.eni  xdut.xrf.enbi  0 wire_loads
-xwires_syn xdut.xsyn.vref xdut.xsyn.fb xdut.xsyn.gate xdut.xsyn.eni xdut.xsyn.enbi 0 wire_loads
+* 1 mA on each output
 rload     vout     0 1.2k
 rload_syn vout_syn 0 1.2k
 

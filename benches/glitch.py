@@ -50,7 +50,8 @@ def main():
     run = ldo.Run.from_environment()
     stop = glitch_starts()[-1] + SPACING
     control = ldo.code_lines(CODE, run.vdd) + [
-        "alter iload dc=0", f"alter rload resistance={LOAD_OHMS}", f"alter @ven[pwl] = {enable_wave(run.vdd)}",
+        "alter iload dc=0", f"alter rload resistance={LOAD_OHMS}", f"alter ven dc={run.vdd}",
+        f"alter @ven[pwl] = {enable_wave(run.vdd)}",
         "save v(vout)", f"tran 1n {stop:g} 0 5n", "wrdata glitch.txt v(vout)"]
     ldo.ngspice(run, "glitch", control)
     try:

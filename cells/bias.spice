@@ -38,13 +38,13 @@ xoffp PBIAS ENI   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as
 * start-up
 * KICK is held at VDD in power-down and coupled up by cstart on a VDD ramp.
 * While it is high, xkick pulls PBIAS down; once the core runs, xsense (an
-* xm1 unit, ~1 uA) discharges KICK and the start-up carries no current again.
+* xm1 unit, ~1 uA) discharges KICK and xkick carries no current again.
 * An EN low pulse of a few ns collapses NBIAS before xreset has lifted KICK, so
 * xhold keeps a weak pull-up on KICK while enabled: the kick fires whenever the
 * core has stopped, and xsense outruns it while the core runs.
 xreset KICK  ENI   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Two of the kit's longest 0.42 um devices in series: about 0.3 uA at tt, under a
-* third of xsense's current at every corner, so KICK stays low while the core runs.
+* Two of the kit's longest 0.42 um devices in series: 0.15-0.41 uA drawn while enabled,
+* under a third of xsense's current at every corner, so KICK stays low while the core runs.
 xhold1 KICK  ENBI  HOLD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold2 HOLD  ENBI  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsense KICK  NBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

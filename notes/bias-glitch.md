@@ -27,3 +27,7 @@ high and both devices are off, so the power-down current is unchanged.
 Results on the schematic of the bias cell (other blocks extracted), bench glitch: recovery after
 the worst pulse 0.86 / 1.50 / 0.57 us at tt / slow / fast, against 5 us; bias_current's IB
 2.023 / 1.578 / 2.745 uA, as before the change; bias_start started at slow and fast.
+
+With both devices drawn (bias cell 52.9 x 23.7 um, signoff/bias.toml PASS), the sign-off run on
+356e7a6 (every block extracted) gives 1.06 / 1.77 / 0.59 us at tt / slow / fast, the worst at slow
+after the 3 ns pulse, and IB 2.02 / 1.58 / 2.75 uA.
