@@ -227,3 +227,43 @@ def test_glitch_and_isolation_waves_keep_time_rising():
     for wave in isolation.rf_waves(7, 1.6).values():
         times = pwl_times(wave)
         assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+# ------------------------------------------------------------------------------
+# Isolation readings
+# ------------------------------------------------------------------------------
+def isolation_columns(rf_dips, syn_dips):
+    """Victims at 1.2 V with a 30 ns dip of the given depth at each (time, depth)."""
+    from benches import isolation
+    times = [index * 20e-9 for index in range(round(isolation.STOP / 20e-9) + 1)]
+
+    def wave(dips):
+        return [1.2 + sum(depth for at, depth in dips if -5e-9 <= time - at < 25e-9) for time in times]
+    return [times, wave(rf_dips), wave(syn_dips), [1.75] * len(times)]
+
+
+def test_isolation_reads_each_event_on_its_victim():
+    from benches import isolation
+    columns = isolation_columns(rf_dips=[(isolation.SYN_LOAD_UP + 1e-6, -1.5e-3)],
+                                syn_dips=[(isolation.RF_LOAD_UP + 1e-6, -0.4e-3), (isolation.RF_LOAD_DOWN + 1e-6, 0.9e-3),
+                                          (isolation.RF_TRIM_BACK + 1e-6, -0.2e-3)])
+    found = isolation.peaks(columns)
+    assert found["syn_load_mv"] == pytest.approx(1.5) and found["syn_load_signed_mv"] == pytest.approx(-1.5)
+    assert found["rf_load_mv"] == pytest.approx(0.9) and found["rf_load_signed_mv"] == pytest.approx(0.9)
+    assert found["rf_trim_mv"] == pytest.approx(0.2) and found["rf_enable_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_isolation_worst_in_either_order():
+    from benches import isolation
+    first = isolation_columns([], [(isolation.RF_LOAD_UP + 1e-6, -1.1e-3), (isolation.RF_LOAD_DOWN + 1e-6, 0.3e-3)])
+    second = isolation_columns([], [(isolation.RF_LOAD_UP + 1e-6, -0.3e-3), (isolation.RF_LOAD_DOWN + 1e-6, 1.1e-3)])
+    assert isolation.peaks(first)["rf_load_signed_mv"] == pytest.approx(-1.1)
+    assert isolation.peaks(second)["rf_load_signed_mv"] == pytest.approx(1.1)
+
+
+def test_isolation_short_record_fails():
+    from benches import isolation
+    from benches.measure import MeasureError
+    columns = [column[: len(column) // 2] for column in isolation_columns([], [])]
+    with pytest.raises(MeasureError):
+        isolation.peaks(columns)
