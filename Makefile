@@ -21,7 +21,11 @@ gmid:
 DRAWN := vref cref enbuf bias ea passfet fbdiv
 
 .PHONY: layout
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/orrtrimwake.gds
+
+# the assembled macro, from the blocks' GDS, with its LEF abstract
+build/gds/orrtrimwake.gds: layout/orrtrimwake.py layout/kit.py $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON) layout/orrtrimwake.py --out $@ --lef build/lef/orrtrimwake.lef
 
 build/gds/vref.gds: cells/vref_netlist.py
 build/gds/ea.gds: cells/ea.spice

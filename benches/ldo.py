@@ -60,13 +60,20 @@ def other(rail):
     return RAILS["syn" if rail.name == "rf" else "rf"]
 
 
-def rail_from_arguments(arguments=None):
+def parse_arguments(arguments=None):
+    """--rail (rf or syn) and --assembled (the macro's own extraction) of a command bench."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--rail", choices=sorted(RAILS), default="rf")
+    parser.add_argument("--assembled", action="store_true")
     try:
-        return RAILS[parser.parse_args(arguments).rail]
+        parsed = parser.parse_args(arguments)
     except SystemExit:
         raise BenchError(f"unreadable arguments: {arguments if arguments is not None else sys.argv[1:]}") from None
+    return RAILS[parsed.rail], parsed.assembled
+
+
+def rail_from_arguments(arguments=None):
+    return parse_arguments(arguments)[0]
 
 
 @dataclass(frozen=True)
@@ -79,6 +86,8 @@ class Run:
     corner: str
     seed: int | None = None
     rail: Rail = field(default=RAILS["rf"])
+    # True when the netlist is the assembled macro's flat extraction (signoff/macro.toml)
+    assembled: bool = False
 
     @classmethod
     def from_environment(cls, arguments=None):
@@ -93,7 +102,7 @@ class Run:
             raise BenchError(f"SIGNOFF_SEED = {seed!r} is not a whole number")
         return cls(Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"]), Path(values["SIGNOFF_DIR"]),
                    float(values["SIGNOFF_VDD"]), float(values["SIGNOFF_TEMP"]), values["SIGNOFF_CORNER"],
-                   int(seed) if seed else None, rail_from_arguments(arguments))
+                   int(seed) if seed else None, *parse_arguments(arguments))
 
 
 SEED_OPTION = re.compile(r"(?im)^(\.options?\b.*?\bseed\s*=\s*)(\d+)")
@@ -116,8 +125,20 @@ def rail_header(run):
     return header
 
 
+ASSEMBLED = re.compile(r"(?im)^\.subckt\s+orrtrimwake\s")
+
+
 def includes(run):
-    """Models, cells, top level and fixtures."""
+    """Models, cells, top level and fixtures; the assembled extraction brings its own top level
+    and wires, so it takes neither the top level's text nor the wire loads."""
+    if run.assembled:
+        if not ASSEMBLED.search(run.netlist.read_text()):
+            raise BenchError(f"{run.netlist} holds no extracted orrtrimwake: --assembled needs signoff/macro.toml")
+        return f"""\
+.include "{rail_header(run)}"
+.include "{run.netlist}"
+.include "{ROOT}/benches/fixture.spice"
+"""
     return f"""\
 .include "{rail_header(run)}"
 .include "{run.netlist}"
@@ -127,10 +148,28 @@ def includes(run):
 """
 
 
-def wire_loads(prefix, name="xwires", ground="0"):
-    """The estimated wire loads of one rail, on its inner nets below the instance path prefix."""
-    nets = " ".join(f"{prefix}.{net}" for net in ("vref", "fb", "gate", "eni", "enbi"))
-    return f"{name} {nets} {ground} wire_loads\n"
+WIRED_NETS = ("vref", "fb", "gate", "eni", "enbi", "ib")
+
+
+def wire_loads(prefix, rail, name="xwires", ground="0"):
+    """The wire loads of one rail (benches/wire_loads.spice), on its inner nets below the instance path prefix."""
+    nets = " ".join(f"{prefix}.{net}" for net in WIRED_NETS)
+    return f"{name} {nets} {ground} wire_loads_{rail.name}\n"
+
+
+def wire_load(rail, net):
+    """One wire load of a rail from benches/wire_loads.spice, as its value text ("18.91f")."""
+    path = ROOT / "benches" / "wire_loads.spice"
+    found = re.search(rf"(?ims)^\.subckt\s+wire_loads_{rail.name}\b.*?^cw_{net}\s+\S+\s+\S+\s+(\S+)\s*$", path.read_text())
+    if not found:
+        raise BenchError(f"{path}: no {net} wire load for the {rail.name} rail")
+    return found.group(1)
+
+
+def inner(run, rail, net):
+    """A rail's inner net of the macro instance xdut: xdut.xrf.vref, or xdut.xrf_vref in the flat
+    assembled extraction, where Magic joins the path with underscores."""
+    return f"xdut.{rail.instance}_{net}" if run.assembled else f"xdut.{rail.instance}.{net}"
 
 
 TRIM_PINS = """
@@ -146,8 +185,8 @@ rt3   t3_in trim3 10k
 """
 
 
-def loop_blocks(amplifier_input="fb"):
-    """The enabled blocks of one rail and their wire loads; amplifier_input is the net of the ea's FB pin."""
+def loop_blocks(rail, amplifier_input="fb"):
+    """The enabled blocks of one rail and its wire loads; amplifier_input is the net of the ea's FB pin."""
     return f"""
 * blocks of the loop as in the rail
 xenbuf   vdd 0 en eni enbi enbuf
@@ -155,14 +194,16 @@ xbias    vdd 0 eni enbi ib bias
 xea      vdd 0 eni enbi ib {amplifier_input} vref gate vout ea
 xpass    vdd 0 eni enbi gate vout passfet
 xfb      vout fb 0 fbdiv
-xwires   vref fb gate eni enbi 0 wire_loads
+xwires   vref fb gate eni enbi ib 0 wire_loads_{rail.name}
 """
 
 
-RAIL_UNDER_TEST = """
+def rail_under_test(rail):
+    """One rail (the one-rail subcircuit), its wire loads and its load."""
+    return """
 * one rail and its load
 xdut  vdd 0 en trim0 trim1 trim2 trim3 vout rail
-""" + wire_loads("xdut") + """xcl   vout 0 load_cap
+""" + wire_loads("xdut", rail) + """xcl   vout 0 load_cap
 iload vout 0 dc 0
 """
 
@@ -174,7 +215,7 @@ def netlist(run):
 vdd   vdd   0 dc {run.vdd}
 ven   en_in 0 dc 0 pwl(0 0 1u 0 1.001u {run.vdd})
 xen   vdd 0 en_in en en_driver
-""" + TRIM_PINS + RAIL_UNDER_TEST + """rload vout 0 1e12
+""" + TRIM_PINS + rail_under_test(run.rail) + """rload vout 0 1e12
 """
 
 
@@ -185,14 +226,15 @@ def quiet_netlist(run, options=SOLVER):
 vdd   vdd   0 dc {run.vdd} ac 1
 ven   en_in 0 dc 0
 ren   en_in en 1k
-""" + TRIM_PINS + RAIL_UNDER_TEST
+""" + TRIM_PINS + rail_under_test(run.rail)
 
 
-def macro_pins(rail, vdd, enable_at=None, ground="0", waves=None):
+def macro_pins(rail, vdd, enable_at=None, ground="0", waves=None, wires=True):
     """Enable driver, trim sources and load of one rail of the whole macro, named with the rail's suffix.
 
     enable_at puts a 1 ns EN edge at that time in a transient; waves gives other sources a transient
-    function by base name ("ven", "vt0".."vt3", "iload"). Loads and wire loads return to ground.
+    function by base name ("ven", "vt0".."vt3", "iload"). Loads and wire loads return to ground; wires=False
+    leaves the wire loads out, for the assembled extraction that holds its own wires.
     """
     s = rail.suffix
     waves = dict(waves or {})
@@ -217,7 +259,7 @@ xen{s} vdd 0 en{s}_in en{s} en_driver
 {trims}xcl{s} vout{s} {ground} load_cap
 iload{s} vout{s} {ground} dc 0{wave("iload")}
 rload{s} vout{s} {ground} 1e12
-""" + wire_loads(f"xdut.{rail.instance}", f"xwires{s}", ground)
+""" + (wire_loads(f"xdut.{rail.instance}", rail, f"xwires{s}", ground) if wires else "")
 
 
 def macro_netlist(run, supply=None, woken=None, enable_at=1e-6, pins=("vdd", "0"), waves=None):
@@ -228,7 +270,8 @@ def macro_netlist(run, supply=None, woken=None, enable_at=1e-6, pins=("vdd", "0"
     """
     supply = supply or f"vdd vdd 0 dc {run.vdd}\n"
     waves = waves or {}
-    pins_text = [macro_pins(rail, run.vdd, enable_at if rail == woken else None, pins[1], waves.get(rail.suffix))
+    pins_text = [macro_pins(rail, run.vdd, enable_at if rail == woken else None, pins[1], waves.get(rail.suffix),
+                            wires=not run.assembled)
                  for rail in RAILS.values()]
     return includes(run) + SOLVER + "\n* supply\n" + supply + "".join(pins_text) + f"""
 * macro

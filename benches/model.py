@@ -23,11 +23,11 @@ def reference_block(run, options=""):
     return ldo.includes(run) + options + f"""
 * supply, its AC unit the noise run's input
 vdd      vdd    0      dc {TRIM_VDD} ac 1
-""" + ldo.TRIM_PINS + """
-* reference, its hold capacitor and the top level's wire load
+""" + ldo.TRIM_PINS + f"""
+* reference, its hold capacitor and the drawn wire's load
 xvref    vdd 0 trim0 trim1 trim2 trim3 vref vref
 xcref    vref 0 cref
-cw_vref  vref   0      20f
+cw_vref  vref   0      {ldo.wire_load(run.rail, "vref")}
 """
 
 
@@ -38,7 +38,7 @@ vdd      vdd    0      dc {TRIM_VDD}
 ven      en_in  0      dc {TRIM_VDD}
 ren      en_in  en     1k
 vref_in  vref   0      dc 0.6 ac 1
-""" + ldo.loop_blocks() + f"""
+""" + ldo.loop_blocks(run.rail) + f"""
 * load
 xcl      vout   0      load_cap
 iload    vout   0      dc {TRIM_LOAD}

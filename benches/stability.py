@@ -24,7 +24,7 @@ ren      en_in  en     1k
 * reference; FB opened between the divider tap and the amplifier
 xvref    vdd 0 trim0 trim1 trim2 trim3 vref vref
 xcref    vref 0 cref
-""" + ldo.loop_blocks("fbamp") + f"""
+""" + ldo.loop_blocks(run.rail, "fbamp") + f"""
 * Tian probe, both sources 0 at DC, so the loop is closed for op and tran
 vprobe   fb     fbamp  dc 0 ac 0
 iprobe   0      fb     dc 0 ac 0

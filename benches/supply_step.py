@@ -24,7 +24,7 @@ vdd   vdd   0 dc {run.vdd} pwl(0 {LOW} {STEP_AT} {LOW} {STEP_AT + STEP_RISE} {HI
 
 * EN and TRIM from the always-on logic supply at the corner's level
 ven   en    0 dc 0
-""" + ldo.TRIM_PINS + ldo.RAIL_UNDER_TEST
+""" + ldo.TRIM_PINS + ldo.rail_under_test(run.rail)
 
 
 def step_lines(code, label, vdd):

@@ -15,7 +15,7 @@ TAIL = 0.5e-6
 def main():
     run = ldo.Run.from_environment()
     rail, other = run.rail, ldo.other(run.rail)
-    s, vref = rail.suffix, f"v(xdut.{rail.instance}.vref)"
+    s, vref = rail.suffix, f"v({ldo.inner(run, rail, 'vref')})"
     text = ldo.macro_netlist(run, woken=rail)
     outputs, codes, control = ldo.trimmed_macro(run, text)
     code = codes[s]

@@ -267,3 +267,52 @@ def test_isolation_short_record_fails():
     columns = [column[: len(column) // 2] for column in isolation_columns([], [])]
     with pytest.raises(MeasureError):
         isolation.peaks(columns)
+
+
+# ------------------------------------------------------------------------------
+# Wire loads and the assembled extraction
+# ------------------------------------------------------------------------------
+def test_assembled_argument():
+    assert ldo.parse_arguments([]) == (ldo.RAILS["rf"], False)
+    assert ldo.parse_arguments(["--rail", "syn", "--assembled"]) == (ldo.RAILS["syn"], True)
+    with pytest.raises(ldo.BenchError):
+        ldo.parse_arguments(["--assembly"])
+
+
+def test_assembled_run_needs_the_macro_extraction(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(".subckt vref VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF\n.ends\n")
+    run = ldo.Run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0, "tt", assembled=True)
+    with pytest.raises(ldo.BenchError):
+        ldo.includes(run)
+    (tmp_path / "cells.spice").write_text(".subckt orrtrimwake VDD VSS EN\n.ends\n")
+    text = ldo.includes(run)
+    assert "top/orrtrimwake.spice" not in text and "wire_loads" not in text
+
+
+def test_assembled_macro_has_no_wire_loads_and_flat_names(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(".subckt orrtrimwake VDD VSS EN\n.ends\n")
+    run = ldo.Run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0, "tt", assembled=True)
+    names = {line.split()[0] for line in ldo.macro_netlist(run).splitlines() if line and line[0] not in "*."}
+    assert "xwires" not in names and "xwires_syn" not in names and "xdut" in names
+    assert ldo.inner(run, ldo.RAILS["syn"], "vref") == "xdut.xsyn_vref"
+    assert ldo.inner(fake_run(tmp_path), ldo.RAILS["syn"], "vref") == "xdut.xsyn.vref"
+
+
+def test_each_rail_gets_its_own_wire_loads(tmp_path):
+    assert ldo.wire_loads("xdut", ldo.RAILS["syn"]).split()[-1] == "wire_loads_syn"
+    assert "xdut.ib" in ldo.wire_loads("xdut", ldo.RAILS["rf"])
+    assert "wire_loads_rf" in ldo.rail_under_test(ldo.RAILS["rf"])
+
+
+def test_wire_load_reads_its_rail(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "wire_loads.spice").write_text(
+        ".subckt wire_loads_rf VREF VSS\ncw_vref  VREF VSS 18.91f\n.ends wire_loads_rf\n"
+        ".subckt wire_loads_syn VREF VSS\ncw_vref  VREF VSS 7.50f\n.ends wire_loads_syn\n")
+    monkeypatch.setattr(ldo, "ROOT", tmp_path)
+    assert ldo.wire_load(ldo.RAILS["rf"], "vref") == "18.91f"
+    assert ldo.wire_load(ldo.RAILS["syn"], "vref") == "7.50f"
+    with pytest.raises(ldo.BenchError):
+        ldo.wire_load(ldo.RAILS["rf"], "gate")
