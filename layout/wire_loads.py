@@ -102,6 +102,15 @@ def text(loads, source):
     return "\n".join(lines) + "\n"
 
 
+def layout_version():
+    """The commit whose layout was extracted, and whether the drawing had uncommitted changes."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = git("rev-parse", "--short", "HEAD") or "no commit"
+    changed = git("status", "--porcelain", "--", "layout", "cells", "top", ":(exclude)layout/wire_loads.py")
+    return f"{commit} with uncommitted changes" if changed else commit
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write benches/wire_loads.spice from the extractions.")
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
@@ -115,9 +124,7 @@ def main(arguments=None):
         loads = wire_loads(macro, leaves)
     except ExtractionError as error:
         sys.exit(f"wire_loads: {error}")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "an uncommitted tree"
-    Path(args.out).write_text(text(loads, f"the layout at {commit} (layout/*.py)"))
+    Path(args.out).write_text(text(loads, f"the extraction of the layout at {layout_version()}"))
     for rail, values in loads.items():
         print(rail, ", ".join(f"{net} {farads * 1e15:.2f} fF" for net, farads in values.items()))
 
