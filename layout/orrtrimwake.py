@@ -28,7 +28,7 @@ R0, R180, MX, MY = (1, 1), (-1, -1), (1, -1), (-1, 1)
 RAIL_W = 156.5              # rail frame width, to the macro's centre line
 HEIGHT = 352.0              # macro height
 RING_IN = 2.0               # outer guard ring's outer edge, from the macro's edge
-RING_W = 1.0                # guard ring width (tap and met1)
+RING_W = 2.0                # guard ring width: met1 over a 1.4 um p+ tap
 EDGE = 2.0                  # pins only, between the macro's edge and the ring
 
 # leaf, x, y, orientation. Rows from the bottom: reference core and bias, hold capacitor,
@@ -405,6 +405,7 @@ def draw_rail(d, leaves):
 WIDTH = 2 * RAIL_W
 SYN_NAMES = {"EN": "EN_SYN", "VOUT": "VOUT_SYN", **{f"TRIM{bit}": f"TRIM_SYN{bit}" for bit in range(4)}}
 X_VSS_PIN = 50.0            # VSS pin on the top edge, over the divider
+VSS_PIN_W = 4.0
 
 
 def mirror_box(b):
@@ -416,10 +417,12 @@ def build():
     leaves = load_leaves()
     rail = Drawing("rail")
     pins = draw_rail(rail, leaves)
-    top_ring = HEIGHT - RING_IN - 0.5 * RING_W
-    via(rail, X_VSS_PIN, top_ring, 1, 3)
-    path(rail, "met3", [(X_VSS_PIN, top_ring), (X_VSS_PIN, HEIGHT)], 1.0)
-    pins["VSS"] = ("met3", (X_VSS_PIN - 0.5, HEIGHT - EDGE, X_VSS_PIN + 0.5, HEIGHT))
+    # VSS pin: 4 um of met3 on a 4 x 4 um met1 pad that joins the top ring, 49 via1 and 49 via2
+    # between them, so that each pin takes 10 mA (notes/macro-straps.md)
+    pad = (X_VSS_PIN - VSS_PIN_W / 2, HEIGHT - RING_IN - VSS_PIN_W, X_VSS_PIN + VSS_PIN_W / 2, HEIGHT - RING_IN)
+    via_array(rail, pad, 1, 3, pitch=0.55)
+    rail.box("met3", pad[0], pad[1], pad[2], HEIGHT)
+    pins["VSS"] = ("met3", (pad[0], HEIGHT - EDGE, pad[2], HEIGHT))
 
     macro = Drawing("orrtrimwake")
     for layer, rects in rail.rects.items():
