@@ -172,7 +172,7 @@ X_FB, X_VREF = 6.5, 9.5
 # mid channel, between the reference core and the bias cell
 X_EN, X_ENBI_MID = 89.0, 91.2
 # inner channel, between the leaves and the centre ring
-X_VDD = (147.0, 151.0)      # VDD trunk on met4, 4 um
+X_VDD = (146.5, 154.5)      # VDD trunk on met4, 8 um, over the met2 tracks
 X_IB, X_ENI, X_ENBI = 152.4, 153.6, 154.8
 # bottom channel
 Y_VDD_LOW = 8.0             # met3 from the trunk to the reference core and the bias cell

@@ -94,14 +94,48 @@ def all_blocks(folder, out):
            "Drawn blocks at one scale, sizes in um (SKY130)", out)
 
 
+def macro(gds, out):
+    """The assembled macro, blocks flattened, with its pin names."""
+    lib = gdstk.read_gds(str(gds))
+    cell = lib.top_level()[0]
+    by_layer = {}
+    for polygon in cell.get_polygons():
+        by_layer.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(6.4, 6.6), dpi=100)
+    handles, names = draw_layers(axes, by_layer)
+    for key, name, colour in (((71, 20), "met4", "#8e44ad"),):
+        shapes = by_layer.get(key, [])
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.3))
+        handles.append(plt.Rectangle((0, 0), 1, 1, facecolor=colour, alpha=0.3))
+        names.append(name)
+    seen = set()
+    for label in cell.labels:
+        if label.text in seen:
+            continue
+        seen.add(label.text)
+        x, y = label.origin
+        axes.text(x, y + (4 if y > (y0 + y1) / 2 else -4), label.text, fontsize=5, ha="center",
+                  va="bottom" if y > (y0 + y1) / 2 else "top", rotation=90)
+    axes.set_xlim(-2, 315)
+    axes.set_ylim(-30, 385)
+    finish(figure, axes, handles, names, f"orrtrimwake, two rails, {x1 - x0:.0f} x {y1 - y0:.0f} um drawn "
+           f"(SKY130)", out)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plot the drawn layouts.")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "vref.gds"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "vref_layout.png"))
     parser.add_argument("--blocks", action="store_true",
                         help="every block of build/gds side by side (default out doc/blocks_layout.png)")
+    parser.add_argument("--macro", action="store_true",
+                        help="the assembled macro build/gds/orrtrimwake.gds (default out doc/macro_layout.png)")
     args = parser.parse_args()
-    if args.blocks:
+    if args.macro:
+        out = args.out if args.out != parser.get_default("out") else str(ROOT / "doc" / "macro_layout.png")
+        macro(Path(args.gds).parent / "orrtrimwake.gds", out)
+    elif args.blocks:
         out = args.out if args.out != parser.get_default("out") else str(ROOT / "doc" / "blocks_layout.png")
         all_blocks(Path(args.gds).parent, out)
     else:
