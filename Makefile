@@ -33,6 +33,13 @@ build/gds/ea.gds: cells/ea.spice
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON) layout/$*.py --out $@
 
+# wire loads between the blocks, read from the assembled macro's extraction (benches/wire_loads.spice)
+.PHONY: wire_loads
+wire_loads: layout
+	signoff extract signoff/orrtrimwake.toml $(DRAWN)
+	signoff extract signoff/macro.toml orrtrimwake
+	$(PYTHON) layout/wire_loads.py
+
 # long model records, outside CI: VOUT over temperature, trim curves, noise spectrum
 records: layout
 	$(PYTHON) model/records.py

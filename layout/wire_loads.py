@@ -8,9 +8,7 @@
 # already hold on the pins that the net joins. The difference is the wires' share, written as one
 # capacitor to VSS (coupling to other nets included, as if they were quiet).
 #
-#   signoff extract signoff/orrtrimwake.toml vref cref enbuf bias ea passfet fbdiv
-#   signoff extract signoff/macro.toml orrtrimwake
-#   python3 layout/wire_loads.py            # writes benches/wire_loads.spice
+#   make wire_loads     # both extractions, then this script, which writes benches/wire_loads.spice
 import argparse
 import re
 import subprocess

@@ -55,8 +55,6 @@ fail its LVS:
 
 With the macro drawn, benches/wire_loads.spice is written by layout/wire_loads.py from the
 assembled extraction less the blocks' own extractions (RF and synthesizer's rails alike, by the
-mirror): VREF 18.7 fF, FB 9.2 fF, GATE 11.0 fF, ENI 49.2 fF, ENBI 55.7 fF, and IB 31.2 fF, a net
+mirror): VREF 18.4 fF, FB 9.2 fF, GATE 11.0 fF, ENI 53.7 fF, ENBI 58.3 fF, and IB 34.5 fF, a net
 that the estimates had left out. The estimates were 20, 10, 20, 15 and 15 fF: the enables and IB
-run the height of the rail. The one row on the assembled extraction, macro_wake, gave 1.27 us
-at tt against 1.26 us for the same bench on the blocks with these loads (signoff sim, tt, on
-4fbf55b's drawing).
+run the height of the rail. ENI, ENBI and IB run under the 8 um VDD trunk for most of their length.
