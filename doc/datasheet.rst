@@ -33,9 +33,10 @@ and the output to ground.
 
 These seven blocks make one rail, the subcircuit rail (top/rail.spice). The macro
 (top/orrtrimwake.spice) holds two instances of it, xrf and xsyn, and only their wires, so both
-rails are the same circuit with their own mismatch, trim and enable. The benches hang the
-estimated wire loads between the blocks of a rail (benches/wire_loads.spice) on its inner nets,
-so the top level holds no ideal element.
+rails are the same circuit with their own mismatch, trim and enable, and an antenna diode on
+each input pin. The benches hang the wire loads between the blocks of a rail
+(benches/wire_loads.spice, read from the assembled macro's extraction by layout/wire_loads.py)
+on its inner nets, so the top level holds no ideal element.
 
 ::
 
@@ -60,7 +61,10 @@ so the top level holds no ideal element.
 
 Every figure below names its run and its source. "Extracted" means the whole circuit with
 every block simulated from the C-only extraction of its drawn layout, and the wires between
-the blocks as estimated loads hung on the rail's nets by the benches. "Extracted reference" in a figure of an
+the blocks as loads hung on the rail's nets by the benches: estimates in the runs on 356e7a6
+and before, which the sections below quote; read from the assembled macro's extraction since
+the macro was drawn (section 14). "Extracted whole" means the assembled macro's own flat
+extraction, wires and both rails, as signoff/macro.toml simulates it. "Extracted reference" in a figure of an
 earlier run means the reference core extracted and the other blocks schematic. "Model" means
 model/ldo_model.py with parameters from block simulations. The rows of section 4 and the
 figures of sections 7, 15 and 16 come from the sign-off run on commit 356e7a6 (``make signoff``,
@@ -798,9 +802,9 @@ unit) are in layout/kit.py, which every script imports, so a script holds only i
 placement, matching and wiring. Each block has its own configuration in signoff/, which runs
 Magic's DRC, the kit's KLayout deck, netgen LVS and a C-only extraction, and judges one row on
 the block alone (section 4). In the sign-off run on 6ef2ef6 every block passed DRC, LVS and
-extraction, and every bench of the whole circuit simulated the seven extractions. The wires
-between the blocks stay estimated loads in the top level until the macro is assembled. The
-blocks are listed below. The bias cell gained its KICK hold devices after that run, and its
+extraction, and every bench of the whole circuit simulated the seven extractions, with the
+wires between the blocks as estimated loads. Since then both rails are assembled into one
+drawn cell (section 14.1), whose extraction gives the wire loads. The blocks are listed below. The bias cell gained its KICK hold devices after that run, and its
 size is from the run of signoff/bias.toml on 79b758e, which passed DRC, LVS and output_current.
 
 .. list-table::
@@ -850,8 +854,13 @@ size is from the run of signoff/bias.toml on 79b758e, which passed DRC, LVS and 
    * - sum
      -
      - 30,684
-     - before placement, straps and supply rails
+     - one rail's blocks, before placement, straps and supply rails
      -
+   * - orrtrimwake
+     - 313.0 x 352.0
+     - 110,176
+     - both rails assembled, two of each block (61,368 um2), a utilisation of 56% (section 14.1)
+     - macro_wake, macro_wake_syn
 
 The source and drain metal of the pass device is sized for 5 mA against the kit's
 current-density limit of 2.8 mA/um on met1 and met2, and the IR drop at 5 mA was worked by hand
@@ -863,6 +872,116 @@ by the reference core.
 .. image:: blocks_layout.png
 
 .. image:: vref_layout.png
+
+14.1 The assembled macro
+------------------------
+
+layout/orrtrimwake.py draws both rails as one cell, orrtrimwake (``make layout`` writes
+build/gds/orrtrimwake.gds and the LEF abstract build/lef/orrtrimwake.lef). It places each
+rail's seven blocks from their own GDS by a placement table and draws the wires, straps and
+pins by hand; the synthesizer's rail is the mirror image of the RF rail about the centre line.
+In each rail, from the bottom edge: the reference core (turned over, so its TRIM pins face the
+edge) beside the bias cell and the enable buffer; the hold capacitor; the amplifier; the divider
+beside the pass device. The reference core is 205 um from its pass device. A p+ guard ring on
+VSS, 2 um of met1 over a 1.4 um tap, runs round the macro and down its centre between the
+rails. VREF and FB run in the outer channel, 3 um apart; EN up a channel between the reference
+core and the bias cell; the 8 um VDD trunk on met4 down the centre channel over IB, ENI and ENBI
+(notes/macro-layout.md).
+
+.. image:: macro_layout.png
+
+The macro is 313.0 x 352.0 um in its LEF (110,176 um2; the drawing's own box is 309 x 352 um,
+108,770 um2, signoff's area figure). The LEF abstract is CLASS BLOCK with the pins below and
+obstructions over the whole macro on li1 to met5, but for the 2 um strip of each edge where a
+layer has pins; each input pin states its gate area (ANTENNAGATEAREA, 0.225 um2 on EN and
+EN_SYN, 0.84 um2 on each TRIM pin) and its diode (ANTENNADIFFAREA 0.64 um2). Pins, all on the
+edge and 2 um deep, x from the macro's left edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 38 12
+
+   * - pin
+     - layer
+     - edge
+     - x (um)
+     - width (um)
+   * - TRIM3, TRIM2, TRIM1, TRIM0
+     - met2
+     - bottom
+     - 30.23, 43.83, 57.43, 71.03
+     - 0.3
+   * - EN
+     - met2
+     - bottom
+     - 89.00
+     - 0.3
+   * - EN_SYN
+     - met2
+     - bottom
+     - 224.00
+     - 0.3
+   * - TRIM_SYN0, TRIM_SYN1, TRIM_SYN2, TRIM_SYN3
+     - met2
+     - bottom
+     - 241.97, 255.57, 269.17, 282.77
+     - 0.3
+   * - VSS
+     - met3
+     - top
+     - 50.00 and 263.00
+     - 4.0 each
+   * - VOUT
+     - met3
+     - top
+     - 105.50 to 135.27
+     - 29.8
+   * - VDD
+     - met4
+     - top
+     - 146.50 to 166.50
+     - 20.0
+   * - VOUT_SYN
+     - met3
+     - top
+     - 177.73 to 207.50
+     - 29.8
+
+Straps. The VDD, VOUT and VSS straps are sized for 10 mA, both rails at 5 mA, against the kit's
+current-density limits (2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4, 0.29 mA a via1,
+0.48 mA a via2 or via3). Extraction gives capacitance only, so the IR drop is worked by hand
+(notes/macro-straps.md): from the VDD pin to the far end of a pass device 4.1 mV at 5 mA (the
+8 um met4 trunk 1.32 mV, the met3 strap along and beside the device 2.10 mV, the rest in the
+shared strap and the via arrays), besides the 12.1 mV inside the pass device's cell; from the
+VOUT strap that the loop regulates to the VOUT pin 0.36 mV at 5 mA, 0.07 mV/mA of load
+regulation. Neither drop is simulated. The VSS pins carry only the macro's own quiescent current,
+at most 63.7 uA a rail; the amplifier's share returns through at most 7.1 Ohm of guard ring, which
+moves VOUT by at most 0.4 mV, a constant that the trim takes out.
+
+Antenna diodes (review R23). Every input pin carries a 0.8 x 0.8 um n+ diode to the substrate,
+the kit's sky130_fd_pr__diode_pw2nd_05v5, drawn beside the pin and present in the schematic, so
+LVS counts all ten. By the kit's rule (technology LEF, partial side-area ratio) 0.64 um2 of diode
+raises the limit from 400 to 2856. With 300 um of chip-level routing on met3 to each pin, EN and
+EN_SYN reach 2133 and the TRIM pins 571; the longest routes allowed are 868 um of met2 or 401 um
+of met3 on EN, 3407 um of met2 or 1499 um of met3 on a TRIM pin (notes/antenna-ratio.md, worked
+by hand; no antenna check was run).
+
+Sign-off. signoff/macro.toml (kind analog) lists the assembled cell alone, so its checks judge
+the whole drawing. In its run on commit e03df43 it ended in SIGNOFF PASS: DRC clean in Magic's
+full rules and the kit's KLayout deck, netgen matching 472 devices (two rails of 231 and ten
+antenna diodes) against top/orrtrimwake.spice with the blocks' schematics, the extraction and the
+LEF accepted. Its two rows run the wake bench on the assembled macro's flat extraction at tt:
+1.27 us for the RF rail (macro_wake) and 1.27 us for the synthesizer's rail (macro_wake_syn),
+against 5 us, with VOUT 2.24 mV from 1.2 V at the end of each. Its planted faults, the TRIM pins
+numbered left to right as if the reference core were not turned over and the pass device's VSS
+strap left out, both fail its LVS.
+
+Wire loads. layout/wire_loads.py sums the capacitance that the assembled extraction holds on
+each net between blocks and takes off what the blocks' own extractions hold on its pins:
+VREF 18.4 fF, FB 9.2 fF, GATE 11.0 fF, ENI 53.7 fF, ENBI 58.3 fF and IB 34.5 fF in each rail
+(benches/wire_loads.spice, from the drawing on e03df43), where the estimates were 20, 10, 20, 15
+and 15 fF and IB had none. With them the wake bench on the blocks' extractions settles in
+1.27 us at tt (signoff sim on 968fe78), against 1.25 us with the estimates.
 
 15. The synthesizer's rail
 ==========================
@@ -1069,8 +1188,6 @@ signoff/pending, which CI prints. The figures of rows come from the sign-off run
      - M2's p-well to deep n-well junction is a capacitance only in both netlists (38.6 fF extracted at 0.12 fF/um2), and its few fA of leakage are not simulated.
    * - sf_operating_point
      - At the kit's sf section one code of the command benches' trim search (code 1, 1 mA) has an operating point that neither gmin nor source stepping reaches, and the benches refuse the transient op that follows. Newton swings by +-38 uV about the true point on M2's p-well, whose current is rough at the femtoampere level (notes/crossings.md, section 6.4).
-   * - assembled_macro
-     - The two rails are not drawn as one cell yet: no assembled GDS, no LEF and no antenna diodes on the input pins. The wires between the blocks are estimated loads.
    * - ref_settle
      - Out of reach in the specified cell (the row carries out_of_reach with three records, notes/ref-settle/). The reference settles in 33.8 s at slow (PW after power-on at code 8), 0.33 s at tt and 4.5 ms at fast (bench ref_start), against 10 ms. Ideal followers copying the selected tap onto PW and the core onto VREF would still need 0.69 s at slow, because the ladder's taps carry femtoamperes.
    * - ref_settle_mc

@@ -372,8 +372,13 @@ test that covers it. Figures without another source come from the sign-off run o
    * - R23
      - EN and TRIM land on gates with no diffusion on the net (antenna).
      - medium
-     - Antenna diodes are placed when the macro is assembled, the next work item.
-     - Not covered yet.
+     - The assembled macro puts the kit's n+ diode (sky130_fd_pr__diode_pw2nd_05v5,
+       0.8 x 0.8 um) beside every input pin, EN, TRIM0..TRIM3, EN_SYN and TRIM_SYN0..TRIM_SYN3,
+       in the drawing and in top/orrtrimwake.spice. The ratio is worked by hand from the kit's
+       LEF rule: the limit rises from 400 to 2856, and 300 um of chip routing on met3 gives 2133
+       on EN and 571 on a TRIM pin (notes/antenna-ratio.md). No antenna check was run.
+     - LVS of signoff/macro.toml, run on e03df43: 472 devices matched, the ten diodes among
+       them.
    * - R24
      - Block benches load their block with stand-ins.
      - low
@@ -402,8 +407,11 @@ test that covers it. Figures without another source come from the sign-off run o
      - medium
      - The loads are the bench-only subcircuit wire_loads (benches/wire_loads.spice), hung on
        each rail's inner nets; top/orrtrimwake.spice and top/rail.spice hold blocks only.
-     - Every bench of signoff/orrtrimwake.toml; LVS of the assembled macro is the next work
-       item.
+     - Every bench of signoff/orrtrimwake.toml. LVS of the assembled macro (signoff/macro.toml,
+       run on e03df43) matches top/orrtrimwake.spice, which holds the two rails and the antenna
+       diodes only; rows macro_wake and macro_wake_syn simulate the assembled extraction,
+       1.27 us each at tt. The wire loads are now read from that extraction
+       (benches/wire_loads.spice).
    * - R28
      - Isolation cases fed VDD only and measured against an unstated ground.
      - medium

@@ -29,9 +29,10 @@ own script in layout/ and simulated from its extraction in every bench.
 
 One rail is the subcircuit rail (top/rail.spice), which holds these seven blocks. The macro
 (top/orrtrimwake.spice) holds two instances of it, xrf and xsyn, and nothing else, so the two
-rails are the same circuit with their own mismatch, trim and enable. The estimated wire loads
-between the blocks of a rail are a bench-only subcircuit (benches/wire_loads.spice) that the
-benches hang on the rail's inner nets, so the top level holds no ideal element.
+rails are the same circuit with their own mismatch, trim and enable, and one antenna diode on
+each input pin. The wire loads between the blocks of a rail are a bench-only subcircuit
+(benches/wire_loads.spice), read from the assembled macro's extraction by layout/wire_loads.py,
+that the benches hang on the rail's inner nets, so the top level holds no ideal element.
 
 ```
  VDD 1.6-1.95 V (always on)                      one rail (top/rail.spice)
@@ -64,6 +65,43 @@ The pins of the macro are listed in the table below.
 | TRIM_SYN0..TRIM_SYN3 | input | the same as TRIM0..TRIM3, for the synthesizer's rail |
 | VOUT_SYN | output | 1.2 V synthesizer's rail |
 
+### The assembled macro
+
+Both rails are drawn as one cell, orrtrimwake, 313.0 x 352.0 um in its LEF abstract
+(110,176 um2). layout/orrtrimwake.py places each rail's seven drawn blocks from their own GDS by
+a placement table and draws the wires, straps and pins by hand; the synthesizer's rail is the
+mirror image of the RF rail about the centre line (notes/macro-layout.md). A p+ guard ring on
+VSS, 2 um of met1 over a 1.4 um tap, runs round the macro and down its centre between the
+rails. In each rail the reference core sits at the bottom, 205 um from its pass device at the
+top. `make layout` writes build/gds/orrtrimwake.gds and the LEF abstract
+build/lef/orrtrimwake.lef (CLASS BLOCK; the pins below; li1 to met5 obstructed over the whole
+macro but the 2 um pin strips; each input pin's gate area and its 0.64 um2 of diode). The
+blocks take 61,368 um2 of the 110,176 um2, a utilisation of 56%.
+
+![The assembled macro](doc/macro_layout.png)
+
+Every pin lies on the macro's edge, 2 um deep (x from the macro's left edge, in um):
+
+| pin | layer | edge | x | width |
+|---|---|---|---|---|
+| TRIM3, TRIM2, TRIM1, TRIM0 | met2 | bottom | 30.23, 43.83, 57.43, 71.03 | 0.3 |
+| EN | met2 | bottom | 89.00 | 0.3 |
+| EN_SYN | met2 | bottom | 224.00 | 0.3 |
+| TRIM_SYN0, TRIM_SYN1, TRIM_SYN2, TRIM_SYN3 | met2 | bottom | 241.97, 255.57, 269.17, 282.77 | 0.3 |
+| VSS | met3 | top | 50.00 and 263.00 | 4.0 each |
+| VOUT | met3 | top | 105.50 to 135.27 | 29.8 |
+| VDD | met4 | top | 146.50 to 166.50 | 20.0 |
+| VOUT_SYN | met3 | top | 177.73 to 207.50 | 29.8 |
+
+The VDD, VOUT and VSS straps are sized for 10 mA, both rails at 5 mA. Since extraction gives
+capacitance only, their IR drop is worked by hand (notes/macro-straps.md): at 5 mA a rail the
+pass device sees 4.1 mV less than the VDD pin (besides the 12.1 mV inside the cell), VOUT's pin
+sits 0.36 mV under the strap that the loop regulates, and every strap and via array is within
+the kit's current-density limits. Every input pin carries a 0.64 um2 n+ diode to the substrate
+(the kit's diode_pw2nd_05v5, review R23), which raises the antenna limit from 400 to 2856; with
+300 um of chip-level routing on met3 the EN pins reach a ratio of 2133 and the TRIM pins 571
+(notes/antenna-ratio.md, worked by hand; no antenna check was run).
+
 ## 2. Results
 
 The datasheet, doc/datasheet.rst, gives the whole characterisation. The figures below come
@@ -73,8 +111,10 @@ SIGNOFF OPEN, with every item they failed on the open list: the rows ref_settle 
 ref_settle_mc, which carry out_of_reach with three records (notes/ref-settle/), and
 junction_reverse_bias. The configurations of the six other blocks ended in SIGNOFF PASS. Every
 block is drawn, and every bench of the whole circuit simulates the C-only extraction of all
-seven ("extracted" below). The wires between the blocks are estimated loads that the benches
-hang on each rail's nets until the macro is assembled. The rows body_reverse_bias and
+seven ("extracted" below). In that run the wires between the blocks were estimated loads that
+the benches hung on each rail's nets; the benches now hang the loads read from the assembled
+macro's extraction (section 1), and the rows below were not run again with them, except the
+wake runs of the next paragraph. The rows body_reverse_bias and
 junction_reverse_bias run on the extracted reference core alone. "Worst" is the worst value
 over the corners (tt; slow = ss, 1.6 V, 0 C, res and cap high; fast = ff, 1.95 V, 70 C, res and
 cap low), the row's temperature and supply sweep and, where the row asks, 20 fixed-seed
@@ -130,8 +170,25 @@ The isolation rows hold with VDD and VSS each through 1 Ohm and 1 nH and the vic
 the macro's VSS pin (datasheet section 15). The 36 mV window holds through supply edges of up to
 0.35 V/us; 100 ns edges move VOUT by up to +53 / -60 mV (datasheet section 16).
 
+The assembled macro has its own configuration, signoff/macro.toml, run on commit e03df43 (the
+drawing described in section 1): SIGNOFF PASS. It lists the assembled cell alone, so its DRC
+(Magic's full rules and the kit's KLayout deck) and LVS judge the whole drawing: both clean,
+netgen matching 472 devices (the two rails and the ten antenna diodes), the LEF accepted. Its
+rows run the wake bench on the assembled macro's own flat extraction (C only) at tt, with both
+rails trimmed by one search:
+
+| row | limit | figure | source |
+|---|---|---|---|
+| macro_wake (project row): RF rail within 1% after EN, synthesizer's rail at 5 mA | <= 5 us | 1.27 us | extracted whole, tt |
+| macro_wake_syn (project row): the synthesizer's rail, RF rail at 5 mA | <= 5 us | 1.27 us | extracted whole, tt |
+
+The same wake bench on the blocks' own extractions with the wire loads that the assembled
+extraction gives settled in 1.27 us at tt (1.2652 us, signoff sim of signoff/orrtrimwake.toml on
+968fe78), and in 1.25 us with the earlier estimates (signoff sim on e2f7a31). Its planted faults are caught by LVS: the TRIM pins numbered left to
+right as if the reference core were not turned over, and the pass device's VSS strap left out.
+
 Each drawn block also has its own configuration with one row on the block alone, judged on its
-extraction in the same run. Their figures are listed below.
+extraction in the same run on 356e7a6. Their figures are listed below.
 
 | block | row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -224,8 +281,9 @@ curves.
 ![Wake from power-down at 1 mA](doc/wake.png)
 
 The seven drawn blocks are shown below at one scale (`python3 layout/plot.py --blocks`). Their
-areas add up to 30,684 um2 before they are placed and strapped into a macro, with bias at
-1,251 um2 as drawn on 79b758e with its KICK hold devices. Each block's size, matching and row
+areas add up to 30,684 um2 a rail, with bias at 1,251 um2 as drawn on 79b758e with its KICK hold
+devices; the assembled macro (`python3 layout/plot.py --macro`, section 1) holds two rails,
+61,368 um2 of blocks in 110,176 um2, a utilisation of 56%. Each block's size, matching and row
 are in the datasheet's layout section.
 
 ![Drawn blocks](doc/blocks_layout.png)
@@ -247,9 +305,15 @@ The whole circuit at the typical corner, one bench after another, with the table
 
     make
 
-The drawn blocks, written to build/gds/:
+The drawn blocks and the assembled macro, written to build/gds/, and the macro's LEF abstract,
+written to build/lef/orrtrimwake.lef:
 
     make layout
+
+The wire loads between the blocks, read again from the assembled macro's extraction after the
+drawing changes (writes benches/wire_loads.spice):
+
+    make wire_loads
 
 Continuous integration, which runs the unit tests, builds the gm/ID tables and the layout and
 runs the whole sign-off of every configuration over every corner and mismatch sample:
@@ -272,14 +336,14 @@ The source tree is laid out as follows.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; vref.spice is typed out by vref_netlist.py |
-| top/ | the top level, orrtrimwake.spice, and one rail, rail.spice |
+| top/ | the top level, orrtrimwake.spice, one rail, rail.spice, and orrtrimwake_cells.spice, which adds the blocks' schematics for the assembled macro's LVS |
 | benches/ | ngspice decks, the Python command benches and their measurement code, the trimreg testbench |
 | model/ | the trim picker (trim.py), the model of output error and noise (ldo_model.py) and its long records (records.py) |
 | logic/ | trimreg.sv, the always-on enable and trim register |
 | flow/ | the OpenROAD flow configuration of trimreg on sky130hd |
-| layout/ | kit.py, the kit's rules and device shapes; one gdstk script a block (vref.py, cref.py, enbuf.py, bias.py, ea.py, passfet.py, fbdiv.py); plot.py, which draws their pictures |
+| layout/ | kit.py, the kit's rules and device shapes; one gdstk script a block (vref.py, cref.py, enbuf.py, bias.py, ea.py, passfet.py, fbdiv.py); orrtrimwake.py, the assembled macro and its LEF; wire_loads.py, which reads the wire loads from the assembled extraction; plot.py, which draws their pictures |
 | gmid/ | the script that builds gm/ID tables from the kit's models (`make gmid`, into build/gmid/) |
-| signoff/ | the sign-off configurations (orrtrimwake.toml, and one a drawn block, whose kind, kit and corners are in block.limits.toml), the locked limits and the open list |
+| signoff/ | the sign-off configurations (orrtrimwake.toml; macro.toml, the assembled macro; and one a drawn block, whose kind, kit and corners are in block.limits.toml), the locked limits and the open list |
 | tests/ | pytest cases; inputs written for them in tests/cases/; planted faults in tests/faults/ |
 | doc/ | the datasheet (datasheet.rst), the design review table (design_review.rst), the plots and plots.py, which draws them from a sign-off run |
 | notes/ | design failures met, with cause and fix, and the first measurement |
