@@ -15,9 +15,7 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-from kit import LAYER, PIN, TEXT, Drawing, closed, CLOSE, snap, tap, via_stack  # noqa: E402
-
-BLOCKS = ("vref", "cref", "enbuf", "bias", "ea", "passfet", "fbdiv")
+from kit import PIN, Drawing, tap, via_stack  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Floorplan of one rail (um, the RF rail's frame)
@@ -32,7 +30,7 @@ RING_W = 2.0                # guard ring width: met1 over a 1.4 um p+ tap
 EDGE = 2.0                  # pins only, between the macro's edge and the ring
 
 # leaf, x, y, orientation. Rows from the bottom: reference core and bias, hold capacitor,
-# amplifier, divider and pass device; the reference sits 200 um from the pass device.
+# amplifier, divider and pass device; the reference core sits 205 um below the pass device.
 PLACEMENT = {
     "vref":    (12.0, 14.0, R180),      # TRIM pins face the bottom edge, VREF the outer channel
     "bias":    (93.2, 14.0, R180),      # IB faces the inner channel
@@ -42,17 +40,6 @@ PLACEMENT = {
     "fbdiv":   (12.0, 294.6, R0),
     "passfet": (100.0, 294.6, MX),      # gate bar toward the amplifier, VOUT band on top
 }
-
-
-def leaf_sizes():
-    sizes = {}
-    for block in BLOCKS:
-        cell = gdstk.read_gds(str(ROOT / "build" / "gds" / f"{block}.gds")).top_level()[0]
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        if abs(x0) > 1e-6 or abs(y0) > 1e-6:
-            raise SystemExit(f"{block}.gds does not start at (0, 0)")
-        sizes[block] = (x1, y1)
-    return sizes
 
 
 class Leaf:
@@ -86,6 +73,9 @@ def load_leaves():
     leaves = {}
     for block, (x, y, orientation) in PLACEMENT.items():
         cell = gdstk.read_gds(str(ROOT / "build" / "gds" / f"{block}.gds")).top_level()[0]
+        (x0, y0), _ = cell.bounding_box()
+        if abs(x0) > 1e-6 or abs(y0) > 1e-6:
+            raise SystemExit(f"{block}.gds does not start at (0, 0); the placement table assumes it")
         leaves[block] = Leaf(block, x, y, orientation, cell)
     return leaves
 
@@ -137,7 +127,7 @@ def centre_of(box):
 # ------------------------------------------------------------------------------
 # Antenna diode (R23): the kit's n+ diffusion diode to the substrate, sky130_fd_pr__diode_pw2nd_05v5
 # ------------------------------------------------------------------------------
-DIODE_SIDE = 0.8            # 0.64 um2 of n+ junction, cells/../top/orrtrimwake.spice says the same
+DIODE_SIDE = 0.8            # 0.64 um2 and 3.2 um of edge, as top/orrtrimwake.spice gives them (notes/antenna-ratio.md)
 
 
 def antenna_diode(d, x, y):
@@ -207,7 +197,7 @@ def draw_rail(d, leaves):
         px, py = centre_of(pin(vref, f"TRIM{bit}"))
         path(d, "met2", [(px, py), (px, 0.0)])
         pins[f"TRIM{bit}"] = ("met2", (px - 0.15, 0.0, px + 0.15, EDGE))
-        m1 = antenna_diode(d, px - 1.6, Y_DIODE)
+        antenna_diode(d, px - 1.6, Y_DIODE)
         path(d, "met1", [(px - 1.6, Y_DIODE), (px, Y_DIODE)], 0.32)
         via(d, px, Y_DIODE, 1, 2)
     # EN up the mid channel, met1 into the enable buffer's pad from the left
