@@ -36,8 +36,8 @@ xfb    vout fb 0 fbdiv
 vib          ib_amp ib_bias  dc 0
 vbias_supply vdd    vdd_bias dc 0
 
-* estimated wire loads of the top level
-xwires vref fb gate eni enbi 0 wire_loads
+* wire loads of the drawn macro (benches/wire_loads.spice), IB's on the bias cell's side of the probe
+xwires vref fb gate eni enbi ib_bias 0 wire_loads_rf
 
 * 100 pF and 1 mA at 1.2 V
 xcl    vout   0      load_cap

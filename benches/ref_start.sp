@@ -20,7 +20,7 @@ rt3      t3_in    trim3    10k
 
 * one rail powered down, with its wire loads and load
 xdut     vdd      0        en       trim0    trim1    trim2    trim3    vout     rail
-xwires   xdut.vref xdut.fb xdut.gate xdut.eni xdut.enbi 0 wire_loads
+xwires   xdut.vref xdut.fb xdut.gate xdut.eni xdut.enbi xdut.ib 0 wire_loads_rf
 xcl      vout     0        load_cap
 
 .control

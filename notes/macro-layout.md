@@ -58,3 +58,8 @@ assembled extraction less the blocks' own extractions (RF and synthesizer's rail
 mirror): VREF 18.4 fF, FB 9.2 fF, GATE 11.0 fF, ENI 53.7 fF, ENBI 58.3 fF, and IB 34.5 fF, a net
 that the estimates had left out. The estimates were 20, 10, 20, 15 and 15 fF: the enables and IB
 run the height of the rail. ENI, ENBI and IB run under the 8 um VDD trunk for most of their length.
+
+The first CI run with these loads (on ac2abae) failed: the plain decks bias_start, ref_start,
+gmin_check, iq, iq_syn and enable_split still hung the old five-net subcircuit wire_loads, which
+the command benches no longer used. Fix: the decks and their includes (enabled_1ma.spice,
+macro_code8.spice) hang wire_loads_rf or wire_loads_syn with IB, as the command benches do.
