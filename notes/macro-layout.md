@@ -63,3 +63,8 @@ The first CI run with these loads (on ac2abae) failed: the plain decks bias_star
 gmin_check, iq, iq_syn and enable_split still hung the old five-net subcircuit wire_loads, which
 the command benches no longer used. Fix: the decks and their includes (enabled_1ma.spice,
 macro_code8.spice) hang wire_loads_rf or wire_loads_syn with IB, as the command benches do.
+
+The second CI run (on 8ff059d) failed on fault trim_pins_reversed: its patch was written before
+a clean-up of layout/orrtrimwake.py changed the lines around it, and no longer applied. Fix: both
+macro fault patches written again against the script as committed; every later edit of the
+script is followed by `signoff run signoff/macro.toml --only faults`.
