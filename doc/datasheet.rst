@@ -70,7 +70,13 @@ model/ldo_model.py with parameters from block simulations. The rows of section 4
 figures of sections 7, 15 and 16 come from the sign-off run on commit 356e7a6 (``make signoff``,
 every configuration in signoff/, both rails). signoff/orrtrimwake.toml and signoff/vref.toml
 ended in SIGNOFF OPEN, with every item they failed on the open list (section 17), and the
-configurations of the six other drawn blocks ended in SIGNOFF PASS. Sections that name the run
+configurations of the six other drawn blocks ended in SIGNOFF PASS. The later CI run on 43d5171,
+with the wire loads read from the assembled macro and signoff/macro.toml in SIGNOFF PASS, gave
+the same rows within these changes: phase margin 71.5 deg and psrr_100k 35.9 dB (both rails,
+fast), wake_settle and
+syn_wake_settle 1.85 us (slow), glitch_recovery 1.72 us, line_transient_1us 16.5 mV, the
+isolation rows 1.69, 1.69, 0.98 and 0.026 mV, 100 ns supply edges +54 / -65 mV; the other rows
+and the blocks' own rows gave the same figures. Sections that name the run
 on 6ef2ef6 quote that earlier run, made before the second rail and the bias cell's KICK pull-up
 were added.
 

@@ -106,15 +106,13 @@ the kit's current-density limits. Every input pin carries a 0.64 um2 n+ diode to
 
 The datasheet, doc/datasheet.rst, gives the whole characterisation. The figures below come
 from one whole sign-off run of every configuration in signoff/ (`bash .ci/run` on a clean clone
-of commit 356e7a6, 1489 s of wall time). signoff/orrtrimwake.toml and signoff/vref.toml ended in
-SIGNOFF OPEN, with every item they failed on the open list: the rows ref_settle and
-ref_settle_mc, which carry out_of_reach with three records (notes/ref-settle/), and
-junction_reverse_bias. The configurations of the six other blocks ended in SIGNOFF PASS. Every
-block is drawn, and every bench of the whole circuit simulates the C-only extraction of all
-seven ("extracted" below). In that run the wires between the blocks were estimated loads that
-the benches hung on each rail's nets; the benches now hang the loads read from the assembled
-macro's extraction (section 1), and the rows below were not run again with them, except the
-wake runs of the next paragraph. The rows body_reverse_bias and
+of commit 43d5171 with an empty HOME, 966 s of wall time). signoff/orrtrimwake.toml and
+signoff/vref.toml ended in SIGNOFF OPEN, with every item they failed on the open list: the rows
+ref_settle and ref_settle_mc, which carry out_of_reach with three records (notes/ref-settle/),
+and junction_reverse_bias. The assembled macro's configuration and those of the six other
+blocks ended in SIGNOFF PASS. Every block is drawn, and every bench of the whole circuit
+simulates the C-only extraction of all seven ("extracted" below), with the wires between the
+blocks loaded as the assembled macro's extraction gives them (section 1). The rows body_reverse_bias and
 junction_reverse_bias run on the extracted reference core alone. "Worst" is the worst value
 over the corners (tt; slow = ss, 1.6 V, 0 C, res and cap high; fast = ff, 1.95 V, 70 C, res and
 cap low), the row's temperature and supply sweep and, where the row asks, 20 fixed-seed
@@ -128,9 +126,9 @@ mismatch samples a corner.
 | trim_residual: best code at 27 C | <= 12 mV | 2.24 mV | tt | extracted | met |
 | trim_residual_mc: best code, 20 samples a corner | <= 12 mV | 6.19 mV | tt, sample 8 | extracted | met |
 | untrimmed_error at code 8 (printed) | none | 80.5 mV | slow | extracted | measured |
-| phase_margin, 0.1-5 mA | >= 45 deg | 71.3 deg | fast | extracted | met |
-| psrr_100k at 1 mA | >= 24 dB | 35.8 dB | fast | extracted | met |
-| wake_settle to 1% after the EN edge, other rail at 5 mA | <= 5 us | 1.83 us | slow | extracted | met |
+| phase_margin, 0.1-5 mA | >= 45 deg | 71.5 deg | fast | extracted | met |
+| psrr_100k at 1 mA | >= 24 dB | 35.9 dB | fast | extracted | met |
+| wake_settle to 1% after the EN edge, other rail at 5 mA | <= 5 us | 1.85 us | slow | extracted | met |
 | pd_current, both rails down | <= 40 nA | 0.740 nA | tt | extracted | met |
 | quiescent_current, no load, EN_SYN low | <= 80 uA | 63.7 uA | tt | extracted | met |
 | noise, 100 Hz-1 MHz, estimate from .noise (stretch) | <= 150 uVrms | 106.5 uVrms | tt | extracted | met |
@@ -147,19 +145,19 @@ mismatch samples a corner.
 | syn_function_tt / syn_function: \|VOUT_SYN - 1.2 V\| after wake | <= 12 / 36 mV | 2.24 / 10.7 mV | tt / slow | extracted | met |
 | syn_regulation | <= 36 mV | 13.5 mV | slow, 70 C, 1.95 V | extracted | met |
 | syn_trim_residual / syn_trim_residual_mc | <= 12 mV | 2.24 / 11.2 mV | tt / slow, sample 11 | extracted | met |
-| syn_phase_margin, 0.1-5 mA | >= 45 deg | 71.3 deg | fast | extracted | met |
-| syn_psrr_100k | >= 24 dB | 35.8 dB | fast | extracted | met |
-| syn_wake_settle, RF rail at 5 mA | <= 5 us | 1.83 us | slow | extracted | met |
+| syn_phase_margin, 0.1-5 mA | >= 45 deg | 71.5 deg | fast | extracted | met |
+| syn_psrr_100k | >= 24 dB | 35.9 dB | fast | extracted | met |
+| syn_wake_settle, RF rail at 5 mA | <= 5 us | 1.85 us | slow | extracted | met |
 | syn_quiescent_current, EN low | <= 80 uA | 63.7 uA | tt | extracted | met |
 | syn_noise (stretch) | <= 150 uVrms | 106.5 uVrms | tt | extracted | met |
 | gmin_independence (project row): VREF shift for gmin / 10 | <= 0.1 mV | 0.022 mV | slow | extracted | met |
 | pd_current_corners (project row, stretch): both rails down, every corner | <= 20 nA | 15.5 nA | fast | extracted | met |
 | rail_enable_split (project row): the rail held down while the other runs | <= 10 mV | 0.004 mV | fast | extracted | met |
-| glitch_recovery (project row): back within 1% after EN low pulses of 2-50 ns | <= 5 us | 1.77 us | slow, 3 ns | extracted | met |
-| line_transient_1us (project row): \|VOUT - 1.2 V\| through 1 us VDD edges, 0 and 5 mA | <= 36 mV | 16.6 mV | slow, 5 mA | extracted | met |
-| isolation_rf_load (project row): VOUT_SYN, RF 0 -> 5 mA in 100 ns and back | <= 2 mV | 1.55 mV | slow | extracted | met |
-| isolation_syn_load (project row): VOUT, synthesizer's load step | <= 2 mV | 1.58 mV | slow | extracted | met |
-| isolation_rf_enable (project row): VOUT_SYN, EN falling and rising | <= 2 mV | 0.92 mV | slow | extracted | met |
+| glitch_recovery (project row): back within 1% after EN low pulses of 2-50 ns | <= 5 us | 1.72 us | slow | extracted | met |
+| line_transient_1us (project row): \|VOUT - 1.2 V\| through 1 us VDD edges, 0 and 5 mA | <= 36 mV | 16.5 mV | slow, 5 mA | extracted | met |
+| isolation_rf_load (project row): VOUT_SYN, RF 0 -> 5 mA in 100 ns and back | <= 2 mV | 1.69 mV | slow | extracted | met |
+| isolation_syn_load (project row): VOUT, synthesizer's load step | <= 2 mV | 1.69 mV | slow | extracted | met |
+| isolation_rf_enable (project row): VOUT_SYN, EN falling and rising | <= 2 mV | 0.98 mV | slow | extracted | met |
 | isolation_rf_trim (project row): VOUT_SYN, RF trim steps to 0, 0 -> 15, 15 -> 0 | <= 2 mV | 0.026 mV | fast | extracted | met |
 | ref_settle (project row): VREF and PW settled after power-on and trim steps, EN low | <= 10 ms | 33.8 s | slow, PW after power-on at code 8 | extracted | missed, out of reach, open |
 | ref_settle_mc (project row): ref_settle over five samples at slow | <= 10 ms | 36.2 s | slow, sample 1 | extracted | missed, out of reach, open |
@@ -168,10 +166,11 @@ With both rails enabled the macro draws 127.4 uA at no load (tt, iq_both_ua of b
 iq_syn), over the 80 uA that the quiescent-current rows set for one rail with the other down.
 The isolation rows hold with VDD and VSS each through 1 Ohm and 1 nH and the victim read against
 the macro's VSS pin (datasheet section 15). The 36 mV window holds through supply edges of up to
-0.35 V/us; 100 ns edges move VOUT by up to +53 / -60 mV (datasheet section 16).
+0.35 V/us; 100 ns edges move VOUT by up to +54 / -65 mV (datasheet section 16 gives the
+earlier run's figures, +53 / -60 mV, with the estimated wire loads).
 
-The assembled macro has its own configuration, signoff/macro.toml, run on commit e03df43 (the
-drawing described in section 1): SIGNOFF PASS. It lists the assembled cell alone, so its DRC
+The assembled macro has its own configuration, signoff/macro.toml, which ended in SIGNOFF PASS in
+the same run on 43d5171, as in its own run on e03df43 (the drawing of section 1, unchanged since). It lists the assembled cell alone, so its DRC
 (Magic's full rules and the kit's KLayout deck) and LVS judge the whole drawing: both clean,
 netgen matching 472 devices (the two rails and the ten antenna diodes), the LEF accepted. Its
 rows run the wake bench on the assembled macro's own flat extraction (C only) at tt, with both
@@ -188,7 +187,8 @@ extraction gives settled in 1.27 us at tt (1.2652 us, signoff sim of signoff/orr
 right as if the reference core were not turned over, and the pass device's VSS strap left out.
 
 Each drawn block also has its own configuration with one row on the block alone, judged on its
-extraction in the same run on 356e7a6. Their figures are listed below.
+extraction in the same run on 43d5171, with the same figures as the run on 356e7a6. Their
+figures are listed below.
 
 | block | row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -203,7 +203,7 @@ Each block bench loads its block as in the macro: ENI and ENBI carry the switch 
 bias, ea and passfet, the amplifier's W=0.8 kick dummy and the bias cell's KICK pull-up gates,
 and IB is sunk by a copy of the amplifier's mirror input.
 
-The run's planted faults were all caught. The compensation capacitor returned to GATE, drawn
+The run's planted faults were all caught, the two of the assembled macro above among them. The compensation capacitor returned to GATE, drawn
 and in the schematic, fails psrr_100k (21.4 dB at slow). One unit of the divider's lower
 resistor shorted, drawn and in the schematic (a gain of 2.0 in place of 1.8), fails
 trim_residual (108 mV at fast). The synthesizer's rail enabled by EN in the top level fails
