@@ -131,21 +131,15 @@ ASSEMBLED = re.compile(r"(?im)^\.subckt\s+orrtrimwake\s")
 def includes(run):
     """Models, cells, top level and fixtures; the assembled extraction brings its own top level
     and wires, so it takes neither the top level's text nor the wire loads."""
+    files = [rail_header(run), run.netlist]
     if run.assembled:
         if not ASSEMBLED.search(run.netlist.read_text()):
             raise BenchError(f"{run.netlist} holds no extracted orrtrimwake: --assembled needs signoff/macro.toml")
-        return f"""\
-.include "{rail_header(run)}"
-.include "{run.netlist}"
-.include "{ROOT}/benches/fixture.spice"
-"""
-    return f"""\
-.include "{rail_header(run)}"
-.include "{run.netlist}"
-.include "{ROOT}/top/orrtrimwake.spice"
-.include "{ROOT}/benches/fixture.spice"
-.include "{ROOT}/benches/wire_loads.spice"
-"""
+        files += [ROOT / "benches" / "fixture.spice"]
+    else:
+        files += [ROOT / "top" / "orrtrimwake.spice", ROOT / "benches" / "fixture.spice",
+                  ROOT / "benches" / "wire_loads.spice"]
+    return "".join(f'.include "{path}"\n' for path in files)
 
 
 WIRED_NETS = ("vref", "fb", "gate", "eni", "enbi", "ib")
@@ -160,7 +154,8 @@ def wire_loads(prefix, rail, name="xwires", ground="0"):
 def wire_load(rail, net):
     """One wire load of a rail from benches/wire_loads.spice, as its value text ("18.91f")."""
     path = ROOT / "benches" / "wire_loads.spice"
-    found = re.search(rf"(?ims)^\.subckt\s+wire_loads_{rail.name}\b.*?^cw_{net}\s+\S+\s+\S+\s+(\S+)\s*$", path.read_text())
+    body = re.search(rf"(?ims)^\.subckt\s+wire_loads_{rail.name}\b(.*?)^\.ends\b", path.read_text())
+    found = body and re.search(rf"(?im)^cw_{net}\s+\S+\s+\S+\s+(\S+)\s*$", body.group(1))
     if not found:
         raise BenchError(f"{path}: no {net} wire load for the {rail.name} rail")
     return found.group(1)

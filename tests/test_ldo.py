@@ -310,9 +310,12 @@ def test_wire_load_reads_its_rail(monkeypatch, tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "wire_loads.spice").write_text(
         ".subckt wire_loads_rf VREF VSS\ncw_vref  VREF VSS 18.91f\n.ends wire_loads_rf\n"
-        ".subckt wire_loads_syn VREF VSS\ncw_vref  VREF VSS 7.50f\n.ends wire_loads_syn\n")
+        ".subckt wire_loads_syn VREF GATE VSS\ncw_vref  VREF VSS 7.50f\ncw_gate  GATE VSS 3.00f\n"
+        ".ends wire_loads_syn\n")
     monkeypatch.setattr(ldo, "ROOT", tmp_path)
     assert ldo.wire_load(ldo.RAILS["rf"], "vref") == "18.91f"
     assert ldo.wire_load(ldo.RAILS["syn"], "vref") == "7.50f"
+    assert ldo.wire_load(ldo.RAILS["syn"], "gate") == "3.00f"
+    # the RF rail has no GATE load of its own: the synthesizer's must not stand in for it
     with pytest.raises(ldo.BenchError):
         ldo.wire_load(ldo.RAILS["rf"], "gate")
