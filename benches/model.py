@@ -50,7 +50,7 @@ def divider_block(run, options=""):
 * output level from a source, the amplifier's input gate on FB as its load
 vout     vout   0      dc 1.2 ac 1
 xfb      vout fb 0 fbdiv
-cw_fb    fb     0      10f
+cw_fb    fb     0      {ldo.wire_load(run.rail, "fb")}
 xgate    vdd    fb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 vdd      vdd    0      dc {TRIM_VDD}
 """
@@ -171,6 +171,14 @@ def parameters(reference, loop, divider):
     return Parameters.from_dict(values), max(fit_errors)
 
 
+def write_parameters(run, model, noise):
+    """model_parameters.json of the run: the set of one rail at one corner, named by both."""
+    record = {"rail": run.rail.name, "corner": run.corner, "parameters": model.as_dict(), "noise": vars(noise)}
+    path = run.folder / "model_parameters.json"
+    path.write_text(json.dumps(record, indent=1))
+    return path
+
+
 def main():
     run = ldo.Run.from_environment()
     reference = run_reference(run)
@@ -187,8 +195,7 @@ def main():
     transistors = ldo.trim_search(run)
     worst, error = worst_error(model, transistors)
 
-    (run.folder / "model_parameters.json").write_text(json.dumps(
-        {"corner": run.corner, "parameters": model.as_dict(), "noise": vars(noise)}, indent=1))
+    write_parameters(run, model, noise)
 
     figures = {f"err_c{code}_mv": (model.vout(code) - transistors[code]) * 1e3 for code in CODES}
     figures |= {

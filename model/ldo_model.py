@@ -12,19 +12,24 @@ and line terms vanish there. PSRR_dc = dVDD/dVOUT keeps its sign: the loop's own
 reference's line through the divider gain add as sensitivities, either of which may be negative. Between the characterised temperatures every term is the
 quadratic through its three values.
 
+Each rail has its own parameter set at each corner, fitted from its own block runs.
+
 Output noise: S_out(f) = |H(f)|^2 S_ref(f) + S_loop(f), with S_ref the reference's noise at
 VREF after Cref, H the loop's gain from VREF to VOUT, and S_loop the amplifier, bias, pass
 device and divider together, from the loop with a quiet VREF.
 """
+import json
 import math
 from dataclasses import dataclass, fields
 from numbers import Real
+from pathlib import Path
 
 import numpy as np
 
 from model.trim import TrimInputError, checked_outputs
 
 CODES = range(16)
+RAILS = ("rf", "syn")
 LADDER_TAPS = 16
 TRIM_LOAD = 1e-3
 TRIM_VDD = 1.8
@@ -231,3 +236,36 @@ class Noise:
         density = self.output()[part][inside]
         grid = frequency[inside]
         return math.sqrt(float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(grid))))
+
+
+# ==============================================================================
+# Parameter files
+# ==============================================================================
+def read_parameter_file(path, rail, corner):
+    """Parameters and Noise of one rail at one corner, from the model bench's model_parameters.json.
+
+    The file must name exactly that rail and corner, so one rail's set never stands in for the other's.
+    """
+    if rail not in RAILS:
+        raise ModelError(f"rail {rail!r} is not one of {list(RAILS)}")
+    try:
+        saved = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror or error}") from None
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path} is not JSON: {error}") from None
+
+    wanted = {"rail", "corner", "parameters", "noise"}
+    if not isinstance(saved, dict) or saved.keys() != wanted:
+        raise ModelError(f"{path} must hold exactly {sorted(wanted)}")
+    if saved["rail"] != rail:
+        raise ModelError(f"{path} holds the parameters of rail {saved['rail']!r}, not {rail!r}")
+    if saved["corner"] != corner:
+        raise ModelError(f"{path} holds the parameters of corner {saved['corner']!r}, not {corner!r}")
+
+    spectra = saved["noise"]
+    names = [field.name for field in fields(Noise)]
+    if not isinstance(spectra, dict) or spectra.keys() != set(names):
+        raise ModelError(f"{path}: noise must hold exactly {sorted(names)}")
+    noise = Noise(*(tuple(number_list(spectra[name], f"noise.{name}")) for name in names))
+    return Parameters.from_dict(saved["parameters"]), noise

@@ -3,10 +3,10 @@
 # ==============================================================================
 """Long records through the model, outside CI.
 
-The parameters come from the model bench, run here at tt, slow and fast through
-`signoff sim`, or from the model bench of a sign-off run folder (--run). Writes
-build/records/ (tables and a summary) and the curves doc/vout_temperature.png and
-doc/noise_spectrum.png.
+The parameters of one rail come from its model bench (model, or model_syn for --rail syn),
+run here at tt, slow and fast through `signoff sim`, or from that bench in a sign-off run
+folder (--run). Writes build/records/RAIL/ (tables and a summary) and the curves
+vout_temperature.png and noise_spectrum.png, into doc/ for the RF rail.
 """
 import argparse
 import json
@@ -18,11 +18,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.ldo_model import CODES, TRIM_TEMP, ModelError, Noise, Parameters  # noqa: E402
+from model.ldo_model import CODES, RAILS, TRIM_TEMP, ModelError, read_parameter_file  # noqa: E402
 from model.trim import TARGET_VOLTS, pick_code  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-SIM_FOLDER = ROOT / "build/signoff/orrtrimwake.sim.model"
+BENCHES = {"rf": "model", "syn": "model_syn"}
 TEMPERATURES = [float(temp) for temp in np.arange(0.0, 70.1, 5.0)]
 TEMPERATURE_BUDGET = 18e-3
 NOISE_BAND = 100.0, 1e6
@@ -32,33 +32,32 @@ NOISE_STRETCH = 150e-6
 # ==============================================================================
 # Parameters' run
 # ==============================================================================
-def run_model_bench():
-    command = ["signoff", "sim", "signoff/orrtrimwake.toml", "model", "--corner", ",".join(CORNERS), "-j", "3"]
+def sim_folder(rail):
+    return ROOT / f"build/signoff/orrtrimwake.sim.{BENCHES[rail]}"
+
+
+def run_model_bench(rail):
+    command = ["signoff", "sim", "signoff/orrtrimwake.toml", BENCHES[rail], "--corner", ",".join(CORNERS), "-j", "3"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="")
     if done.returncode != 0:
-        sys.exit(f"records: the model bench failed:\n{done.stderr}")
+        sys.exit(f"records: the {BENCHES[rail]} bench failed:\n{done.stderr}")
 
 
-def load(folder, corner):
-    path = folder / "spec" / "model" / corner / "model_parameters.json"
+def load(folder, rail, corner):
+    path = folder / "spec" / BENCHES[rail] / corner / "model_parameters.json"
     try:
-        saved = json.loads(path.read_text())
-        if saved.get("corner") != corner:
-            raise ModelError(f"{path} holds corner {saved.get('corner')!r}")
-        noise = saved["noise"]
-        return Parameters.from_dict(saved["parameters"]), Noise(*(tuple(noise[name]) for name in
-                                                                 ("frequency", "reference", "loop", "divider", "gain")))
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        sys.exit(f"records: no parameters for {corner}: {error}")
+        return read_parameter_file(path, rail, corner)
+    except ModelError as error:
+        sys.exit(f"records: no parameters for the {rail} rail at {corner}: {error}")
 
 
-def source_label():
+def source_label(rail):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                              capture_output=True, text=True)
     name = commit.stdout.strip() or "unknown commit"
-    return f"model, parameters from the model bench of signoff sim on {name}{' with local changes' if changed.stdout.strip() else ''}"
+    return f"model, parameters from bench {BENCHES[rail]} of signoff sim on {name}{' with local changes' if changed.stdout.strip() else ''}"
 
 
 # ==============================================================================
@@ -140,28 +139,32 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", help="sign-off run folder to read the parameters from, e.g. build/signoff/orrtrimwake")
     parser.add_argument("--label", help="name of that run, for the titles (needed with --run)")
-    parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--rail", choices=RAILS, default="rf")
+    parser.add_argument("--out", help="folder of the curves (default doc/ for the RF rail, build/records/syn otherwise)")
     arguments = parser.parse_args()
+    rail = arguments.rail
+    records_folder = ROOT / "build/records" / rail
+    out = Path(arguments.out) if arguments.out else ROOT / "doc" if rail == "rf" else records_folder
 
     if arguments.run:
         if not arguments.label:
             parser.error("--run needs --label, the name of the run")
-        folder, label = Path(arguments.run), f"model, parameters from the model bench of the {arguments.label}"
+        folder, label = Path(arguments.run), f"model, parameters from bench {BENCHES[rail]} of the {arguments.label}"
     else:
-        run_model_bench()
-        folder, label = SIM_FOLDER, source_label()
-    loaded = {corner: load(folder, corner) for corner in CORNERS}
+        run_model_bench(rail)
+        folder, label = sim_folder(rail), source_label(rail)
+    loaded = {corner: load(folder, rail, corner) for corner in CORNERS}
     models = {corner: pair[0] for corner, pair in loaded.items()}
     noises = {corner: pair[1] for corner, pair in loaded.items()}
 
     rows, temperature = temperature_record(models)
     records = {"source": label, "temperature": temperature, "trim": trim_record(models), "noise": noise_record(noises)}
-    records_folder = ROOT / "build/records"
     records_folder.mkdir(parents=True, exist_ok=True)
     (records_folder / "vout_temperature.csv").write_text(
         "corner,code,temp_c,vout_v\n" + "".join(f"{c},{k},{t:g},{v:.6f}\n" for c, k, t, v in rows))
     (records_folder / "records.json").write_text(json.dumps(records, indent=1))
-    plot(models, noises, label, Path(arguments.out))
+    out.mkdir(parents=True, exist_ok=True)
+    plot(models, noises, label, out)
 
     print(f"records ({label})")
     for corner, entry in temperature.items():

@@ -2,11 +2,16 @@
 # test_ldo_model.py  regulator model cases
 # ==============================================================================
 import copy
+import json
 import math
+from pathlib import Path
 
 import pytest
 
-from model.ldo_model import ModelError, Noise, Parameters, Reference, fit_reference, quadratic, worst_error
+from model.ldo_model import ModelError, Noise, Parameters, Reference, fit_reference, quadratic, read_parameter_file, \
+    worst_error
+
+CASES = Path(__file__).parent / "cases"
 
 STACK = {"vmid": 0.4, "vgs2_zero": 0.25, "gamma": 0.5, "two_phi": 0.8}
 TYPED = {
@@ -150,3 +155,67 @@ def test_noise_band_outside_the_spectrum_fails():
     noise = Noise(FREQUENCY, flat(0.0), flat(1e-12), flat(0.0), flat(1.0))
     with pytest.raises(ModelError, match="not inside"):
         noise.integral(1, 1e6)
+
+
+# ------------------------------------------------------------------------------
+# parameter files, one a rail and corner
+# ------------------------------------------------------------------------------
+SYN_TT = CASES / "model_parameters_syn_tt.json"
+
+
+def written(tmp_path, **changes):
+    saved = json.loads(SYN_TT.read_text())
+    saved.update(changes)
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps(saved))
+    return path
+
+
+def test_parameter_file_known_answer():
+    model, noise = read_parameter_file(SYN_TT, "syn", "tt")
+    assert model.vout(15) == pytest.approx(1.8 * (0.7505089 + 1e-3), abs=1e-6)
+    assert model.vout(8, vdd=1.95) - model.vout(8) == pytest.approx(0.15 * 1.18e-3, abs=1e-9)
+    assert noise.integral(100, 1e6) == pytest.approx(math.sqrt(1e-12 * (1e6 - 100)), rel=1e-9)
+
+
+@pytest.mark.parametrize("rail, corner, message", [
+    ("rf", "tt", "rail 'syn', not 'rf'"),
+    ("syn", "slow", "corner 'tt', not 'slow'"),
+    ("synth", "tt", "not one of"),
+])
+def test_parameter_file_of_another_rail_or_corner_fails(rail, corner, message):
+    with pytest.raises(ModelError, match=message):
+        read_parameter_file(SYN_TT, rail, corner)
+
+
+def test_parameter_file_of_the_rf_rail_is_not_read_as_the_synthesizers(tmp_path):
+    path = written(tmp_path, rail="rf")
+    assert read_parameter_file(path, "rf", "tt")[0] == read_parameter_file(SYN_TT, "syn", "tt")[0]
+    with pytest.raises(ModelError, match="rail 'rf'"):
+        read_parameter_file(path, "syn", "tt")
+
+
+def test_parameter_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ModelError, match="No such file"):
+        read_parameter_file(tmp_path / "none.json", "syn", "tt")
+
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(SYN_TT.read_text()[:-20])
+    with pytest.raises(ModelError, match="not JSON"):
+        read_parameter_file(garbled, "syn", "tt")
+
+    saved = json.loads(SYN_TT.read_text())
+    del saved["rail"]
+    unnamed = tmp_path / "unnamed.json"
+    unnamed.write_text(json.dumps(saved))
+    with pytest.raises(ModelError, match="exactly"):
+        read_parameter_file(unnamed, "syn", "tt")
+
+    noise = json.loads(SYN_TT.read_text())["noise"]
+    with pytest.raises(ModelError, match="noise.gain\\[1\\]"):
+        read_parameter_file(written(tmp_path, noise=dict(noise, gain=[1.0, "1"])), "syn", "tt")
+    with pytest.raises(ModelError, match="noise must hold"):
+        read_parameter_file(written(tmp_path, noise={"frequency": [100.0, 1e6]}), "syn", "tt")
+    with pytest.raises(ModelError, match="missing \\['rout'\\]"):
+        parameters = {key: value for key, value in TYPED.items() if key != "rout"}
+        read_parameter_file(written(tmp_path, parameters=parameters), "syn", "tt")
