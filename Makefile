@@ -6,7 +6,7 @@ CONFIG  := signoff/orrtrimwake.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 BENCHES := trim regulation wake stability psrr iq noise bias_start ref_start model supply_step glitch \
-           enable_split isolation trim_syn regulation_syn wake_syn stability_syn psrr_syn iq_syn noise_syn
+           enable_split isolation trim_syn regulation_syn wake_syn stability_syn psrr_syn iq_syn noise_syn model_syn
 
 .PHONY: typical gmid pytest signoff test lock records clean
 
