@@ -21,5 +21,16 @@ print ipd_na
 print iq_ua
 print iq_both_ua
 print vout_off_mv
+
+* both down again at 70 C, 1.95 V
+* The transient ends before either EN rises, so the enable sources keep their corner level.
+option temp=70
+alter vdd  dc=1.95
+alter vdrv dc=1.95
+alter vt3  dc=1.95
+tran 10n 45u 0 20n
+meas tran ipd_hot_avg avg i(vdd) from=10u to=45u
+let ipd_hot_na = -ipd_hot_avg*1e9
+print ipd_hot_na
 .endc
 .end
