@@ -5,6 +5,12 @@
 * synthesizer's rail at 130 us, 0 the other way round. Both rails are down before 50 us.
 .include macro_code8.spice
 
+* solver
+* KLU, and pivots on the largest entry of each column. With Sparse's defaults the operating
+* point at slow failed every stepping and its transient op left both references unstarted.
+.options klu
+.option  pivrel=1
+
 * supplies: the macro alone on vdd, the drivers on their own
 vdd     vdd      0 dc {vdd}
 vdrv    vdrv     0 dc {vdd}
