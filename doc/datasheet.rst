@@ -365,6 +365,12 @@ picked code (7 at tt, 14 at slow, 2 at fast).
      - 0.740
      - 15.5 (fast)
      - extracted
+   * - pd_current_hot (project row, stretch): the same at 70 C and 1.95 V on every corner's process (nA)
+     - <= 40
+     - 1.68 (slow)
+     - 4.08
+     - 15.5 (fast)
+     - extracted, signoff sim on 4e6d895
    * - ref_settle (project row): longest settling of VREF and PW after power-on at codes 0, 8 and 15 and both full-scale trim steps, EN low (ms)
      - <= 10
      - 4.35 (fast)
@@ -379,7 +385,8 @@ picked code (7 at tt, 14 at slow, 2 at fast).
      - extracted
 
 Every figure of the table comes from the sign-off run on 356e7a6, body_reverse_bias and
-junction_reverse_bias from its run of signoff/vref.toml, except the logic rows. These come from
+junction_reverse_bias from its run of signoff/vref.toml, except pd_current_hot (bench iq,
+signoff sim at each corner on 4e6d895, section 7) and the logic rows. These come from
 Icarus (trimreg_sim) and from the OpenROAD flow (trimreg_flow) with both fields of trimreg,
 sign-off sim at tt on fa01ca9. The two benches run once and have no process corner. The setup figure is set by the 5 ns bound on the asynchronous rst_n input, because
 register-to-register paths have about 30 us of slack at this clock. The rows ref_settle and
@@ -519,15 +526,44 @@ slow and 1-3 at fast.
 ======================
 
 With EN and EN_SYN low only the two references, their inverters and the leakage of the other
-blocks draw current, 0.740 nA at tt, 27 C, 1.8 V (row pd_current). The same bench gives
-0.091 nA at slow and 15.5 nA at fast (row pd_current_corners, aim 20 nA). At fast most of it is
-the pass devices' off leakage and the references' own current (notes/pd-leakage.md splits one
-rail's share by block). One enabled rail draws 63.7 uA at no load, of which the divider's bleed
-is 33 uA, and both rails draw 127.4 uA (section 15). On a 1 ns EN edge the bias starts within
-0.12 us at slow, the amplifier pulls the pass gate down, and VOUT settles within 1% of its final
+blocks draw current. Bench iq holds both rails down at code 8 and averages the supply current
+from 10 to 45 us of a transient, first at the corner's own temperature and supply (ipd_na) and
+then, in a second transient on the same process, at 70 C and 1.95 V (ipd_hot_na), where the
+leakage is largest. Row pd_current judges ipd_na at tt against 40 nA. The stretch rows
+pd_current_corners (20 nA) and pd_current_hot (40 nA) print ipd_na and ipd_hot_na at every
+corner. The power-down current is listed below (bench iq, signoff sim at tt, slow and fast on
+4e6d895, every block extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - both rails down, EN and EN_SYN low, code 8
+     - tt
+     - slow
+     - fast
+   * - at the corner's temperature and supply, ipd_na (nA)
+     - 0.740 (27 C, 1.8 V)
+     - 0.0907 (0 C, 1.6 V)
+     - 15.5 (70 C, 1.95 V)
+   * - at 70 C and 1.95 V, ipd_hot_na (nA)
+     - 4.08
+     - 1.68
+     - 15.5
+
+The fast corner's own conditions are 70 C and 1.95 V, so its two figures are equal. At 70 C most
+of the current is the pass devices' off leakage and the references' own current
+(notes/pd-leakage.md splits one rail's share by block), and the ss devices leak least. The deck
+solves with KLU and pivrel=1, because with Sparse's defaults the operating point at slow was
+lost and the transient op that followed left both references unstarted
+(notes/iq-slow-start.md).
+
+One enabled rail draws 63.7 uA at no load, of which the divider's bleed is 33 uA, and both rails
+draw 127.4 uA (section 15). On a 1 ns EN edge the bias starts within 0.12 us at slow, the
+amplifier pulls the pass gate down, and VOUT settles within 1% of its final
 value in 1.25 us at tt and 1.83 us at slow (1 mA), with the other rail enabled at 5 mA. The
 final value is the DC operating point with EN high. The reference moves by at most 0.47 mV at
-the enable edge (vref_kick_mv of the wake bench). Every figure of this section comes from the
+the enable edge (vref_kick_mv of the wake bench). The figures of this paragraph come from the
 sign-off run on 356e7a6 (extracted).
 
 .. image:: wake.png
@@ -619,19 +655,27 @@ The model (model/ldo_model.py) gives the output as
 ``VOUT = (1 + R1/R2) (VREF(code, T) + VOS(T)) - (I - 1 mA) Rout + (VDD - 1.8 V) / PSRR_dc``
 
 with ``VREF = VGS3 + VGS2(0) + gamma (sqrt(2phiF + VSB) - sqrt(2phiF))`` and
-``VSB = VMID (1 - k/16)``, k = 15 - code. The bench ``model`` simulates each block alone at the
-corner, every block extracted. The reference with Cref gives VREF at every code and VMID
-at 0, 27 and 70 C, from which VGS2(0), gamma and 2phiF are fitted. The loop without the
-reference, fed from a source at VREF, gives VOS, Rout and its own line sensitivity, and the
-divider alone gives R1/R2. Between the three temperatures each term follows its quadratic. The
-bench then simulates the whole circuit at all 16 codes and prints the largest difference. The
-parameters of the sign-off run on 6ef2ef6 are listed below.
+``VSB = VMID (1 - k/16)``, k = 15 - code. The model carries one parameter set per rail per
+corner. Bench ``model`` fits the RF rail's set and bench ``model_syn`` (``python3 -m
+benches.model --rail syn``) the synthesizer's, each from block runs on that rail's own netlist,
+wire loads and mismatch seed. Each run writes model_parameters.json, which names its rail and
+corner, and ``read_parameter_file`` in model/ldo_model.py loads the set of a named rail and
+corner and refuses a file of any other.
+
+The bench simulates each block alone at the corner, every block extracted. The reference with
+Cref gives VREF at every code and VMID at 0, 27 and 70 C, from which VGS2(0), gamma and 2phiF
+are fitted. The loop without the reference, fed from a source at VREF, gives VOS, Rout and its
+own line sensitivity, and the divider alone, loaded by the rail's FB wire and the amplifier's
+input gate, gives R1/R2. Between the three temperatures each term follows its quadratic. The
+parameters at 27 C are listed below (benches model and model_syn, signoff sim at tt, slow and
+fast on 4e6d895, every block extracted). Without mismatch the two rails are one circuit under
+equal wire loads, so their sets agree to every digit shown.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - parameter at 27 C
+   * - parameter at 27 C, both rails
      - tt
      - slow
      - fast
@@ -659,18 +703,36 @@ parameters of the sign-off run on 6ef2ef6 are listed below.
      - 0.027
      - 1.38 (70 C)
      - 0.045
+
+Each bench then simulates its own rail's transistors at all 16 codes (27 C, 1.8 V, 1 mA) and
+prints the largest difference from the model (err_mv). The rows model_match and model_match_syn
+allow 4 mV at every corner. Their figures come from the model against the extracted layout of
+every block, in the same runs, and are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
    * - largest \|model - transistors\| over 16 codes (mV)
-     - 0.048
-     - 0.022
-     - 0.083
+     - tt
+     - slow
+     - fast
+   * - model_match, RF rail (bench model)
+     - 0.048 (code 15)
+     - 0.022 (code 1)
+     - 0.083 (code 15)
+   * - model_match_syn, synthesizer's rail (bench model_syn)
+     - 0.048 (code 15)
+     - 0.022 (code 1)
+     - 0.083 (code 15)
 
 At slow, 70 C the trim steps grow with the code, which the square-root body term cannot follow,
 and the fit leaves 1.38 mV at VREF there (notes/model-first-cut.md). Elsewhere the fit holds
 within 0.05 mV.
 
 Records too long for CI use the model (``make records``, or ``python3 model/records.py --run
-RUN --label NAME`` on a sign-off run folder). The records below were made from the model
-parameters of the sign-off run on 6ef2ef6. Over 0-70 C at 1.8 V and 1 mA, the trimmed code
+RUN --label NAME`` on a sign-off run folder, with ``--rail syn`` for the synthesizer's rail).
+The records below were made from the RF rail's model parameters of the sign-off run on 6ef2ef6. Over 0-70 C at 1.8 V and 1 mA, the trimmed code
 drifts by -4.9 mV at tt (code 7), +11.4 mV at slow (code 14) and -9.8 mV at fast (code 2), each
 inside the plan's +/-18 mV temperature budget. The bench regulation, on transistors, finds a
 largest error of 13.5 mV at slow, 70 C over the same range in the same run.
@@ -1049,11 +1111,18 @@ The figures below come from the sign-off run on 356e7a6 (extracted).
      - 106.5
      - 
      - 
+   * - model_match_syn: \|model - transistors\| over 16 codes, 27 C, 1 mA (mV)
+     - <= 4
+     - 0.048
+     - 0.022
+     - 0.083
 
 Without mismatch the two rails are the same circuit under the same conditions, so the nominal
 figures equal the RF rail's in section 4. The mismatch figures differ: the synthesizer's rail's
 worst trimmed sample is 11.2 mV at slow (sample 11), against 6.19 mV for the RF rail, both within
-the 12 mV row. syn_quiescent_current and syn_noise are set at tt only.
+the 12 mV row. syn_quiescent_current and syn_noise are set at tt only. The model_match_syn
+figures come from bench model_syn (signoff sim at each corner on 4e6d895, model against the
+extracted layout of every block, section 12).
 
 The supply current of the macro in each state is listed below (benches iq and iq_syn, no load,
 code 8). With both rails enabled the macro draws more than the specification's 80 uA, which

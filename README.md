@@ -321,7 +321,9 @@ runs the whole sign-off of every configuration over every corner and mismatch sa
     make test
 
 The long model records (VOUT over 0-70 C at every code and corner, the trim curves, the noise
-spectrum from 10 Hz to 10 MHz), outside CI, into build/records/ and two datasheet curves:
+spectrum from 10 Hz to 10 MHz) of the RF rail, outside CI, into build/records/rf/ and two
+datasheet curves (`python3 model/records.py --rail syn` writes the synthesizer's rail's into
+build/records/syn/):
 
     make records
 

@@ -34,4 +34,4 @@ failed stepping or a transient op. The slow run takes 304 s in place of 91 s.
 | iq_both_ua (uA) | 127.4 | 103.2 | 161.7 |
 
 Run: `signoff sim signoff/orrtrimwake.toml iq --corner CORNER --samples 0`, every block
-extracted, work tree on the commit that adds this note.
+extracted, on 4e6d895.
