@@ -24,7 +24,7 @@ benches/iq_macro.spice, which iq and iq_syn both include, sets `.options klu` an
 `.option pivrel=1`. An operating point alone on the deck's netlist at slow converged with either
 option and gave 0.0907 nA (pivrel=1), 0.0916 nA (KLU) and 0.0916 nA (both), with VREF at
 0.633 V. With both options the bench gives the figures below, and no corner's log holds a
-failed stepping or a transient op. The slow run takes 304 s in place of 91 s.
+failed stepping or a transient op. The slow run takes 300 to 380 s in place of 91 s.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
