@@ -2,7 +2,7 @@
 * vref.spice  picowatt reference, trimmed by body bias
 * ==============================================================================
 * typed out by cells/vref_netlist.py; edit the script, not this file
-.subckt vref VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF
+.subckt vref VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF SEL PW
 
 * native chain, one long native at VGS = 0
 * 72 x w=2 l=0.9: ~0.4 nA at tt, sigma(Vth) of the chain ~1 mV (kit bins stop at l=0.908)
@@ -129,7 +129,8 @@ xinvn3a  trim3_low TRIM3   VSS     VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=1
 xinvp3b  trim3_high trim3_low VDD     VDD     sky130_fd_pr__pfet_01v8   w=0.42  l=1     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvn3b  trim3_high trim3_low VSS     VSS     sky130_fd_pr__nfet_01v8   w=0.42  l=1     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tap tree, code = TRIM3..TRIM0 selects tap k = 15 - code
+* tap tree, code = TRIM3..TRIM0 selects tap k = 15 - code onto SEL, which the
+* assist's cut joins to PW
 * thick-oxide switches; the PMOS wells sit on VREF, above every tap
 xtg0_0an tap15   trim0_low level1_0 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtg0_0ap tap15   trim0_high level1_0 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -187,9 +188,9 @@ xtg2_1an level2_2 trim2_low level3_1 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42
 xtg2_1ap level2_2 trim2_high level3_1 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtg2_1bn level2_3 trim2_high level3_1 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtg2_1bp level2_3 trim2_low level3_1 VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg3_0an level3_0 trim3_low PW      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg3_0ap level3_0 trim3_high PW      VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg3_0bn level3_1 trim3_high PW      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtg3_0bp level3_1 trim3_low PW      VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg3_0an level3_0 trim3_low SEL     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg3_0ap level3_0 trim3_high SEL     VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg3_0bn level3_1 trim3_high SEL     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtg3_0bp level3_1 trim3_low SEL     VREF    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends vref

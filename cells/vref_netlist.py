@@ -82,7 +82,7 @@ def netlist(probe=False):
         out.append("* vref.spice  picowatt reference, trimmed by body bias")
     out.append("* " + "=" * 78)
     out.append("* typed out by cells/vref_netlist.py; edit the script, not this file")
-    out.append(f".subckt {name} VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF")
+    out.append(f".subckt {name} VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF SEL PW")
     out.append("")
 
     out.append("* native chain, one long native at VGS = 0")
@@ -132,7 +132,8 @@ def netlist(probe=False):
         out.append(fet(f"xinvn{bit}b", high, low, "VSS", "VSS", "nfet_01v8", INV_NW, INV_NL, 1))
     out.append("")
 
-    out.append("* tap tree, code = TRIM3..TRIM0 selects tap k = 15 - code")
+    out.append("* tap tree, code = TRIM3..TRIM0 selects tap k = 15 - code onto SEL, which the")
+    out.append("* assist's cut joins to PW")
     out.append("* thick-oxide switches; the PMOS wells sit on VREF, above every tap")
 
     def tg(name, a, b, bit, when_high):
@@ -152,7 +153,7 @@ def netlist(probe=False):
     for bit in range(4):
         nxt = []
         for m in range(len(level) // 2):
-            node = "PW" if len(level) == 2 else f"level{bit + 1}_{m}"
+            node = "SEL" if len(level) == 2 else f"level{bit + 1}_{m}"
             out += tg(f"xtg{bit}_{m}a", level[2 * m], node, bit, False)
             out += tg(f"xtg{bit}_{m}b", level[2 * m + 1], node, bit, True)
             nxt.append(node)

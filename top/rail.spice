@@ -1,17 +1,18 @@
 * ==============================================================================
 * rail.spice  one regulator: reference, loop and pass device
 * ==============================================================================
-.subckt rail VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VOUT
+.subckt rail VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 BIAS DRIVE TIMER VOUT TICK
 
 * always on
-xvref  VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF vref
-xcref  VREF VSS cref
+xvref   VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF SEL PW vref
+xcref   VREF VSS cref
+xassist VDD VSS BIAS DRIVE TIMER SEL PW TICK refassist
 
 * switched by EN
-xenbuf VDD VSS EN ENI ENBI enbuf
-xbias  VDD VSS ENI ENBI IB bias
-xea    VDD VSS ENI ENBI IB FB VREF GATE VOUT ea
-xpass  VDD VSS ENI ENBI GATE VOUT passfet
-xfb    VOUT FB VSS fbdiv
+xenbuf  VDD VSS EN ENI ENBI enbuf
+xbias   VDD VSS ENI ENBI IB bias
+xea     VDD VSS ENI ENBI IB FB VREF GATE VOUT ea
+xpass   VDD VSS ENI ENBI GATE VOUT passfet
+xfb     VOUT FB VSS fbdiv
 
 .ends rail
