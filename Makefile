@@ -18,7 +18,7 @@ gmid:
 	$(PYTHON) gmid/build_tables.py --out build/gmid
 
 # drawn blocks, one script each
-DRAWN := vref cref enbuf bias ea passfet fbdiv
+DRAWN := vref refassist cref enbuf bias ea passfet fbdiv
 
 .PHONY: layout
 layout: $(DRAWN:%=build/gds/%.gds) build/gds/orrtrimwake.gds
