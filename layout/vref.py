@@ -42,6 +42,8 @@ CAP_X, CAP_Y = -16.5, Y0 - 6.0
 
 W_LINE = 0.3                # met1/met2 lines
 W_RAIL = 0.5
+W_PIN = 0.4                 # SEL and PW on met4
+PIN_PITCH = 0.9             # SEL to PW, as on the assist's edge
 
 
 # Diode stack: M2 in its deep n-well, M3 in four segments about it
@@ -436,17 +438,16 @@ def draw_kick(d):
     d.box("hvi", bbox[0] - 0.35, pad[1] - 0.4, bbox[2] + 0.35, bbox[3] + 0.35)
 
 
-def draw_hold(d, pw_join):
+def draw_hold(d, takeoff, pw_x):
+    """Hold capacitor on PW: its last strip down to the tap ring's takeoff, then to the pin column."""
     side = sizes.HOLD_SIDE
-    x, y0, y1 = pw_join
-    y = (y0 + y1) / 2
     strips = mim(d, CAP_X, CAP_Y, side, side)
-    d.hwire("met4", strips[0], x, y, 0.5)
+    d.vwire("met4", strips[-1], CAP_Y + 1.0, takeoff[1], W_PIN)
+    d.hwire("met4", takeoff[0], pw_x, takeoff[1], W_PIN)
+    d.via3(*takeoff)
     # bottom plate on VSS, widened over the ladder to reach the shield
     d.box("met3", SHIELD_X - 0.3, CAP_Y - 0.14, CAP_X + side + 0.14, CAP_Y + side + 0.14)
     via_stack(d, SHIELD_X, Y0 + 15.0, 1, 3)
-    # top plate to the tree's output
-    via_stack(d, x, y, 1, 4)
 
 
 # ------------------------------------------------------------------------------
@@ -485,7 +486,9 @@ def build():
     pw_join = draw_tree(d)
     trim_pins = draw_inverters(d)
     draw_kick(d)
-    draw_hold(d, pw_join)
+    sel_x = pw_join[0]
+    pw_x = sel_x - PIN_PITCH
+    draw_hold(d, stack["pw"], pw_x)
 
     # VMID: band line, down from the ladder's end
     d.hwire("met2", VMID_X, M3_INNER + 2 * M3_PITCH + sizes.M3_W + 0.3, VMID_Y, W_LINE)
@@ -496,12 +499,11 @@ def build():
     d.vwire("met2", VREF_X, Y0 - 3.0, stack["vref_bus"], W_LINE)
     d.via1(VREF_X, stack["vref_bus"])
 
-    # PW: tree output down to the tap ring
+    # SEL: the tree's output down to met4 over the band, then straight to the bottom edge
     x, y0, _ = pw_join
     d.vwire("met2", x, y0, 10.8, W_LINE)
     d.via2(x, 10.8)
-    d.hwire("met3", x, stack["pw"][0], 10.8, 0.5)
-    d.vwire("met3", stack["pw"][0], 10.8, stack["pw"][1], 0.5)
+    d.via3(x, 10.8)
 
     # VDD: left edge, to the chain's drain end and the kick gate
     top = YI + 4.3
@@ -521,8 +523,14 @@ def build():
     for bit, (x, y) in enumerate(trim_pins):
         d.label("met2", f"TRIM{bit}", x, y, pin=(x - 0.15, y - 0.3, x + 0.15, y + 0.15))
     d.label("met2", "VREF", BAND_EDGE, VREF_Y, pin=(BAND_EDGE - 0.3, VREF_Y - 0.15, BAND_EDGE + 0.15, VREF_Y + 0.15))
-    d.label("met2", "PW", pw_join[0], 20.0)
     d.label("met2", "VMID", VMID_X, 10.0)
+
+    # SEL and PW on met4 to the bottom edge, side by side, opposite the assist's own pins
+    edge = min(r[1] for rects in d.rects.values() for r in rects)
+    d.box("met4", sel_x - W_PIN / 2, edge, sel_x + W_PIN / 2, 10.8)
+    d.box("met4", pw_x - W_PIN / 2, edge, pw_x + W_PIN / 2, stack["pw"][1])
+    for name, px in (("SEL", sel_x), ("PW", pw_x)):
+        d.label("met4", name, px, edge + 0.25, pin=(px - W_PIN / 2, edge, px + W_PIN / 2, edge + 0.5))
     d.move_to_origin()
     return d
 
