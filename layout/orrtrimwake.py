@@ -24,21 +24,24 @@ from kit import PIN, Drawing, tap, via_stack  # noqa: E402
 R0, R180, MX, MY = (1, 1), (-1, -1), (1, -1), (-1, 1)
 
 RAIL_W = 156.5              # rail frame width, to the macro's centre line
-HEIGHT = 352.0              # macro height
+RISE = 52.0                 # the settling assist's row, between the reference core and the hold capacitor
+HEIGHT = 352.0 + RISE       # macro height
 RING_IN = 2.0               # outer guard ring's outer edge, from the macro's edge
 RING_W = 2.0                # guard ring width: met1 over a 1.4 um p+ tap
 EDGE = 2.0                  # pins only, between the macro's edge and the ring
 
-# leaf, x, y, orientation. Rows from the bottom: reference core and bias, hold capacitor,
-# amplifier, divider and pass device; the reference core sits 205 um below the pass device.
+# leaf, x, y, orientation. Rows from the bottom: reference core and bias, settling assist,
+# hold capacitor, amplifier, divider and pass device; the reference core sits 257 um below the
+# pass device.
 PLACEMENT = {
-    "vref":    (12.0, 14.0, R180),      # TRIM pins face the bottom edge, VREF the outer channel
-    "bias":    (93.2, 14.0, R180),      # IB faces the inner channel
-    "enbuf":   (120.0, 46.0, R0),
-    "cref":    (12.0, 97.6, R0),        # VREF on top, toward the amplifier
-    "ea":      (12.0, 208.4, R0),       # VREF and FB on the outer side, GATE and enables on top
-    "fbdiv":   (12.0, 294.6, R0),
-    "passfet": (100.0, 294.6, MX),      # gate bar toward the amplifier, VOUT band on top
+    "vref":      (12.0, 14.0, R180),            # TRIM pins face the bottom edge, VREF the outer channel
+    "bias":      (93.2, 14.0, R180),            # IB faces the inner channel
+    "enbuf":     (120.0, 46.0, R0),
+    "refassist": (20.075, 94.0, R0),            # SEL and PW over the core's own, pins facing it
+    "cref":      (12.0, 97.6 + RISE, R0),       # VREF on top, toward the amplifier
+    "ea":        (12.0, 208.4 + RISE, R0),      # VREF and FB on the outer side, GATE and enables on top
+    "fbdiv":     (12.0, 294.6 + RISE, R0),
+    "passfet":   (100.0, 294.6 + RISE, MX),     # gate bar toward the amplifier, VOUT band on top
 }
 
 
@@ -168,11 +171,17 @@ X_IB, X_ENI, X_ENBI = 152.4, 153.6, 154.8
 Y_VDD_LOW = 8.0             # met3 from the trunk to the reference core and the bias cell
 Y_ENBI_LOW = 11.0           # met3, mid channel to the bias cell's ENBI
 Y_DIODE = 5.0               # antenna diodes
+# between the reference core and the settling assist, met3: its four logic pins, then VDD
+Y_BIAS_GAP, Y_DRIVE_GAP, Y_TIMER_GAP, Y_TICK_GAP, Y_VDD_GAP = 90.3, 91.1, 91.9, 92.7, 93.5
+Y_JOIN = 92.6               # SEL and PW from met4 to met3
+# mid channel, met2 down to the bottom edge, beside EN
+X_ASSIST = {"BIAS": 87.7, "DRIVE": 88.3, "TIMER": 89.7, "TICK": 90.3}
+Y_ASSIST_DIODE = {"BIAS": 10.5, "DRIVE": 12.5, "TIMER": 10.5}
 # between the hold capacitor and the amplifier
-Y_VREF_CAP, Y_IB = 201.0, 205.0
+Y_VREF_CAP, Y_IB = 201.0 + RISE, 205.0 + RISE
 # between the amplifier and the top row
-Y_VSS_EA, Y_GATE, Y_VDD_EA, Y_ENI, Y_ENBI, Y_FB = 282.0, 283.2, 284.6, 286.0, 287.4, 289.0
-Y_VOUT_FB = 292.0           # met4 from the divider's VOUT to the amplifier's
+Y_VSS_EA, Y_GATE, Y_VDD_EA, Y_ENI, Y_ENBI, Y_FB = (y + RISE for y in (282.0, 283.2, 284.6, 286.0, 287.4, 289.0))
+Y_VOUT_FB = 292.0 + RISE    # met4 from the divider's VOUT to the amplifier's
 X_VOUT_RISER = 106.0        # met4, amplifier VOUT up to the pass device's VOUT strap
 X_ENBI_TOP = 96.0           # met2, ENBI down from the pass device's top
 X_GATE = 120.0              # met2 up to the gate bar
@@ -185,6 +194,7 @@ def pin(leaf, name):
 def draw_rail(d, leaves):
     """Wires of one rail in its own frame. Returns the boundary pins {name: (layer, box)}."""
     vref, bias, enbuf, cref = leaves["vref"], leaves["bias"], leaves["enbuf"], leaves["cref"]
+    assist = leaves["refassist"]
     ea, fbdiv, passfet = leaves["ea"], leaves["fbdiv"], leaves["passfet"]
     pins = {}
     inner_ring = RAIL_W - 0.5 * RING_W       # centre of the centre strip (shared by both rails)
@@ -236,9 +246,12 @@ def draw_rail(d, leaves):
     # reference core: its top rail (the core's own bottom rail, turned over) to the outer ring
     rail_y = vref.point(0, 4.2)[1]
     path(d, "met1", [(outer_ring, rail_y), (vref.x + 0.6, rail_y)], 0.5)
+    # settling assist: its guard ring's left side to the outer ring
+    ax, ay = centre_of(pin(assist, "VSS"))
+    path(d, "met1", [(outer_ring, ay), (ax, ay)], 0.8)
     # hold capacitor: bottom plate down to the gap under it, then to the outer ring
     cx, cy = centre_of(pin(cref, "VSS"))
-    gap = (vref.y + vref.h + cref.y) / 2
+    gap = (assist.y + assist.h + cref.y) / 2
     path(d, "met3", [(cx, cy), (cx, gap)], 0.8)
     via(d, cx, gap, 1, 3)
     path(d, "met1", [(cx, gap), (outer_ring, gap)], 0.8)
@@ -247,6 +260,33 @@ def draw_rail(d, leaves):
     path(d, "met1", [(sx, sy), (inner_ring, sy)], 0.5)
     sx, sy = centre_of(pin(enbuf, "VSS"))
     path(d, "met1", [(sx, sy), (inner_ring, sy)], 0.5)
+
+    # --- settling assist -----------------------------------------------------------------------
+    # SEL and PW straight up from the core's pins, met4 then met3 into the assist's
+    for name in ("SEL", "PW"):
+        x0, y0, x1, y1 = pin(vref, name)
+        x = (x0 + x1) / 2
+        ax = centre_of(pin(assist, name))[0]
+        if abs(ax - x) > 1e-3:
+            raise SystemExit(f"orrtrimwake.py: {name} of refassist is not over the core's own")
+        path(d, "met4", [(x, y1 - 0.3), (x, Y_JOIN)], 0.4)
+        via(d, x, Y_JOIN, 3, 4)
+        path(d, "met3", [(x, Y_JOIN), (x, assist.y + 0.4)], 0.3)
+    # logic pins: met3 along the gap to the mid channel, met2 down to the bottom edge
+    for name, y in (("BIAS", Y_BIAS_GAP), ("DRIVE", Y_DRIVE_GAP), ("TIMER", Y_TIMER_GAP), ("TICK", Y_TICK_GAP)):
+        px = centre_of(pin(assist, name))[0]
+        x = X_ASSIST[name]
+        path(d, "met3", [(px, assist.y + 0.4), (px, y), (x, y)], 0.3)
+        via(d, x, y, 2, 3)
+        path(d, "met2", [(x, y), (x, 0.0)])
+        pins[name] = ("met2", (x - 0.15, 0.0, x + 0.15, EDGE))
+        if name in Y_ASSIST_DIODE:
+            antenna_diode(d, x, Y_ASSIST_DIODE[name])
+            via(d, x, Y_ASSIST_DIODE[name], 1, 2)
+    # VDD: along the top of the gap to the trunk
+    px = centre_of(pin(assist, "VDD"))[0]
+    path(d, "met3", [(px, assist.y + 0.4), (px, Y_VDD_GAP), (xa + 4.0, Y_VDD_GAP)], 0.3)
+    via_array(d, (xa, Y_VDD_GAP - 0.5, xa + 4.0, Y_VDD_GAP + 0.5), 3, 4)
 
     # --- IB: bias cell's right edge, up the inner channel, along the gap under the amplifier ----
     ix, iy = centre_of(pin(bias, "IB"))
@@ -393,7 +433,8 @@ def draw_rail(d, leaves):
 # Macro: both rails, the shared supply, pins
 # ------------------------------------------------------------------------------
 WIDTH = 2 * RAIL_W
-SYN_NAMES = {"EN": "EN_SYN", "VOUT": "VOUT_SYN", **{f"TRIM{bit}": f"TRIM_SYN{bit}" for bit in range(4)}}
+SYN_NAMES = {"EN": "EN_SYN", "VOUT": "VOUT_SYN", **{f"TRIM{bit}": f"TRIM_SYN{bit}" for bit in range(4)},
+             **{name: f"{name}_SYN" for name in ("BIAS", "DRIVE", "TIMER", "TICK")}}
 X_VSS_PIN = 50.0            # VSS pin on the top edge, over the divider
 VSS_PIN_W = 4.0
 
@@ -463,8 +504,10 @@ def build():
 # LEF abstract: size, pins, and obstructions over all the rest
 # ------------------------------------------------------------------------------
 LEF_LAYER = {"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
-# gate area on each input pin (um2): enbuf's first inverter, the reference's trim inverter
-GATE_AREA = {"EN": 0.225, "TRIM": 0.84}
+# gate area on each input pin (um2): enbuf's first inverter, the reference's trim inverter, and
+# in the settling assist the gates that BIAS, DRIVE and TIMER reach
+GATE_AREA = {"EN": 0.225, "TRIM": 0.84, "BIAS": 0.92, "DRIVE": 1.47, "TIMER": 1.26}
+TICK_DIFF_AREA = 0.2436     # drains of the assist's output inverter
 DIODE_AREA = round(DIODE_SIDE * DIODE_SIDE, 4)
 
 
@@ -475,6 +518,8 @@ def pin_kind(name):
         return "INOUT", "GROUND"
     if name.startswith("VOUT"):
         return "OUTPUT", "POWER"
+    if name.startswith("TICK"):
+        return "OUTPUT", "SIGNAL"
     return "INPUT", "SIGNAL"
 
 
@@ -488,8 +533,10 @@ def lef_text(boundary):
     for name in sorted(boundary):
         direction, use = pin_kind(name)
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use == "SIGNAL":
-            gate = GATE_AREA["EN" if name.startswith("EN") else "TRIM"]
+        if direction == "OUTPUT" and use == "SIGNAL":
+            lines += [f"    ANTENNADIFFAREA {TICK_DIFF_AREA} ;"]
+        elif use == "SIGNAL":
+            gate = GATE_AREA[next(key for key in GATE_AREA if name.startswith(key))]
             lines += [f"    ANTENNAGATEAREA {gate} ;", f"    ANTENNADIFFAREA {DIODE_AREA} ;"]
         lines.append("    PORT")
         for layer, b in boundary[name]:

@@ -118,7 +118,7 @@ def macro(gds, out):
         axes.text(x, y + (4 if y > (y0 + y1) / 2 else -4), label.text, fontsize=5, ha="center",
                   va="bottom" if y > (y0 + y1) / 2 else "top", rotation=90)
     axes.set_xlim(-2, 315)
-    axes.set_ylim(-30, 385)
+    axes.set_ylim(-30, y1 + 33)
     finish(figure, axes, handles, names, f"orrtrimwake, two rails, {x1 - x0:.0f} x {y1 - y0:.0f} um drawn "
            f"(SKY130)", out)
 
