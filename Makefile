@@ -36,7 +36,8 @@ build/gds/%.gds: layout/%.py layout/kit.py
 # wire loads between the blocks, read from the assembled macro's extraction (benches/wire_loads.spice)
 .PHONY: wire_loads
 wire_loads: layout
-	signoff extract signoff/orrtrimwake.toml $(DRAWN)
+	signoff extract signoff/orrtrimwake.toml $(filter-out refassist,$(DRAWN))
+	signoff extract signoff/refassist.toml refassist
 	signoff extract signoff/macro.toml orrtrimwake
 	$(PYTHON) layout/wire_loads.py
 

@@ -25,6 +25,8 @@ NETS = {
     "ENI":  [("enbuf", "ENI"), ("bias", "ENI"), ("ea", "ENI"), ("passfet", "ENI")],
     "ENBI": [("enbuf", "ENBI"), ("bias", "ENBI"), ("ea", "ENBI"), ("passfet", "ENBI")],
     "IB":   [("bias", "IB"), ("ea", "IB")],
+    "SEL":  [("vref", "SEL"), ("refassist", "SEL")],
+    "PW":   [("vref", "PW"), ("refassist", "PW")],
 }
 RAILS = {"rf": "xrf", "syn": "xsyn"}
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$")
@@ -90,7 +92,7 @@ def text(loads, source):
         "* Each value is the capacitance that the assembled macro's extraction (Magic, C only) holds",
         "* on the net, less what the blocks' own extractions hold on the pins that it joins; coupling",
         "* to other nets is counted as if to VSS. Hung on a rail's inner nets by their flattened names:",
-        "*   xwires xdut.vref xdut.fb xdut.gate xdut.eni xdut.enbi xdut.ib 0 wire_loads_rf",
+        "*   xwires xdut.vref xdut.fb xdut.gate xdut.eni xdut.enbi xdut.ib xdut.sel xdut.pw 0 wire_loads_rf",
     ]
     for rail, values in loads.items():
         lines += ["", f".subckt wire_loads_{rail} {ports} VSS"]
