@@ -29,7 +29,7 @@ LAYERS = [
 ]
 
 
-BLOCKS = ("vref", "cref", "enbuf", "bias", "ea", "passfet", "fbdiv")
+BLOCKS = ("vref", "refassist", "cref", "enbuf", "bias", "ea", "passfet", "fbdiv")
 
 
 def shapes_of(path):
@@ -72,7 +72,8 @@ def one_block(gds, out):
     handles, names = draw_layers(axes, by_layer)
     axes.set_xlim(x0 - 1, x1 + 1)
     axes.set_ylim(y0 - 1, y1 + 1)
-    finish(figure, axes, handles, names, f"vref layout, {x1 - x0:.1f} x {y1 - y0:.1f} um (SKY130)", out)
+    name = Path(gds).stem
+    finish(figure, axes, handles, names, f"{name} layout, {x1 - x0:.1f} x {y1 - y0:.1f} um (SKY130)", out)
 
 
 def all_blocks(folder, out):
