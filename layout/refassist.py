@@ -21,7 +21,6 @@ Y_N = 0.0                   # NMOS row, diffusion bottom
 Y_PTAP = 4.4                # VSS tap strip above the NMOS row
 Y_NTAP = 5.6                # VDD well tap strip under the PMOS row
 Y_P = 10.6                  # PMOS row, diffusion top
-PAIR_BOTTOM = Y_P - 8.0
 LOW_TRACK, HIGH_TRACK, PITCH = Y_N - 1.1, Y_P + 1.1, 0.6
 X0 = 4.0                    # left end of the cut's diffusion
 X_SEL, X_PW = X0 - 1.6, X0 - 0.7
