@@ -29,7 +29,7 @@ LAYERS = [
 ]
 
 
-BLOCKS = ("vref", "cref", "enbuf", "bias", "ea", "passfet", "fbdiv")
+BLOCKS = ("vref", "refassist", "cref", "enbuf", "bias", "ea", "passfet", "fbdiv")
 
 
 def shapes_of(path):
@@ -72,7 +72,8 @@ def one_block(gds, out):
     handles, names = draw_layers(axes, by_layer)
     axes.set_xlim(x0 - 1, x1 + 1)
     axes.set_ylim(y0 - 1, y1 + 1)
-    finish(figure, axes, handles, names, f"vref layout, {x1 - x0:.1f} x {y1 - y0:.1f} um (SKY130)", out)
+    name = Path(gds).stem
+    finish(figure, axes, handles, names, f"{name} layout, {x1 - x0:.1f} x {y1 - y0:.1f} um (SKY130)", out)
 
 
 def all_blocks(folder, out):
@@ -118,7 +119,7 @@ def macro(gds, out):
         axes.text(x, y + (4 if y > (y0 + y1) / 2 else -4), label.text, fontsize=5, ha="center",
                   va="bottom" if y > (y0 + y1) / 2 else "top", rotation=90)
     axes.set_xlim(-2, 315)
-    axes.set_ylim(-30, 385)
+    axes.set_ylim(-30, y1 + 33)
     finish(figure, axes, handles, names, f"orrtrimwake, two rails, {x1 - x0:.0f} x {y1 - y0:.0f} um drawn "
            f"(SKY130)", out)
 
