@@ -45,3 +45,13 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 # so its paths keep a length bound and no hold check.
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# ------------------------------------------------------------------------------
+# Asynchronous ticks
+# ------------------------------------------------------------------------------
+# tick and tick_syn come from each reference's timer with no relation to clk and
+# enter a two-flop synchroniser, so they get the same bound as rst_n.
+set ticks [get_ports {tick tick_syn}]
+
+set_max_delay 5.0 -ignore_clock_latency -from $ticks
+set_false_path -hold -from $ticks
