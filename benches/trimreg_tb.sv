@@ -6,11 +6,16 @@
 module trimreg_tb;
 
     // =========================================================================
-    // Contract, clock and macro settling
+    // Contract, clock and tick model
     // =========================================================================
-    localparam longint     REF_SETTLE_CYCLES = 1572864;
-    localparam longint     WAKE_CYCLES       = 1;
-    localparam logic [3:0] TRIM_RESET        = 4'd8;
+    localparam longint     START_CYCLES   = 32;
+    localparam longint     BIAS_CYCLES    = 64;
+    localparam int         POWER_TICKS    = 8;
+    localparam int         TRIM_TICKS     = 4;
+    localparam longint     TICK_TIMEOUT   = 16384;
+    localparam longint     WAKE_CYCLES    = 1;
+    localparam logic [3:0] TRIM_RESET     = 4'd8;
+    localparam logic [3:0] FIRST_UNDRIVEN = 4'd13;
 
     // fields, wdata[5]
     localparam int FIELDS = 2;
@@ -23,36 +28,42 @@ module trimreg_tb;
     localparam longint NEAR_EDGE   = 1;
     localparam longint CHECK_DELAY = 1000;
 
-    // ss, 1.6 V, 0 C, extracted reference, longest of five mismatch samples (ref_start)
-    // and the nominal wake. Both rails are the same circuit.
-    localparam real POWER_ON_SETTLE  = 36.5;      // s, PW within 1% of its tap
-    localparam real TRIM_DOWN_SETTLE = 7.19;      // s, code 15 -> 0
-    localparam real TRIM_UP_SETTLE   = 0.123;     // s, code 0 -> 15
-    localparam real ENABLE_SETTLE    = 1.65e-6;   // s, VOUT within 1% after EN rises
-    localparam real VOUT_CODE_8      = 1.2;       // V
-    localparam real VOUT_STEP        = 12e-3;     // V per code
+    // tick after timer rises at each corner, and its fall after timer falls
+    localparam longint TICK_SLOW = 64'd45_000_000_000;
+    localparam longint TICK_TT   = 64'd5_000_000_000;
+    localparam longint TICK_FAST = 64'd1_000_000_000;
+    localparam longint TICK_FALL = 64'd2_000_000;
+
+    // tick behaviour of a field
+    localparam int TICK_NORMAL = 0, TICK_NEVER = 1, TICK_STUCK = 2;
 
     // Fixed seed, so every run draws the same random sequence.
     localparam int RANDOM_SEED       = 20117;
     localparam int RANDOM_OPERATIONS = 400;
 
-    localparam int LISTED_FAILURES   = 20;
-    localparam real TIME_LIMIT       = 5000.0;    // s of simulated time
+    localparam int  LISTED_FAILURES  = 20;
+    localparam real TIME_LIMIT       = 2000.0;    // s of simulated time
 
-    // reset states and phases
-    localparam int IN_SETTLING = 0, IN_WAKE = 1, IN_READY = 2, EN_LOW = 3;
+    // phases of the model
+    localparam int STARTING = 0, BIASING = 1, TIMING = 2, EMPTYING = 3, RELEASING = 4, QUIETING = 5,
+                   SETTLED = 6, PHASES = 7;
+
+    // reset states and offsets
+    localparam int IN_SEQUENCE = 0, IN_WAKE = 1, IN_READY = 2, EN_LOW = 3;
     localparam int BETWEEN_EDGES = 0, BEFORE_EDGE = 1, AT_EDGE = 2, AFTER_EDGE = 3;
 
     // =========================================================================
     // Register under test
     // =========================================================================
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic       wr;
-    logic [5:0] wdata;
-    logic       en, en_syn;
-    logic [3:0] trim, trim_syn;
-    logic       ready, ready_syn;
+    logic              clk = 1'b0;
+    logic              rst_n;
+    logic              wr;
+    logic [5:0]        wdata;
+    logic              en, en_syn;
+    logic [3:0]        trim, trim_syn;
+    logic              ready, ready_syn;
+    logic              bias, bias_syn, drive, drive_syn, timer, timer_syn;
+    logic [FIELDS-1:0] tick_level = '0;
 
     trimreg dut (
         .clk       (clk),
@@ -62,15 +73,26 @@ module trimreg_tb;
         .en        (en),
         .trim      (trim),
         .ready     (ready),
+        .bias      (bias),
+        .drive     (drive),
+        .timer     (timer),
+        .tick      (tick_level[RF]),
         .en_syn    (en_syn),
         .trim_syn  (trim_syn),
-        .ready_syn (ready_syn)
+        .ready_syn (ready_syn),
+        .bias_syn  (bias_syn),
+        .drive_syn (drive_syn),
+        .timer_syn (timer_syn),
+        .tick_syn  (tick_level[SYN])
     );
 
     // outputs by field
     wire [FIELDS-1:0]      out_en    = {en_syn, en};
     wire [FIELDS-1:0][3:0] out_trim  = {trim_syn, trim};
     wire [FIELDS-1:0]      out_ready = {ready_syn, ready};
+    wire [FIELDS-1:0]      out_bias  = {bias_syn, bias};
+    wire [FIELDS-1:0]      out_drive = {drive_syn, drive};
+    wire [FIELDS-1:0]      out_timer = {timer_syn, timer};
 
     initial forever begin
         #HALF_PERIOD clk = 1'b1;
@@ -121,27 +143,33 @@ module trimreg_tb;
         note(message);
     endtask
 
+    function automatic string outputs_of(int field);
+        return $sformatf("en %b trim %0d bias %b drive %b timer %b ready %b", out_en[field], out_trim[field],
+                         out_bias[field], out_drive[field], out_timer[field], out_ready[field]);
+    endfunction
+
     // Each output is tested alone, because Icarus 13.0 can return 1 from $isunknown of a
     // concatenation of known values.
     task automatic check_known(string what);
-        if ($isunknown(en) || $isunknown(trim) || $isunknown(ready) ||
-            $isunknown(en_syn) || $isunknown(trim_syn) || $isunknown(ready_syn)) begin
+        bit unknown;
+        unknown = 1'b0;
+        for (int field = 0; field < FIELDS; field++)
+            if ($isunknown(out_en[field]) || $isunknown(out_trim[field]) || $isunknown(out_ready[field]) ||
+                $isunknown(out_bias[field]) || $isunknown(out_drive[field]) || $isunknown(out_timer[field]))
+                unknown = 1'b1;
+        if (unknown) begin
             reset_unknowns++;
-            note($sformatf("%s: RF en %b trim %b ready %b, SYN en %b trim %b ready %b",
-                           what, en, trim, ready, en_syn, trim_syn, ready_syn));
+            note($sformatf("%s: RF %s, SYN %s", what, outputs_of(RF), outputs_of(SYN)));
         end
     endtask
 
-    task automatic expect_outputs(int field, logic want_en, logic [3:0] want_trim, logic want_ready,
-                                  string what);
-        if ({out_en[field], out_trim[field], out_ready[field]} !== {want_en, want_trim, want_ready})
-            fail($sformatf("%s %s: en %b trim %0d ready %b, contract %b %0d %b", field_name(field), what,
-                           out_en[field], out_trim[field], out_ready[field], want_en, want_trim, want_ready));
-    endtask
-
-    task automatic expect_reset(string what);
-        for (int field = 0; field < FIELDS; field++)
-            expect_outputs(field, 1'b0, TRIM_RESET, 1'b0, what);
+    task automatic expect_outputs(int field, logic want_en, logic [3:0] want_trim, logic want_bias,
+                                  logic want_drive, logic want_timer, logic want_ready, string what);
+        if ({out_en[field], out_trim[field], out_bias[field], out_drive[field], out_timer[field], out_ready[field]}
+            !== {want_en, want_trim, want_bias, want_drive, want_timer, want_ready})
+            fail($sformatf("%s %s: %s, contract en %b trim %0d bias %b drive %b timer %b ready %b",
+                           field_name(field), what, outputs_of(field),
+                           want_en, want_trim, want_bias, want_drive, want_timer, want_ready));
     endtask
 
     task automatic expect_ready(int field, logic want, string what);
@@ -150,179 +178,249 @@ module trimreg_tb;
     endtask
 
     // =========================================================================
-    // Reference model of the contract
+    // Tick model
     // =========================================================================
-    // The model acts on events only (writes, reset, a timer for each ready rise), because a
-    // process woken on every clock edge would cost a third of the run time.
-    logic [FIELDS-1:0]      model_en;
-    logic [FIELDS-1:0][3:0] model_trim;
-    logic [FIELDS-1:0]      model_ready;
-    logic                   checking     = 1'b0;
-    longint                 release_edge = 64'sh7FFF_FFFF_FFFF_FFFF;
-    longint                 settle_edge [FIELDS];
-    longint                 wake_edge   [FIELDS];
-    longint                 ready_due   [FIELDS];
+    // tick rises tick_delay after timer rises, unless timer falls first, and falls TICK_FALL
+    // after timer falls. TICK_NEVER holds it low and TICK_STUCK keeps it high once risen.
+    // Every tick edge is kept 2 ns or more from a clock edge, so that the register and the
+    // model sample the same value.
+    longint tick_delay     [FIELDS];
+    int     tick_mode      [FIELDS];
+    longint tick_rise_time [FIELDS];
+    int     tick_rises     [FIELDS];
 
     initial
         for (int field = 0; field < FIELDS; field++) begin
-            settle_edge[field] = 0;
-            wake_edge[field]   = 0;
-            ready_due[field]   = -1;
+            tick_delay[field]     = field == RF ? TICK_SLOW : TICK_TT;
+            tick_mode[field]      = TICK_NORMAL;
+            tick_rise_time[field] = -1;
+            tick_rises[field]     = 0;
         end
 
-    function automatic longint rise_edge(int field);
-        return (wake_edge[field] + WAKE_CYCLES > settle_edge[field] + REF_SETTLE_CYCLES)
-               ? wake_edge[field] + WAKE_CYCLES : settle_edge[field] + REF_SETTLE_CYCLES;
+    function automatic longint clear_of_edges(longint at);
+        longint position;
+        position = (at + HALF_PERIOD) % PERIOD;
+        if (position < 2 * CHECK_DELAY || position > PERIOD - 2 * CHECK_DELAY)
+            return at + 4 * CHECK_DELAY;
+        return at;
     endfunction
 
-    task automatic model_update(int field, longint edge_index);
-        ready_due[field] = -1;
-        if (model_en[field] !== 1'b1)
-            model_ready[field] = 1'b0;
-        else if (edge_index >= rise_edge(field))
-            model_ready[field] = 1'b1;
-        else begin
-            model_ready[field] = 1'b0;
-            ready_due[field]   = edge_time(rise_edge(field));
+    // One process for each field, because Icarus 13.0 hands every fork of a task the last
+    // caller's argument.
+    for (genvar field = 0; field < FIELDS; field++) begin : tick_model
+        always begin : charge
+            longint due;
+            wait (out_timer[field] === 1'b1);
+            due = clear_of_edges(now() + tick_delay[field]);
+            fork
+                #(due - now());
+                wait (out_timer[field] !== 1'b1);
+            join_any
+            disable fork;
+            if (out_timer[field] === 1'b1 && tick_mode[field] != TICK_NEVER && tick_level[field] !== 1'b1) begin
+                tick_level[field]     = 1'b1;
+                tick_rise_time[field] = now();
+                tick_rises[field]++;
+            end
+            wait (out_timer[field] !== 1'b1);
+        end
+
+        always @(out_timer[field]) if (out_timer[field] !== 1'b1) begin : empty
+            #TICK_FALL;
+            if (tick_mode[field] != TICK_STUCK && out_timer[field] !== 1'b1)
+                tick_level[field] = 1'b0;
+        end
+    end
+
+    // =========================================================================
+    // Reference model of the contract
+    // =========================================================================
+    // The model steps on every rising edge of clk, from the same inputs as the register,
+    // and holds the outputs that the contract gives after that edge.
+    logic [FIELDS-1:0]      model_en, model_ready, model_bias, model_drive, model_timer;
+    logic [FIELDS-1:0][3:0] model_trim;
+    logic [2:0]             model_tick_pipe [FIELDS];
+    int                     model_phase  [FIELDS];
+    longint                 phase_edge   [FIELDS];
+    longint                 wake_edge    [FIELDS];
+    int                     ticks_done   [FIELDS];
+    int                     ticks_wanted [FIELDS];
+    logic [1:0]             model_rst_pipe;
+    logic                   released     = 1'b0;
+    logic                   checking     = 1'b0;
+    longint                 release_edge = 64'sh7FFF_FFFF_FFFF_FFFF;
+    longint                 reset_time   = 0;
+
+    // model coverage, by field
+    int restarts_in        [FIELDS][PHASES];
+    int power_ready_rises  [FIELDS];
+    int trim_ready_rises   [FIELDS];
+    int undriven_timers    [FIELDS];
+    int driven_timers      [FIELDS];
+    int ticks_counted      [FIELDS];
+    int timeouts           [FIELDS];
+    int timeouts_tick_high [FIELDS];
+    int en_only_in_sequence[FIELDS];
+    int en_drops_ready     [FIELDS];
+    int ready_rises        [FIELDS];
+
+    task automatic model_reset();
+        model_en        = '0;
+        model_trim      = {FIELDS{TRIM_RESET}};
+        model_ready     = '0;
+        model_bias      = '0;
+        model_drive     = '0;
+        model_timer     = '0;
+        model_rst_pipe  = 2'b00;
+        released        = 1'b0;
+        release_edge    = 64'sh7FFF_FFFF_FFFF_FFFF;
+        for (int field = 0; field < FIELDS; field++) begin
+            model_phase[field]     = STARTING;
+            model_tick_pipe[field] = 3'b000;
+            ticks_done[field]      = 0;
+            ticks_wanted[field] = POWER_TICKS;
+            wake_edge[field]    = 0;
         end
     endtask
 
-    // ready timers
-    // One process for each field waits for its due time and gives up when a write or reset
-    // moves it. A task forked with the field as argument is not used, because Icarus 13.0
-    // hands every such fork the last caller's argument.
-    for (genvar field = 0; field < FIELDS; field++) begin : ready_timer
-        always begin : wait_due
-            longint due, delay;
-            wait (ready_due[field] >= 0);
-            due   = ready_due[field];
-            delay = due - now();
-            fork
-                #delay;
-                wait (ready_due[field] != due);
-            join_any
-            disable fork;
-            if (ready_due[field] == due) begin
-                model_ready[field] = 1'b1;
-                ready_due[field]   = -1;
+    task automatic enter(int field, int phase, longint edge_index);
+        model_phase[field] = phase;
+        phase_edge[field]  = edge_index;
+    endtask
+
+    task automatic model_step(int field, longint edge_index);
+        logic       selected, rose, next_en;
+        logic [3:0] next_trim;
+        int         phase_before;
+        phase_before = model_phase[field];
+        rose      = model_tick_pipe[field][1] && !model_tick_pipe[field][2];
+        model_tick_pipe[field] = {model_tick_pipe[field][1:0], tick_level[field]};
+        selected  = wr === 1'b1 && wdata[5] == field;
+        next_en   = selected ? wdata[4]   : model_en[field];
+        next_trim = selected ? wdata[3:0] : model_trim[field];
+
+        if (next_en && !model_en[field])
+            wake_edge[field] = edge_index;
+        if (!next_en && model_ready[field])
+            en_drops_ready[field]++;
+        if (selected && next_trim == model_trim[field] && next_en != model_en[field] &&
+            model_phase[field] != SETTLED)
+            en_only_in_sequence[field]++;
+
+        case (model_phase[field])
+            STARTING:
+                if (edge_index == phase_edge[field] + START_CYCLES) begin
+                    enter(field, BIASING, edge_index);
+                    model_bias[field] = 1'b1;
+                end
+            BIASING:
+                if (edge_index == phase_edge[field] + BIAS_CYCLES) begin
+                    enter(field, TIMING, edge_index);
+                    model_timer[field] = 1'b1;
+                    model_drive[field] = model_trim[field] < FIRST_UNDRIVEN;
+                    if (model_drive[field]) driven_timers[field]++;
+                    else                    undriven_timers[field]++;
+                end
+            TIMING:
+                if (rose || edge_index == phase_edge[field] + TICK_TIMEOUT) begin
+                    ticks_done[field]++;
+                    ticks_counted[field]++;
+                    if (!rose) timeouts[field]++;
+                    if (!rose && model_tick_pipe[field][1]) timeouts_tick_high[field]++;
+                    model_timer[field] = 1'b0;
+                    if (ticks_done[field] >= ticks_wanted[field]) begin
+                        model_drive[field] = 1'b0;
+                        enter(field, RELEASING, edge_index);
+                    end else
+                        enter(field, EMPTYING, edge_index);
+                end
+            EMPTYING: begin
+                enter(field, TIMING, edge_index);
+                model_timer[field] = 1'b1;
+            end
+            RELEASING: begin
+                enter(field, QUIETING, edge_index);
+                model_bias[field] = 1'b0;
+            end
+            QUIETING:
+                enter(field, SETTLED, edge_index);
+            default: ;
+        endcase
+
+        if (next_trim != model_trim[field]) begin
+            if (phase_before != SETTLED) restarts_in[field][phase_before]++;
+            enter(field, BIASING, edge_index);
+            ticks_done[field]   = 0;
+            ticks_wanted[field] = TRIM_TICKS;
+            model_bias[field]   = 1'b1;
+            model_drive[field]  = 1'b0;
+            model_timer[field]  = 1'b0;
+        end
+
+        model_en[field]   = next_en;
+        model_trim[field] = next_trim;
+        model_ready[field] = next_en && model_phase[field] == SETTLED && edge_index >= wake_edge[field] + WAKE_CYCLES;
+    endtask
+
+    // Release leaves reset on the second rising edge that samples rst_n high (two-flop
+    // synchroniser), and the fields step from the edge after it. No release in this bench
+    // falls on an edge.
+    always @(posedge clk) begin : model_edge
+        longint edge_index;
+        logic   was_ready [FIELDS];
+        edge_index = edges_done(now());
+        if (released)
+            for (int field = 0; field < FIELDS; field++) begin
+                was_ready[field] = model_ready[field];
+                model_step(field, edge_index);
+                if (model_ready[field] && !was_ready[field]) begin
+                    ready_rises[field]++;
+                    if (ticks_wanted[field] == POWER_TICKS) power_ready_rises[field]++;
+                    else                                    trim_ready_rises[field]++;
+                end
+            end
+        else if (rst_n === 1'b1) begin
+            model_rst_pipe = {model_rst_pipe[0], 1'b1};
+            if (model_rst_pipe[1]) begin
+                released     = 1'b1;
+                release_edge = edge_index;
+                for (int field = 0; field < FIELDS; field++)
+                    enter(field, STARTING, edge_index);
             end
         end
     end
 
-    // assertion
     always @(negedge rst_n) begin
-        model_en     = '0;
-        model_trim   = {FIELDS{TRIM_RESET}};
-        model_ready  = '0;
+        model_reset();
+        reset_time = now();
+        checking   = 1'b1;
+    end
+
+    // scoreboard, after every rising edge and every reset assertion
+    task automatic compare(string when);
         for (int field = 0; field < FIELDS; field++)
-            ready_due[field] = -1;
-        release_edge = 64'sh7FFF_FFFF_FFFF_FFFF;
-        checking     = 1'b1;
-    end
+            if ({out_en[field], out_trim[field], out_bias[field], out_drive[field], out_timer[field], out_ready[field]}
+                !== {model_en[field], model_trim[field], model_bias[field], model_drive[field], model_timer[field],
+                     model_ready[field]})
+                fail($sformatf("%s %s: %s, model en %b trim %0d bias %b drive %b timer %b ready %b", field_name(field),
+                               when, outputs_of(field), model_en[field], model_trim[field], model_bias[field],
+                               model_drive[field], model_timer[field], model_ready[field]));
+    endtask
 
-    // Release leaves reset on the second rising edge that samples rst_n high (two-flop
-    // synchroniser); both reference counts start on that edge. No release in this bench falls
-    // on an edge.
-    always @(posedge rst_n) begin
-        release_edge = edges_done(now()) + 2;
-        for (int field = 0; field < FIELDS; field++)
-            settle_edge[field] = release_edge;
-    end
-
-    // writes, each to the one field that wdata[5] selects
-    initial forever begin
-        int field;
-        wait (wr === 1'b1);
-        @(posedge clk);
-        if (wr === 1'b1 && rst_n === 1'b1 && edges_done(now()) > release_edge) begin
-            field = wdata[5];
-            if (wdata[3:0] !== model_trim[field])
-                settle_edge[field] = edges_done(now());
-            if (wdata[4] === 1'b1 && model_en[field] !== 1'b1)
-                wake_edge[field] = edges_done(now());
-            model_en[field]   = wdata[4];
-            model_trim[field] = wdata[3:0];
-            model_update(field, edges_done(now()));
-        end
-    end
-
-    // scoreboard
-    always @(out_en, out_trim, out_ready, model_en, model_trim, model_ready) if (checking) begin
+    always @(posedge clk) if (checking) begin
         #CHECK_DELAY;
-        for (int field = 0; field < FIELDS; field++)
-            if ({out_en[field], out_trim[field], out_ready[field]} !==
-                {model_en[field], model_trim[field], model_ready[field]})
-                fail($sformatf("%s en %b trim %0d ready %b, model %b %0d %b", field_name(field),
-                               out_en[field], out_trim[field], out_ready[field],
-                               model_en[field], model_trim[field], model_ready[field]));
+        compare("after an edge");
     end
 
-    // =========================================================================
-    // Rail model
-    // =========================================================================
-    // Settled/unsettled tracker of each rail's VOUT within 1% of its final value, driven by
-    // that field's outputs. Each event pushes the settling time out and never pulls it in, so
-    // a step in an unsettled reference waits for the later of the two. A trim step to or from
-    // an unknown code counts as downward.
-    real reference_settled [FIELDS];
-    real enable_settled    [FIELDS];
-    real reference_margin  [FIELDS];
-    real enable_margin     [FIELDS];
-    int  ready_rises       [FIELDS];
+    always @(negedge rst_n) begin
+        #CHECK_DELAY;
+        compare("after reset asserted");
+    end
 
-    // Reset forces EN low, so the rail counts as off from the assertion on.
-    function automatic bit rail_usable(int field, real at);
-        return out_en[field] === 1'b1 && rst_n === 1'b1 &&
-               at >= reference_settled[field] && at >= enable_settled[field];
-    endfunction
-
-    function automatic real vout_final(int field);
-        return VOUT_CODE_8 + (real'(out_trim[field]) - 8.0) * VOUT_STEP;
-    endfunction
-
-    for (genvar field = 0; field < FIELDS; field++) begin : rail
-        logic [3:0] rail_trim;
-        logic       rail_en;
-
-        initial begin
-            reference_settled[field] = POWER_ON_SETTLE;
-            enable_settled[field]    = 0.0;
-            reference_margin[field]  = 1e9;
-            enable_margin[field]     = 1e9;
-            ready_rises[field]       = 0;
-        end
-
-        always @(out_trim[field]) begin
-            real settle;
-            settle = ($isunknown(out_trim[field]) || $isunknown(rail_trim) || out_trim[field] < rail_trim)
-                     ? TRIM_DOWN_SETTLE : TRIM_UP_SETTLE;
-            if (seconds(now()) + settle > reference_settled[field])
-                reference_settled[field] = seconds(now()) + settle;
-            rail_trim = out_trim[field];
-        end
-
-        always @(out_en[field]) begin
-            if (out_en[field] === 1'b1 && rail_en !== 1'b1)
-                enable_settled[field] = seconds(now()) + ENABLE_SETTLE;
-            rail_en = out_en[field];
-        end
-
-        always @(out_ready[field], out_en[field], out_trim[field], rst_n) begin : check
-            real at;
-            at = seconds(now());
-            #CHECK_DELAY;
-            if (out_ready[field] === 1'b1 && !rail_usable(field, at))
-                fail($sformatf("%s ready high while VOUT is not within 1%% of %.3f V (reference settles at %.6f s, enable at %.6f s)",
-                               field_name(field), vout_final(field), reference_settled[field], enable_settled[field]));
-        end
-
-        always @(posedge out_ready[field]) if (checking && out_ready[field] === 1'b1) begin
-            ready_rises[field]++;
-            if (seconds(now()) - reference_settled[field] < reference_margin[field])
-                reference_margin[field] = seconds(now()) - reference_settled[field];
-            if (seconds(now()) - enable_settled[field] < enable_margin[field])
-                enable_margin[field] = seconds(now()) - enable_settled[field];
-        end
+    // Outputs move only just after a rising edge or when reset is asserted.
+    always @(out_en, out_trim, out_ready, out_bias, out_drive, out_timer) if (checking) begin
+        if (now() - edge_time(edges_done(now())) >= CHECK_DELAY && rst_n === 1'b1 && now() - reset_time >= CHECK_DELAY)
+            fail($sformatf("an output moved between edges: RF %s, SYN %s", outputs_of(RF), outputs_of(SYN)));
     end
 
     // =========================================================================
@@ -332,12 +430,8 @@ module trimreg_tb;
     // power-on reset starts at time 0.
     int     resets_in [FIELDS][4];
     int     resets_at [4];
-    int     steps_down_ready       [FIELDS];
-    int     steps_up_ready         [FIELDS];
-    int     same_trim_ready        [FIELDS];
-    int     en_toggles_settling    [FIELDS];
     int     writes_beside_ready    [FIELDS];
-    int     writes_beside_settling [FIELDS];
+    int     writes_beside_sequence [FIELDS];
     int     writes                 [FIELDS];
     integer seed                   = RANDOM_SEED;
 
@@ -356,33 +450,33 @@ module trimreg_tb;
     endfunction
 
     function automatic int model_state(int field);
-        if (model_en[field] !== 1'b1)                                return EN_LOW;
-        if (model_ready[field] === 1'b1)                             return IN_READY;
-        if (edges_done(now()) < wake_edge[field] + WAKE_CYCLES)      return IN_WAKE;
-        return IN_SETTLING;
+        if (model_en[field] !== 1'b1)                           return EN_LOW;
+        if (model_ready[field] === 1'b1)                        return IN_READY;
+        if (model_phase[field] == SETTLED)                      return IN_WAKE;
+        return IN_SEQUENCE;
     endfunction
 
-    // A write that changes a field is counted against the state of the other field, to show
-    // that the other field was ready or counting while it happened.
+    // A write that changes a field is counted against the state of the other field.
     task automatic write(int field, logic next_en, logic [3:0] next_trim);
         int other;
         other = FIELDS - 1 - field;
-        if (model_ready[field] === 1'b1 && next_en === 1'b1) begin
-            if (next_trim < model_trim[field])  steps_down_ready[field]++;
-            if (next_trim > model_trim[field])  steps_up_ready[field]++;
-            if (next_trim == model_trim[field]) same_trim_ready[field]++;
-        end
-        if (model_en[field] === 1'b1 && model_ready[field] !== 1'b1 && next_en !== model_en[field])
-            en_toggles_settling[field]++;
         if (next_en !== model_en[field] || next_trim !== model_trim[field]) begin
-            if (model_ready[other] === 1'b1)  writes_beside_ready[field]++;
-            else if (model_en[other] === 1'b1) writes_beside_settling[field]++;
+            if (model_ready[other] === 1'b1)            writes_beside_ready[field]++;
+            else if (model_phase[other] != SETTLED)     writes_beside_sequence[field]++;
         end
         writes[field]++;
         wr    = 1'b1;
         wdata = {field == SYN, next_en, next_trim};
         cycles(1);
         wr    = 1'b0;
+    endtask
+
+    // tick behaviour, changed on a falling edge
+    task automatic set_tick(int field, int mode, longint delay);
+        tick_mode[field]  = mode;
+        tick_delay[field] = delay;
+        if (mode == TICK_NORMAL && out_timer[field] !== 1'b1)
+            tick_level[field] = 1'b0;
     endtask
 
     // Assert rst_n at assert_offset from the next rising edge, hold it over hold_edges more
@@ -425,23 +519,9 @@ module trimreg_tb;
             advance_to((release_time / PERIOD + 1) * PERIOD);
     endtask
 
-    // From the falling edge after a write, check ready low on the edge before the field's
-    // reference count ends and high on the edge where it ends.
-    task automatic expect_rise(int field, longint start_edge, string what);
-        cycles(start_edge + REF_SETTLE_CYCLES - 1 - last_edge());
-        expect_ready(field, 1'b0, {what, ", one cycle before the count ends"});
-        cycles(1);
-        expect_ready(field, 1'b1, {what, ", on the edge the count ends"});
-    endtask
-
-    // both counts started on one edge
-    task automatic expect_rise_both(longint start_edge, string what);
-        cycles(start_edge + REF_SETTLE_CYCLES - 1 - last_edge());
+    task automatic expect_reset(string what);
         for (int field = 0; field < FIELDS; field++)
-            expect_ready(field, 1'b0, {what, ", one cycle before the count ends"});
-        cycles(1);
-        for (int field = 0; field < FIELDS; field++)
-            expect_ready(field, 1'b1, {what, ", on the edge the count ends"});
+            expect_outputs(field, 1'b0, TRIM_RESET, 1'b0, 1'b0, 1'b0, 1'b0, what);
     endtask
 
     function automatic int random_below(int limit);
@@ -449,10 +529,110 @@ module trimreg_tb;
     endfunction
 
     // =========================================================================
+    // Timeline of one sequence
+    // =========================================================================
+    // Steps a field through one sequence that no write or reset disturbs, from the edge
+    // start_edge on which bias rises, and checks it on every edge against edges worked out
+    // from the tick model alone: timer rises BIAS_CYCLES after start_edge, a tick that rose
+    // while timer was high is counted on the third edge that samples it high (two-flop
+    // synchroniser, then the rising edge), and TICK_TIMEOUT after timer rose if none came.
+    // It prints each edge as an offset from start_edge and returns on the falling edge
+    // after ready can rise.
+    task automatic expect_timeline(int field, longint start_edge, int ticks, string what);
+        longint     timer_rise, counted, due, first_sample;
+        logic       want_drive, tick_low_at_rise;
+        string      offsets;
+        logic [3:0] code;
+        code       = out_trim[field];
+        want_drive = code < FIRST_UNDRIVEN;
+        offsets    = "";
+
+        if (last_edge() < start_edge - 1) cycles(start_edge - 1 - last_edge());
+        if (last_edge() == start_edge - 1) begin
+            expect_outputs(field, out_en[field], code, 1'b0, 1'b0, 1'b0, 1'b0, {what, ", one edge before the start"});
+            cycles(1);
+        end
+        if (last_edge() == start_edge)
+            expect_outputs(field, out_en[field], code, 1'b1, 1'b0, 1'b0, 1'b0, {what, ", on the start edge"});
+
+        timer_rise = start_edge + BIAS_CYCLES;
+        for (int index = 1; index <= ticks; index++) begin
+            while (last_edge() < timer_rise - 1) begin
+                cycles(1);
+                expect_outputs(field, out_en[field], code, 1'b1, index == 1 ? 1'b0 : want_drive, 1'b0, 1'b0,
+                               $sformatf("%s, before timer rise %0d", what, index));
+            end
+            cycles(1);
+            expect_outputs(field, out_en[field], code, 1'b1, want_drive, 1'b1, 1'b0,
+                           $sformatf("%s, timer rise %0d", what, index));
+            tick_low_at_rise = tick_level[field] === 1'b0;
+            offsets = {offsets, $sformatf(" timer +%0d", timer_rise - start_edge)};
+
+            while (out_timer[field] === 1'b1 && last_edge() < timer_rise + TICK_TIMEOUT) begin
+                cycles(1);
+                if (out_timer[field] === 1'b1)
+                    expect_outputs(field, out_en[field], code, 1'b1, want_drive, 1'b1, 1'b0,
+                                   $sformatf("%s, waiting for tick %0d", what, index));
+            end
+            counted = last_edge();
+            if (tick_low_at_rise && tick_rise_time[field] > edge_time(timer_rise)) begin
+                first_sample = edges_done(tick_rise_time[field]) + 1;
+                due          = first_sample + 2;
+                if (due > timer_rise + TICK_TIMEOUT) due = timer_rise + TICK_TIMEOUT;
+                else offsets = {offsets, $sformatf(" sampled +%0d counted +%0d", first_sample - start_edge,
+                                                   counted - start_edge)};
+            end else
+                due = timer_rise + TICK_TIMEOUT;
+            if (due == timer_rise + TICK_TIMEOUT)
+                offsets = {offsets, $sformatf(" timeout +%0d", counted - start_edge)};
+            if (counted != due)
+                fail($sformatf("%s %s: tick %0d counted on edge +%0d, contract +%0d", field_name(field), what,
+                               index, counted - start_edge, due - start_edge));
+            expect_outputs(field, out_en[field], code, 1'b1, index == ticks ? 1'b0 : want_drive, 1'b0, 1'b0,
+                           $sformatf("%s, tick %0d counted", what, index));
+            timer_rise = counted + 1;
+        end
+
+        cycles(1);
+        expect_outputs(field, out_en[field], code, 1'b0, 1'b0, 1'b0, 1'b0, {what, ", one edge after the last tick"});
+        cycles(1);
+        expect_outputs(field, out_en[field], code, 1'b0, 1'b0, 1'b0,
+                       out_en[field] === 1'b1 && last_edge() >= wake_edge[field] + WAKE_CYCLES,
+                       {what, ", two edges after the last tick"});
+        $display("trimreg_tb: %s %s, code %0d: bias +0%s, bias falls +%0d, settled +%0d", field_name(field), what,
+                 code, offsets, counted + 1 - start_edge, counted + 2 - start_edge);
+    endtask
+
+    // both fields through sequences that start on known edges
+    task automatic expect_timelines(longint rf_start, int rf_ticks, longint syn_start, int syn_ticks, string what);
+        fork
+            expect_timeline(RF, rf_start, rf_ticks, what);
+            expect_timeline(SYN, syn_start, syn_ticks, what);
+        join
+    endtask
+
+    // until the model's field is settled, bounded by the longest sequence
+    task automatic wait_settled(int field);
+        longint limit;
+        limit = last_edge() + START_CYCLES + BIAS_CYCLES + POWER_TICKS * (TICK_TIMEOUT + 1) + 8;
+        while (model_phase[field] != SETTLED && last_edge() < limit) cycles(1);
+        if (model_phase[field] != SETTLED) $fatal(1, "trimreg_tb: %s never settled", field_name(field));
+        cycles(1);
+    endtask
+
+    task automatic wait_phase(int field, int phase);
+        longint limit;
+        limit = last_edge() + START_CYCLES + BIAS_CYCLES + POWER_TICKS * (TICK_TIMEOUT + 1) + 8;
+        while (model_phase[field] != phase && last_edge() < limit) cycles(1);
+        if (model_phase[field] != phase) $fatal(1, "trimreg_tb: %s never reached phase %0d", field_name(field), phase);
+    endtask
+
+    // =========================================================================
     // Directed sequences
     // =========================================================================
+    // RF takes the slow tick and SYN the typical one unless a sequence says otherwise.
     task automatic power_on();
-        longint sync_edge;
+        longint start_edge;
 
         // from the unknown state at time 0, rst_n asserted 1 ns in, between edges
         rst_n = 1'bx;
@@ -460,182 +640,200 @@ module trimreg_tb;
         wdata = 6'bx;
         reset_pulse(1000 - HALF_PERIOD, 2, -HALF_PERIOD / 2);
         expect_reset("reset values");
-        sync_edge = last_edge();
+        start_edge = release_edge + START_CYCLES;
         write(RF, 1'b1, TRIM_RESET);
-        expect_outputs(RF, 1'b1, TRIM_RESET, 1'b0, "en written high after power-on");
-        expect_outputs(SYN, 1'b0, TRIM_RESET, 1'b0, "RF written high after power-on");
+        expect_outputs(RF, 1'b1, TRIM_RESET, 1'b0, 1'b0, 1'b0, 1'b0, "en written high after power-on");
+        expect_outputs(SYN, 1'b0, TRIM_RESET, 1'b0, 1'b0, 1'b0, 1'b0, "RF written high after power-on");
         write(SYN, 1'b1, TRIM_RESET);
-        expect_outputs(SYN, 1'b1, TRIM_RESET, 1'b0, "en written high after power-on");
-        expect_rise_both(sync_edge, "power-on");
+        expect_timelines(start_edge, POWER_TICKS, start_edge, POWER_TICKS, "power-on");
+        wait_settled(RF);
+        expect_outputs(RF, 1'b1, TRIM_RESET, 1'b0, 1'b0, 1'b0, 1'b1, "ready after power-on");
+        expect_outputs(SYN, 1'b1, TRIM_RESET, 1'b0, 1'b0, 1'b0, 1'b1, "ready after power-on");
     endtask
 
     // One field through its contract. The other field is left ready at its own code, and
     // every write here must leave it so.
     task automatic one_field(int field);
-        longint     change_edge;
+        longint     start_edge;
         int         other;
         logic [3:0] other_trim;
         other      = FIELDS - 1 - field;
         other_trim = model_trim[other];
-        section    = {field_name(field), " trim changed while enabled"};
-        expect_outputs(other, 1'b1, other_trim, 1'b1, "other field ready at the start");
+        section    = {field_name(field), " trim steps"};
+        expect_outputs(other, 1'b1, other_trim, 1'b0, 1'b0, 1'b0, 1'b1, "other field ready at the start");
 
         write(field, 1'b1, 4'd3);
-        expect_outputs(field, 1'b1, 4'd3, 1'b0, "ready falls on the edge of a downward step");
-        expect_outputs(other, 1'b1, other_trim, 1'b1, "other field through a downward step");
-        expect_rise(field, last_edge(), "after code 8 -> 3");
+        start_edge = last_edge();
+        expect_outputs(other, 1'b1, other_trim, 1'b0, 1'b0, 1'b0, 1'b1, "other field through a downward step");
+        expect_timeline(field, start_edge, TRIM_TICKS, "code 8 -> 3");
+        write(field, 1'b1, 4'd14);
+        expect_timeline(field, last_edge(), TRIM_TICKS, "code 3 -> 14, drive skipped");
         write(field, 1'b1, 4'd12);
-        expect_outputs(field, 1'b1, 4'd12, 1'b0, "ready falls on the edge of an upward step");
-        expect_outputs(other, 1'b1, other_trim, 1'b1, "other field through an upward step");
-        expect_rise(field, last_edge(), "after code 3 -> 12");
+        set_tick(field, TICK_NORMAL, TICK_FAST);
+        expect_timeline(field, last_edge(), TRIM_TICKS, "code 14 -> 12, fast tick");
+        set_tick(field, TICK_NORMAL, field == RF ? TICK_SLOW : TICK_TT);
 
-        section = {field_name(field), " same trim written while ready"};
+        section = {field_name(field), " same trim and en while ready"};
         write(field, 1'b1, 4'd12);
-        expect_outputs(field, 1'b1, 4'd12, 1'b1, "same trim");
-        write(field, 1'b1, 4'd12);
-        write(field, 1'b1, 4'd12);
-        cycles(4);
-        expect_outputs(field, 1'b1, 4'd12, 1'b1, "three writes of the same trim");
-
-        section = {field_name(field), " en toggled while ready"};
+        expect_outputs(field, 1'b1, 4'd12, 1'b0, 1'b0, 1'b0, 1'b1, "same trim");
         write(field, 1'b0, 4'd12);
-        expect_outputs(field, 1'b0, 4'd12, 1'b0, "ready falls on the edge en falls");
-        expect_outputs(other, 1'b1, other_trim, 1'b1, "other field while en falls");
+        expect_outputs(field, 1'b0, 4'd12, 1'b0, 1'b0, 1'b0, 1'b0, "ready falls on the edge en falls");
+        expect_outputs(other, 1'b1, other_trim, 1'b0, 1'b0, 1'b0, 1'b1, "other field while en falls");
         cycles(3);
         write(field, 1'b1, 4'd12);
-        expect_outputs(field, 1'b1, 4'd12, 1'b0, "ready low on the edge en rises");
+        expect_outputs(field, 1'b1, 4'd12, 1'b0, 1'b0, 1'b0, 1'b0, "ready low on the edge en rises");
         cycles(WAKE_CYCLES);
-        expect_outputs(field, 1'b1, 4'd12, 1'b1, "ready after WAKE_CYCLES");
-        write(field, 1'b0, 4'd12);
-        write(field, 1'b1, 4'd12);
-        expect_outputs(field, 1'b1, 4'd12, 1'b0, "en low for one cycle");
-        cycles(WAKE_CYCLES);
-        expect_ready(field, 1'b1, "ready after WAKE_CYCLES");
+        expect_outputs(field, 1'b1, 4'd12, 1'b0, 1'b0, 1'b0, 1'b1, "ready after WAKE_CYCLES");
 
-        section = {field_name(field), " writes during settling"};
+        section = {field_name(field), " en written during a sequence"};
         write(field, 1'b1, 4'd5);
-        cycles(1000);
-        write(field, 1'b1, 4'd14);
-        change_edge = last_edge();
-        cycles(REF_SETTLE_CYCLES / 2);
-        write(field, 1'b1, 4'd14);
-        expect_ready(field, 1'b0, "same trim while settling");
+        start_edge = last_edge();
         cycles(10);
-        write(field, 1'b0, 4'd14);
-        cycles(100);
-        write(field, 1'b1, 4'd14);
-        expect_outputs(field, 1'b1, 4'd14, 1'b0, "en toggled while settling");
-        cycles(change_edge + REF_SETTLE_CYCLES - 1 - last_edge());
-        expect_ready(field, 1'b0, "one cycle before the count ends");
-        write(field, 1'b1, 4'd13);
-        expect_outputs(field, 1'b1, 4'd13, 1'b0, "trim changed on the edge the count ends");
-        expect_rise(field, last_edge(), "after code 14 -> 13 on the last edge");
+        write(field, 1'b0, 4'd5);
+        cycles(3);
+        write(field, 1'b1, 4'd5);
+        expect_timeline(field, start_edge, TRIM_TICKS, "code 12 -> 5, en toggled while biasing");
+        write(field, 1'b1, 4'd6);
+        start_edge = last_edge();
+        wait_phase(field, TIMING);
+        cycles(5);
+        write(field, 1'b0, 4'd6);
+        expect_timeline(field, start_edge, TRIM_TICKS, "code 5 -> 6, en low while timing");
+        expect_ready(field, 1'b0, "en low at the end of the sequence");
+        write(field, 1'b1, 4'd6);
+        expect_ready(field, 1'b0, "en rises after the sequence");
+        cycles(WAKE_CYCLES);
+        expect_ready(field, 1'b1, "ready WAKE_CYCLES after en rises");
 
-        section = {field_name(field), " en low through a trim step"};
-        write(field, 1'b0, 4'd2);
-        expect_outputs(field, 1'b0, 4'd2, 1'b0, "en low and code 13 -> 2 on one edge");
-        cycles(1000);
+        section = {field_name(field), " restarts"};
+        write(field, 1'b1, 4'd9);
+        wait_phase(field, EMPTYING);
+        write(field, 1'b1, 4'd10);
+        expect_outputs(field, 1'b1, 4'd10, 1'b1, 1'b0, 1'b0, 1'b0, "restart on the edge timer rises again");
+        wait_phase(field, TIMING);
+        cycles(20);
+        write(field, 1'b1, 4'd15);
+        expect_outputs(field, 1'b1, 4'd15, 1'b1, 1'b0, 1'b0, 1'b0, "restart while timing");
+        expect_timeline(field, last_edge(), TRIM_TICKS, "code 10 -> 15 while timing");
+        write(field, 1'b1, 4'd1);
+        wait_phase(field, RELEASING);
+        write(field, 1'b1, 4'd2);
+        expect_outputs(field, 1'b1, 4'd2, 1'b1, 1'b0, 1'b0, 1'b0, "restart on the edge bias falls");
+        wait_phase(field, QUIETING);
         write(field, 1'b1, 4'd7);
-        change_edge = last_edge();
-        expect_outputs(field, 1'b1, 4'd7, 1'b0, "en high and code 2 -> 7 on one edge");
-        cycles(REF_SETTLE_CYCLES / 2);
-        write(field, 1'b0, 4'd7);
-        cycles(10);
-        write(field, 1'b1, 4'd7);
-        expect_rise(field, change_edge, "after code 2 -> 7");
-        expect_outputs(other, 1'b1, other_trim, 1'b1, "other field at the end");
+        expect_outputs(field, 1'b1, 4'd7, 1'b1, 1'b0, 1'b0, 1'b0, "restart on the edge of settling");
+        wait_phase(field, TIMING);
+        while (!(model_phase[field] == TIMING && ticks_done[field] == TRIM_TICKS - 1 &&
+                 model_tick_pipe[field][1] && !model_tick_pipe[field][2]))
+            cycles(1);
+        write(field, 1'b1, 4'd13);
+        expect_outputs(field, 1'b1, 4'd13, 1'b1, 1'b0, 1'b0, 1'b0, "restart on the edge of the last tick");
+        expect_timeline(field, last_edge(), TRIM_TICKS, "code 7 -> 13 on the last tick");
+        expect_outputs(other, 1'b1, other_trim, 1'b0, 1'b0, 1'b0, 1'b1, "other field through the restarts");
+
+        section = {field_name(field), " missing and stuck ticks"};
+        set_tick(field, TICK_NEVER, TICK_TT);
+        write(field, 1'b1, 4'd4);
+        expect_timeline(field, last_edge(), TRIM_TICKS, "code 13 -> 4, no tick");
+        set_tick(field, TICK_STUCK, TICK_TT);
+        write(field, 1'b1, 4'd11);
+        expect_timeline(field, last_edge(), TRIM_TICKS, "code 4 -> 11, tick stuck high after the first");
+        write(field, 1'b1, 4'd8);
+        expect_timeline(field, last_edge(), TRIM_TICKS, "code 11 -> 8, tick high throughout");
+        set_tick(field, TICK_NORMAL, field == RF ? TICK_SLOW : TICK_TT);
+        expect_outputs(other, 1'b1, other_trim, 1'b0, 1'b0, 1'b0, 1'b1, "other field at the end");
     endtask
 
-    // Writes to the two fields on neighbouring edges, so that a count reloaded or a ready
-    // cleared in the wrong field moves a rise by one edge or drops a ready that must stay.
+    // Writes to the two fields on neighbouring edges, so that a sequence started or a ready
+    // cleared in the wrong field moves an edge by one or drops a ready that must stay.
     task automatic two_fields();
         longint first_edge;
 
-        section = "counts of the two fields";
+        section = "sequences of the two fields";
         write(RF, 1'b1, 4'd5);
         first_edge = last_edge();
         write(SYN, 1'b1, 4'd10);
-        expect_outputs(RF, 1'b1, 4'd5, 1'b0, "RF written on the edge before");
-        expect_rise(RF, first_edge, "RF count, SYN written one edge later");
-        expect_outputs(SYN, 1'b1, 4'd10, 1'b0, "SYN on the edge the RF count ends");
-        expect_rise(SYN, first_edge + 1, "SYN count, written one edge after RF");
+        expect_outputs(RF, 1'b1, 4'd5, 1'b1, 1'b0, 1'b0, 1'b0, "RF written on the edge before");
+        expect_timelines(first_edge, TRIM_TICKS, first_edge + 1, TRIM_TICKS, "written on neighbouring edges");
+        wait_settled(RF);
+        wait_settled(SYN);
 
-        section = "trim step on one field while both are ready";
+        section = "one field in its sequence while the other is written";
         write(SYN, 1'b1, 4'd11);
         first_edge = last_edge();
-        expect_outputs(SYN, 1'b1, 4'd11, 1'b0, "SYN step");
-        expect_outputs(RF, 1'b1, 4'd5, 1'b1, "RF through the SYN step");
-        cycles(REF_SETTLE_CYCLES / 2);
-        write(RF, 1'b1, 4'd5);
-        write(RF, 1'b0, 4'd5);
-        expect_outputs(RF, 1'b0, 4'd5, 1'b0, "RF en low while SYN settles");
-        write(RF, 1'b1, 4'd5);
-        cycles(WAKE_CYCLES);
-        expect_outputs(RF, 1'b1, 4'd5, 1'b1, "RF ready after its wake while SYN settles");
-        expect_rise(SYN, first_edge, "SYN count through RF writes");
-        write(RF, 1'b1, 4'd6);
-        first_edge = last_edge();
-        expect_outputs(RF, 1'b1, 4'd6, 1'b0, "RF step");
-        expect_outputs(SYN, 1'b1, 4'd11, 1'b1, "SYN through the RF step");
-        cycles(REF_SETTLE_CYCLES / 3);
-        write(SYN, 1'b1, 4'd11);
-        write(SYN, 1'b0, 4'd11);
-        write(SYN, 1'b1, 4'd11);
-        expect_rise(RF, first_edge, "RF count through SYN writes");
+        fork
+            expect_timeline(SYN, first_edge, TRIM_TICKS, "code 10 -> 11 through RF writes");
+            begin
+                cycles(40);
+                write(RF, 1'b1, 4'd5);
+                write(RF, 1'b0, 4'd5);
+                expect_outputs(RF, 1'b0, 4'd5, 1'b0, 1'b0, 1'b0, 1'b0, "RF en low while SYN is biasing");
+                write(RF, 1'b1, 4'd5);
+                cycles(WAKE_CYCLES);
+                expect_outputs(RF, 1'b1, 4'd5, 1'b0, 1'b0, 1'b0, 1'b1, "RF ready after its wake");
+                cycles(100);
+                write(RF, 1'b1, 4'd6);
+                expect_timeline(RF, last_edge(), TRIM_TICKS, "code 5 -> 6 while SYN is timing");
+            end
+        join
+        wait_settled(SYN);
+        wait_settled(RF);
 
         section = "en dropped on one field while both are ready";
         write(RF, 1'b0, 4'd6);
-        expect_outputs(RF, 1'b0, 4'd6, 1'b0, "RF en low");
-        expect_outputs(SYN, 1'b1, 4'd11, 1'b1, "SYN while RF en falls");
+        expect_outputs(RF, 1'b0, 4'd6, 1'b0, 1'b0, 1'b0, 1'b0, "RF en low");
+        expect_outputs(SYN, 1'b1, 4'd11, 1'b0, 1'b0, 1'b0, 1'b1, "SYN while RF en falls");
         write(SYN, 1'b0, 4'd11);
-        expect_outputs(SYN, 1'b0, 4'd11, 1'b0, "SYN en low");
-        expect_outputs(RF, 1'b0, 4'd6, 1'b0, "RF while SYN en falls");
+        expect_outputs(SYN, 1'b0, 4'd11, 1'b0, 1'b0, 1'b0, 1'b0, "SYN en low");
         write(SYN, 1'b1, 4'd11);
         cycles(WAKE_CYCLES);
-        expect_outputs(SYN, 1'b1, 4'd11, 1'b1, "SYN ready after its wake");
-        expect_outputs(RF, 1'b0, 4'd6, 1'b0, "RF still off");
+        expect_outputs(SYN, 1'b1, 4'd11, 1'b0, 1'b0, 1'b0, 1'b1, "SYN ready after its wake");
+        expect_outputs(RF, 1'b0, 4'd6, 1'b0, 1'b0, 1'b0, 1'b0, "RF still off");
         write(RF, 1'b1, 4'd6);
-        expect_outputs(RF, 1'b1, 4'd6, 1'b0, "RF wake");
         cycles(WAKE_CYCLES);
-        expect_outputs(RF, 1'b1, 4'd6, 1'b1, "RF ready after its wake");
-        write(SYN, 1'b0, 4'd11);
-        expect_outputs(RF, 1'b1, 4'd6, 1'b1, "RF while SYN en falls");
+        expect_outputs(RF, 1'b1, 4'd6, 1'b0, 1'b0, 1'b0, 1'b1, "RF ready after its wake");
 
         section = "trim step on a field with en low";
         write(SYN, 1'b0, 4'd0);
         first_edge = last_edge();
-        expect_outputs(RF, 1'b1, 4'd6, 1'b1, "RF through a SYN step with en low");
+        expect_outputs(RF, 1'b1, 4'd6, 1'b0, 1'b0, 1'b0, 1'b1, "RF through a SYN step with en low");
+        expect_timeline(SYN, first_edge, TRIM_TICKS, "code 11 -> 0 with en low");
         write(SYN, 1'b1, 4'd0);
-        expect_rise(SYN, first_edge, "SYN count started with en low");
+        cycles(WAKE_CYCLES);
+        expect_ready(SYN, 1'b1, "SYN ready after its wake");
     endtask
 
     task automatic resets();
-        longint sync_edge, first_edge;
+        longint start_edge;
 
-        section = "reset during the reference settling";
+        section = "reset during a sequence";
         write(RF, 1'b1, 4'd15);
         write(SYN, 1'b1, 4'd1);
-        cycles(1000);
+        cycles(200);
         reset_pulse(-HALF_PERIOD / 2, 2, -NEAR_EDGE);
         expect_reset("reset values");
-        sync_edge = last_edge();
+        start_edge = release_edge + START_CYCLES;
         write(RF, 1'b1, TRIM_RESET);
         write(SYN, 1'b1, TRIM_RESET);
-        expect_rise_both(sync_edge, "after a release just before an edge");
+        expect_timelines(start_edge, POWER_TICKS, start_edge, POWER_TICKS, "after a release just before an edge");
+        wait_settled(RF);
 
         section = "reset while ready";
         reset_pulse(0, 1, NEAR_EDGE);
         expect_reset("reset values");
-        sync_edge = last_edge();
         write(SYN, 1'b1, TRIM_RESET);
         write(RF, 1'b1, TRIM_RESET);
-        expect_rise_both(sync_edge, "after a release just after an edge");
+        wait_settled(RF);
+        wait_settled(SYN);
 
         section = "reset during the wake count";
         write(RF, 1'b0, TRIM_RESET);
         write(RF, 1'b1, TRIM_RESET);
         reset_pulse(-NEAR_EDGE, 1, HALF_PERIOD / 2);
         expect_reset("reset values");
+        write(SYN, 1'b1, TRIM_RESET);
+        wait_settled(SYN);
+        write(SYN, 1'b0, TRIM_RESET);
         write(SYN, 1'b1, TRIM_RESET);
         reset_pulse(-HALF_PERIOD / 2, 1, HALF_PERIOD / 2);
         expect_reset("reset values");
@@ -659,36 +857,63 @@ module trimreg_tb;
         reset_pulse(-HALF_PERIOD / 3, 0, -HALF_PERIOD / 5, 1'b0);
         write(SYN, 1'b1, 4'd3);
         expect_reset("SYN write on the release edge");
+
+        // A code written before bias rises starts a trim sequence on its own edge.
+        section = "writes before bias rises";
         write(RF, 1'b1, 4'd3);
-        first_edge = last_edge();
-        expect_outputs(RF, 1'b1, 4'd3, 1'b0, "first write after the release edge");
-        expect_outputs(SYN, 1'b0, TRIM_RESET, 1'b0, "SYN beside the first RF write");
+        start_edge = last_edge();
+        expect_outputs(RF, 1'b1, 4'd3, 1'b1, 1'b0, 1'b0, 1'b0, "first write after the release edge");
+        expect_outputs(SYN, 1'b0, TRIM_RESET, 1'b0, 1'b0, 1'b0, 1'b0, "SYN beside the first RF write");
         write(SYN, 1'b1, 4'd9);
-        expect_rise(RF, first_edge, "after RF code 8 -> 3 on the first edge out of reset");
-        expect_rise(SYN, first_edge + 1, "after SYN code 8 -> 9 on the next edge");
+        expect_timelines(start_edge, TRIM_TICKS, start_edge + 1, TRIM_TICKS, "codes written before bias rises");
+        wait_settled(RF);
+
+        section = "power-on with the ticks missing";
+        set_tick(RF, TICK_NEVER, TICK_SLOW);
+        set_tick(SYN, TICK_STUCK, TICK_TT);
+        tick_level[SYN] = 1'b1;
+        reset_pulse(-HALF_PERIOD / 2, 1, HALF_PERIOD / 2);
+        start_edge = release_edge + START_CYCLES;
+        write(RF, 1'b1, TRIM_RESET);
+        write(SYN, 1'b1, TRIM_RESET);
+        expect_timelines(start_edge, POWER_TICKS, start_edge, POWER_TICKS, "no tick and tick high throughout");
+        set_tick(RF, TICK_NORMAL, TICK_SLOW);
+        set_tick(SYN, TICK_NORMAL, TICK_TT);
+        cycles(2);
+        expect_ready(RF, 1'b1, "ready after the timeouts");
+        expect_ready(SYN, 1'b1, "ready after the timeouts");
     endtask
 
     // =========================================================================
     // Random sequence
     // =========================================================================
-    // Most gaps are a few cycles. Some end within two edges of a field's ready rise, some
-    // just after it, so the full count runs out between operations.
+    // Gaps are mostly a few cycles, some reach into the timer phases and some run until
+    // both fields are settled. Tick delays cover the three corners and some near the
+    // timeout, with a few missing or stuck ticks.
     task automatic random_gap();
-        int     pick, first;
-        longint rise, gap;
-        pick  = random_below(100);
-        first = random_below(FIELDS);
-        rise  = -1;
-        for (int step = 0; step < FIELDS && rise < 0; step++)
-            if (ready_due[(first + step) % FIELDS] >= 0)
-                rise = edges_done(ready_due[(first + step) % FIELDS]);
-        if (rise < 0 && pick >= 86) pick = 0;
-        if (pick < 66 || pick >= 95) gap = random_below(5);
-        else if (pick < 82)          gap = 5 + random_below(5000);
-        else if (pick < 86)          gap = random_below(REF_SETTLE_CYCLES / 4);
-        else if (pick < 91)          gap = rise - 1 - last_edge() + random_below(5) - 2;
-        else                         gap = rise - last_edge() + random_below(8);
-        cycles(gap < 0 ? 0 : gap);
+        int pick;
+        pick = random_below(100);
+        if (pick < 55)      cycles(random_below(5));
+        else if (pick < 70) cycles(5 + random_below(100));
+        else if (pick < 88) cycles(100 + random_below(3000));
+        else begin
+            wait_settled(RF);
+            wait_settled(SYN);
+            cycles(random_below(4));
+        end
+    endtask
+
+    task automatic random_tick(int field);
+        int pick;
+        pick = random_below(100);
+        if (pick < 80)
+            set_tick(field, TICK_NORMAL, TICK_FAST + longint'(random_below(44000)) * 1_000_000);
+        else if (pick < 88)
+            set_tick(field, TICK_NORMAL, (TICK_TIMEOUT - 4 + random_below(8)) * PERIOD + random_below(PERIOD));
+        else if (pick < 94)
+            set_tick(field, TICK_NEVER, TICK_TT);
+        else
+            set_tick(field, TICK_STUCK, TICK_FAST);
     endtask
 
     task automatic random_reset();
@@ -714,34 +939,36 @@ module trimreg_tb;
     endtask
 
     task automatic random_sequence();
-        int     pick, field;
-        longint last_due;
+        int pick, field;
         section = "random sequence";
         for (int operation = 0; operation < RANDOM_OPERATIONS; operation++) begin
             random_gap();
             pick  = random_below(100);
             field = random_below(FIELDS);
-            if (pick < 40)
+            if (pick < 35)
                 write(field, random_below(4) != 0,
                       random_below(3) == 0 ? model_trim[field] : 4'(random_below(16)));
-            else if (pick < 55)
+            else if (pick < 50)
                 write(field, !model_en[field], model_trim[field]);
-            else if (pick < 65)
+            else if (pick < 60)
                 repeat (2 + random_below(3)) begin
                     field = random_below(FIELDS);
                     write(field, random_below(4) != 0,
                           random_below(2) == 0 ? model_trim[field] : 4'(random_below(16)));
                 end
-            else if (pick < 75)
+            else if (pick < 70)
                 write(field, 1'b1, model_trim[field]);
-            else if (pick < 94)
+            else if (pick < 85)
                 write(field, model_en[field], 4'(random_below(16)));
+            else if (pick < 95)
+                random_tick(field);
             else
                 random_reset();
         end
-        last_due = ready_due[RF] > ready_due[SYN] ? ready_due[RF] : ready_due[SYN];
-        if (last_due >= 0)
-            cycles(edges_done(last_due) - last_edge());
+        for (int field = 0; field < FIELDS; field++)
+            set_tick(field, TICK_NORMAL, TICK_TT);
+        wait_settled(RF);
+        wait_settled(SYN);
         cycles(4);
     endtask
 
@@ -769,17 +996,21 @@ module trimreg_tb;
         for (int field = 0; field < FIELDS; field++) begin
             string name;
             name = field_name(field);
-            require(resets_in[field][IN_SETTLING], {name, " reset during the reference settling"});
+            require(resets_in[field][IN_SEQUENCE], {name, " reset during a sequence"});
             require(resets_in[field][IN_WAKE], {name, " reset during the wake count"});
             require(resets_in[field][IN_READY], {name, " reset while ready"});
             require(resets_in[field][EN_LOW], {name, " reset with en low"});
-            require(steps_down_ready[field], {name, " downward trim step while ready"});
-            require(steps_up_ready[field], {name, " upward trim step while ready"});
-            require(same_trim_ready[field], {name, " same trim written while ready"});
-            require(en_toggles_settling[field], {name, " en toggled while settling"});
+            for (int phase = STARTING; phase < SETTLED; phase++)
+                require(restarts_in[field][phase], $sformatf("%s code written in phase %0d", name, phase));
+            require(power_ready_rises[field], {name, " ready rise after power-on"});
+            require(trim_ready_rises[field], {name, " ready rise after a trim write"});
+            require(undriven_timers[field], {name, " drive skipped for codes 13 to 15"});
+            require(timeouts[field], {name, " tick timeout"});
+            require(timeouts_tick_high[field], {name, " tick stuck high"});
+            require(en_only_in_sequence[field], {name, " en written during a sequence"});
+            require(en_drops_ready[field], {name, " en dropped while ready"});
             require(writes_beside_ready[field], {name, " written while the other field is ready"});
-            require(writes_beside_settling[field], {name, " written while the other field is settling"});
-            require(ready_rises[field], {name, " ready rise"});
+            require(writes_beside_sequence[field], {name, " written while the other field is in a sequence"});
         end
         require(resets_at[BETWEEN_EDGES], "reset asserted between edges");
         require(resets_at[BEFORE_EDGE], "reset asserted just before an edge");
@@ -787,17 +1018,23 @@ module trimreg_tb;
         require(resets_at[AFTER_EDGE], "reset asserted just after an edge");
 
         for (int field = 0; field < FIELDS; field++) begin
-            $display("trimreg_tb: %s: %0d writes, %0d ready rises", field_name(field), writes[field],
-                     ready_rises[field]);
-            $display("trimreg_tb: %s: resets in settling %0d, wake %0d, ready %0d, en low %0d", field_name(field),
-                     resets_in[field][IN_SETTLING], resets_in[field][IN_WAKE], resets_in[field][IN_READY],
+            $display("trimreg_tb: %s: %0d writes, %0d ready rises (%0d after power-on, %0d after a trim write)",
+                     field_name(field), writes[field], ready_rises[field], power_ready_rises[field],
+                     trim_ready_rises[field]);
+            $display("trimreg_tb: %s: timer rises %0d with drive, %0d without; ticks counted %0d, %0d of them by timeout (%0d with tick high)",
+                     field_name(field), driven_timers[field], undriven_timers[field], ticks_counted[field],
+                     timeouts[field], timeouts_tick_high[field]);
+            $display("trimreg_tb: %s: restarts in start %0d, bias %0d, timing %0d, emptying %0d, releasing %0d, quieting %0d",
+                     field_name(field), restarts_in[field][STARTING], restarts_in[field][BIASING],
+                     restarts_in[field][TIMING], restarts_in[field][EMPTYING], restarts_in[field][RELEASING],
+                     restarts_in[field][QUIETING]);
+            $display("trimreg_tb: %s: en written during a sequence %0d, en dropped while ready %0d",
+                     field_name(field), en_only_in_sequence[field], en_drops_ready[field]);
+            $display("trimreg_tb: %s: resets in a sequence %0d, wake %0d, ready %0d, en low %0d", field_name(field),
+                     resets_in[field][IN_SEQUENCE], resets_in[field][IN_WAKE], resets_in[field][IN_READY],
                      resets_in[field][EN_LOW]);
-            $display("trimreg_tb: %s: trim steps while ready %0d down, %0d up; same trim while ready %0d",
-                     field_name(field), steps_down_ready[field], steps_up_ready[field], same_trim_ready[field]);
-            $display("trimreg_tb: %s: writes while the other field is ready %0d, settling %0d", field_name(field),
-                     writes_beside_ready[field], writes_beside_settling[field]);
-            $display("trimreg_tb: %s: smallest margin of a ready rise over the modelled rail %.3f s (reference), %.3f us (enable)",
-                     field_name(field), reference_margin[field], enable_margin[field] * 1e6);
+            $display("trimreg_tb: %s: writes while the other field is ready %0d, in a sequence %0d", field_name(field),
+                     writes_beside_ready[field], writes_beside_sequence[field]);
         end
         $display("trimreg_tb: resets asserted between edges %0d, before %0d, at %0d, after %0d",
                  resets_at[BETWEEN_EDGES], resets_at[BEFORE_EDGE], resets_at[AT_EDGE], resets_at[AFTER_EDGE]);
