@@ -42,6 +42,7 @@ module trimreg_tb;
     localparam int RANDOM_OPERATIONS = 400;
 
     localparam int  LISTED_FAILURES  = 20;
+    localparam int  FAILURE_LIMIT    = 200;       // run ends early at this many
     localparam real TIME_LIMIT       = 2000.0;    // s of simulated time
 
     // phases of the model
@@ -138,9 +139,14 @@ module trimreg_tb;
         listed_count++;
     endtask
 
+    // A broken register times out every tick, so the run stops at FAILURE_LIMIT to stay short.
     task automatic fail(string message);
         failures++;
         note(message);
+        if (failures == FAILURE_LIMIT) begin
+            $display("trimreg_tb: stopped after %0d failed checks", FAILURE_LIMIT);
+            results();
+        end
     endtask
 
     function automatic string outputs_of(int field);
@@ -975,6 +981,43 @@ module trimreg_tb;
     // =========================================================================
     // Coverage and results
     // =========================================================================
+    task automatic results();
+        for (int field = 0; field < FIELDS; field++) begin
+            $display("trimreg_tb: %s: %0d writes, %0d ready rises (%0d after power-on, %0d after a trim write)",
+                     field_name(field), writes[field], ready_rises[field], power_ready_rises[field],
+                     trim_ready_rises[field]);
+            $display("trimreg_tb: %s: timer rises %0d with drive, %0d without; ticks counted %0d, %0d of them by timeout (%0d with tick high)",
+                     field_name(field), driven_timers[field], undriven_timers[field], ticks_counted[field],
+                     timeouts[field], timeouts_tick_high[field]);
+            $display("trimreg_tb: %s: restarts in start %0d, bias %0d, timing %0d, emptying %0d, releasing %0d, quieting %0d",
+                     field_name(field), restarts_in[field][STARTING], restarts_in[field][BIASING],
+                     restarts_in[field][TIMING], restarts_in[field][EMPTYING], restarts_in[field][RELEASING],
+                     restarts_in[field][QUIETING]);
+            $display("trimreg_tb: %s: en written during a sequence %0d, en dropped while ready %0d",
+                     field_name(field), en_only_in_sequence[field], en_drops_ready[field]);
+            $display("trimreg_tb: %s: resets in a sequence %0d, wake %0d, ready %0d, en low %0d", field_name(field),
+                     resets_in[field][IN_SEQUENCE], resets_in[field][IN_WAKE], resets_in[field][IN_READY],
+                     resets_in[field][EN_LOW]);
+            $display("trimreg_tb: %s: writes while the other field is ready %0d, in a sequence %0d", field_name(field),
+                     writes_beside_ready[field], writes_beside_sequence[field]);
+        end
+        $display("trimreg_tb: resets asserted between edges %0d, before %0d, at %0d, after %0d",
+                 resets_at[BETWEEN_EDGES], resets_at[BEFORE_EDGE], resets_at[AT_EDGE], resets_at[AFTER_EDGE]);
+        $display("trimreg_tb: seed %0d, simulated %.1f s", RANDOM_SEED, seconds(now()));
+        if (listed_count == 0)
+            $display("trimreg_tb: no check failed");
+        else begin
+            $display("trimreg_tb: failed checks, the first %0d of %0d",
+                     listed_count < LISTED_FAILURES ? listed_count : LISTED_FAILURES, listed_count);
+            for (int index = 0; index < listed_count && index < LISTED_FAILURES; index++)
+                $display("  %s", listed[index]);
+        end
+        $display("failures = %0d", failures);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $display("trimreg_tb: end of run");
+        $finish;
+    endtask
+
     task automatic require(int count, string what);
         if (count == 0) fail({"not exercised: ", what});
     endtask
@@ -1017,40 +1060,7 @@ module trimreg_tb;
         require(resets_at[AT_EDGE], "reset asserted on an edge");
         require(resets_at[AFTER_EDGE], "reset asserted just after an edge");
 
-        for (int field = 0; field < FIELDS; field++) begin
-            $display("trimreg_tb: %s: %0d writes, %0d ready rises (%0d after power-on, %0d after a trim write)",
-                     field_name(field), writes[field], ready_rises[field], power_ready_rises[field],
-                     trim_ready_rises[field]);
-            $display("trimreg_tb: %s: timer rises %0d with drive, %0d without; ticks counted %0d, %0d of them by timeout (%0d with tick high)",
-                     field_name(field), driven_timers[field], undriven_timers[field], ticks_counted[field],
-                     timeouts[field], timeouts_tick_high[field]);
-            $display("trimreg_tb: %s: restarts in start %0d, bias %0d, timing %0d, emptying %0d, releasing %0d, quieting %0d",
-                     field_name(field), restarts_in[field][STARTING], restarts_in[field][BIASING],
-                     restarts_in[field][TIMING], restarts_in[field][EMPTYING], restarts_in[field][RELEASING],
-                     restarts_in[field][QUIETING]);
-            $display("trimreg_tb: %s: en written during a sequence %0d, en dropped while ready %0d",
-                     field_name(field), en_only_in_sequence[field], en_drops_ready[field]);
-            $display("trimreg_tb: %s: resets in a sequence %0d, wake %0d, ready %0d, en low %0d", field_name(field),
-                     resets_in[field][IN_SEQUENCE], resets_in[field][IN_WAKE], resets_in[field][IN_READY],
-                     resets_in[field][EN_LOW]);
-            $display("trimreg_tb: %s: writes while the other field is ready %0d, in a sequence %0d", field_name(field),
-                     writes_beside_ready[field], writes_beside_sequence[field]);
-        end
-        $display("trimreg_tb: resets asserted between edges %0d, before %0d, at %0d, after %0d",
-                 resets_at[BETWEEN_EDGES], resets_at[BEFORE_EDGE], resets_at[AT_EDGE], resets_at[AFTER_EDGE]);
-        $display("trimreg_tb: seed %0d, simulated %.1f s", RANDOM_SEED, seconds(now()));
-        if (listed_count == 0)
-            $display("trimreg_tb: no check failed");
-        else begin
-            $display("trimreg_tb: failed checks, the first %0d of %0d",
-                     listed_count < LISTED_FAILURES ? listed_count : LISTED_FAILURES, listed_count);
-            for (int index = 0; index < listed_count && index < LISTED_FAILURES; index++)
-                $display("  %s", listed[index]);
-        end
-        $display("failures = %0d", failures);
-        $display("reset_unknowns = %0d", reset_unknowns);
-        $display("trimreg_tb: end of run");
-        $finish;
+        results();
     end
 
 endmodule

@@ -17,44 +17,44 @@ def transcript():
 
 
 def test_known_answer():
-    assert trimreg_sim.read_counts(transcript()) == {"failures": 386, "reset_unknowns": 0}
+    assert trimreg_sim.read_counts(transcript()) == {"failures": 200, "reset_unknowns": 0}
 
 
 def test_counts_kept_apart():
-    text = transcript().replace("failures = 386", "failures = 0").replace("reset_unknowns = 0", "reset_unknowns = 2")
+    text = transcript().replace("failures = 200", "failures = 0").replace("reset_unknowns = 0", "reset_unknowns = 2")
     assert trimreg_sim.read_counts(text) == {"failures": 0, "reset_unknowns": 2}
 
 
 def test_counts_in_either_order():
-    text = transcript().replace("failures = 386\nreset_unknowns = 0", "reset_unknowns = 5\nfailures = 7")
+    text = transcript().replace("failures = 200\nreset_unknowns = 0", "reset_unknowns = 5\nfailures = 7")
     assert trimreg_sim.read_counts(text) == {"failures": 7, "reset_unknowns": 5}
 
 
 def test_failed_checks_listed():
     listed = trimreg_sim.failed_checks(transcript())
     assert len(listed) == 20
-    assert listed[0].startswith("48.000137 s  RF trim changed while enabled")
-    assert any(line.startswith("96.000167 s  RF trim changed while enabled: RF ready high") for line in listed)
+    assert listed[0].startswith("0.363968 s  RF trim steps: RF after an edge: en 1 trim 3 bias 0")
+    assert any(line.startswith("0.363983 s  RF trim steps: RF code 8 -> 3, on the start edge") for line in listed)
 
 
-@pytest.mark.parametrize("line", ["failures = 386\n", "reset_unknowns = 0\n"])
+@pytest.mark.parametrize("line", ["failures = 200\n", "reset_unknowns = 0\n"])
 def test_missing_count_fails(line):
     with pytest.raises(ldo.BenchError):
         trimreg_sim.read_counts(transcript().replace(line, ""))
 
 
-@pytest.mark.parametrize("line", ["failures = 386\n", "reset_unknowns = 0\n", "failures = 0\n"])
+@pytest.mark.parametrize("line", ["failures = 200\n", "reset_unknowns = 0\n", "failures = 0\n"])
 def test_repeated_count_fails(line):
     text = transcript().replace("trimreg_tb: end of run", line + "trimreg_tb: end of run")
     with pytest.raises(ldo.BenchError):
         trimreg_sim.read_counts(text)
 
 
-@pytest.mark.parametrize("garbled", ["failures = 386x", "failures = -386", "failures = 386.0", "failures = ",
-                                     "failures = x", "failures: 386", "failures = 386 4", "failures=386"])
+@pytest.mark.parametrize("garbled", ["failures = 200x", "failures = -200", "failures = 200.0", "failures = ",
+                                     "failures = x", "failures: 200", "failures = 200 4", "failures=200"])
 def test_garbled_count_fails(garbled):
     with pytest.raises(ldo.BenchError):
-        trimreg_sim.read_counts(transcript().replace("failures = 386", garbled))
+        trimreg_sim.read_counts(transcript().replace("failures = 200", garbled))
 
 
 def test_missing_end_fails():
