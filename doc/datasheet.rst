@@ -117,8 +117,9 @@ The macro's pins are listed below.
      - output
      - 1.2 V synthesizer's rail, 0 to 5 mA, 100 pF load
 
-The register trimreg (logic/trimreg.sv) drives the enable and trim inputs of both rails from the
-always-on clock domain, EN and TRIM for the RF rail and EN_SYN and TRIM_SYN for the
+The register trimreg (logic/trimreg.sv) drives the enable, trim and settling-assist inputs of
+both rails from the always-on clock domain and reads back each reference's timer, EN, TRIM,
+BIAS, DRIVE, TIMER and TICK for the RF rail and the same pins with the suffix _SYN for the
 synthesizer's rail. Its ports are listed below.
 
 .. list-table::
@@ -149,6 +150,18 @@ synthesizer's rail. Its ports are listed below.
    * - ready
      - output
      - the RF rail is usable (section 13)
+   * - bias
+     - output
+     - to BIAS, powers the assist's follower, 0 after reset
+   * - drive
+     - output
+     - to DRIVE, drives the reference's body from the follower, 0 after reset
+   * - timer
+     - output
+     - to TIMER, lets the timer's capacitor charge, 0 after reset
+   * - tick
+     - input
+     - from TICK, the timer's capacitor is charged, asynchronous
    * - en_syn
      - output
      - to the macro's EN_SYN pin, 0 after reset
@@ -158,6 +171,12 @@ synthesizer's rail. Its ports are listed below.
    * - ready_syn
      - output
      - the synthesizer's rail is usable (section 13)
+   * - bias_syn, drive_syn, timer_syn
+     - output
+     - to BIAS_SYN, DRIVE_SYN and TIMER_SYN, as bias, drive and timer, 0 after reset
+   * - tick_syn
+     - input
+     - from TICK_SYN, as tick
 
 3. Operating conditions
 =======================
@@ -685,10 +704,11 @@ and 2. Its noise from 100 Hz to 1 MHz is 106.6 uVrms at tt, 112.1 uVrms at slow 
 13. Control logic
 =================
 
-trimreg is an always-on register of 56 flip-flops on the 32.768 kHz clock. It holds one field
-for each rail, the RF rail (outputs en, trim and ready) and the synthesizer's rail (en_syn,
-trim_syn and ready_syn). A write loads en and trim into the field that wdata[5] selects and
-leaves the other field as it was, including its counts. The write format is listed below.
+trimreg is an always-on register of 76 flip-flops on the 32.768 kHz clock. It holds one field
+for each rail, the RF rail (en, trim, bias, drive, timer, tick and ready) and the synthesizer's
+rail (the same ports with the suffix _syn). A write loads en and trim into the field that
+wdata[5] selects and leaves the other field as it was, including its sequence. The write format
+is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -711,13 +731,132 @@ leaves the other field as it was, including its counts. The write format is list
      - trim code of the selected rail, to TRIM or TRIM_SYN
      - 8
 
-Each field has its own reference settling count and wake count. A field's ready is 0 whenever
-its en is 0 and drops on the same clock edge as en. It also drops on the edge that changes the
-field's trim and stays low for REF_SETTLE_CYCLES after reset release and after every trim
-change of that field, and for WAKE_CYCLES after its en rises. A write of the present trim
-changes nothing. Reset gives both fields code 8 with en and ready low. The two fields share
-one pair of parameters, because the rails are the same circuit. The parameters are listed
-below.
+13.1 Settling sequence
+----------------------
+
+Each field runs its reference's settling assist (cell refassist) through one sequence after
+reset release and after every write that changes its trim code. A write that changes only en
+does not start it. The sequence starts on edge 0, which is the write's edge for a trim write
+(the new code is on trim from that edge) and START_CYCLES after the synchroniser's release edge
+for reset. The synchroniser's release edge is the second rising edge of clk that samples rst_n
+high. The assist's timer is charged by a copy of the reference's own current, so its tick
+marks out the reference's settling at every corner. tick is sampled by two flip-flops, and a
+tick is counted on the edge after the synchronised tick rises, which is the third rising edge
+that samples tick high. A tick that stays high is counted once. The phases are listed below,
+with their lengths for the default parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 26 8 8 8
+
+   * - phase
+     - starts on
+     - length
+     - bias
+     - drive
+     - timer
+   * - start
+     - release edge, after reset only
+     - START_CYCLES, 32 cycles (0.98 ms)
+     - 0
+     - 0
+     - 0
+   * - follower
+     - edge 0
+     - BIAS_CYCLES, 64 cycles (1.95 ms)
+     - 1
+     - 0
+     - 0
+   * - timing
+     - edge 0 + BIAS_CYCLES, then one cycle after each counted tick
+     - until a tick is counted, at most TICK_TIMEOUT, 16384 cycles (0.50 s)
+     - 1
+     - 1 (0 for codes 13 to 15)
+     - 1
+   * - empty
+     - edge that counts a tick, all but the last
+     - 1 cycle
+     - 1
+     - 1 (0 for codes 13 to 15)
+     - 0
+   * - release
+     - edge that counts the last tick
+     - 1 cycle
+     - 1
+     - 0
+     - 0
+   * - quiet
+     - one edge after the last tick
+     - 1 cycle
+     - 0
+     - 0
+     - 0
+   * - settled
+     - two edges after the last tick
+     - until the next trim write or reset
+     - 0
+     - 0
+     - 0
+
+The count ends at POWER_TICKS after reset and at TRIM_TICKS after a write. drive stays low for
+codes 13 to 15, because their taps sit near VSS, where the follower cannot reach, and the tree
+alone sets the body there. A write that changes the code during a sequence starts it again on
+its own edge with TRIM_TICKS: bias stays high, drive and timer fall on that edge and rise again
+BIAS_CYCLES later. A code written during the start phase after reset also starts a trim
+sequence on its own edge.
+
+A field's ready rises on the edge its reference counts as settled, if en is high and the wake
+count (WAKE_CYCLES after en rises) has run out, and otherwise on the edge where both hold. ready
+is 0 whenever en is 0, and it falls on the same clock edge as en or as a change of the code.
+A write of the present code changes nothing. Reset gives both fields code 8 with en, bias,
+drive, timer and ready low.
+
+The time from edge 0 to ready follows from the tick time of the reference. The testbench's
+timelines give the edges below (tick rising 45, 5 and 1 ms after timer, the slow, typical and
+fast corners of refassist, trimreg_sim on 1a3db9e), except the fast figure after reset, which
+follows from the same rule. Each counted tick adds the tick time rounded up to whole cycles plus
+three cycles, two for the synchroniser and one with timer low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - event
+     - tick 45 ms
+     - tick 5 ms
+     - tick 1 ms
+     - no tick
+   * - timer rises, after edge 0
+     - 64
+     - 64
+     - 64
+     - 64
+   * - first tick counted, after edge 0
+     - 1541
+     - 230
+     - 99
+     - 16448
+   * - each further tick counted
+     - 1478 later
+     - 167 later
+     - 36 later
+     - 16385 later
+   * - ready after a trim write (4 ticks), after edge 0
+     - 5977 (182.4 ms)
+     - 733 (22.4 ms)
+     - 209 (6.4 ms)
+     - 65605 (2.00 s)
+   * - ready after reset (8 ticks), after the release edge
+     - 11921 (363.8 ms)
+     - 1433 (43.7 ms)
+     - 385 (11.7 ms)
+     - 131177 (4.00 s)
+
+The timeout is a fallback and not the normal path. If no tick is counted within TICK_TIMEOUT
+cycles of timer rising, one is counted anyway, so that ready rises within 4.00 s of reset
+release and within 2.00 s of a trim write even if the timer never ticks. A tick first sampled
+on the edge of a timeout is counted again in the next interval. Both fields share one set of parameters, because the rails are the same circuit. The
+parameters are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -726,30 +865,52 @@ below.
    * - parameter
      - value
      - time
-     - source
-   * - REF_SETTLE_CYCLES
-     - 1572864
-     - 48.0 s
-     - PW after power-on at code 8 over five fixed-seed samples at slow (bench ref_start, run on 1236696, extracted reference), mean 34.3 s plus 6.5 times their standard deviation of 2.1 s (47.9 s, taken up to 48.0 s). The longest sample was 36.5 s. In the run on 6ef2ef6 (extracted) the samples lie from 31.4 to 36.2 s, mean 34.3 s and standard deviation 2.0 s, which the count covers.
+     - use
+   * - START_CYCLES
+     - 32
+     - 0.98 ms
+     - from the synchroniser's release edge to bias rising
+   * - BIAS_CYCLES
+     - 64
+     - 1.95 ms
+     - follower settling, from bias rising to drive and timer rising
+   * - POWER_TICKS
+     - 8
+     -
+     - ticks counted after reset, to be set from the reference's simulations
+   * - TRIM_TICKS
+     - 4
+     -
+     - ticks counted after a trim write, to be set from the reference's simulations
+   * - TICK_TIMEOUT
+     - 16384
+     - 0.50 s
+     - longest wait for one tick
    * - WAKE_CYCLES
      - 1
      - 30.5 us
      - at least the 5 us of row wake_settle, against 1.80 us at slow from the wake bench in the run on 6ef2ef6
 
-The bench trimreg_sim runs trimreg in Icarus around a behavioural model of each rail. The
-model takes the longest times of the five samples at slow (36.5 s after power-on, 7.19 s after
-a downward trim step and 0.123 s after an upward one) and 1.65 us after EN, the slow wake of
-the run on a1de33d, for both rails. It counts a failure whenever a ready is 1 while its
-modelled rail is outside 1% of its final value, and whenever an output of either field differs
-from the contract's reference model on any edge. Its directed sequences take each field through
-trim steps, same-trim writes, en toggles and writes during settling while the other field is
-ready, and write the two fields on neighbouring edges, so that a count reloaded or a ready
-cleared in the wrong field moves a rise by one edge or drops a ready that must stay high.
-Reset asserted at any point clears both fields, and every output of both fields is tested for
-unknown values around it.
+13.2 Verification
+-----------------
 
-The figures of the run are listed below (trimreg_sim, sign-off sim at tt on fa01ca9, 400 random
-operations over both fields, seed 20117, 2206.2 s of simulated time).
+The bench trimreg_sim runs trimreg in Icarus with a tick model for each field, whose tick rises
+a set time after timer rises and falls 2 us after timer falls. The RF field takes the slow tick
+(45 ms) and the synthesizer's field the typical one (5 ms) unless a sequence sets another. A
+reference model of the sequence steps on every rising edge from the same inputs, and every
+output of both fields is compared with it 1 ns after each edge and after each reset assertion.
+A change of any output away from a rising edge or a reset counts as a failure. Directed
+timelines check each undisturbed sequence on every edge against edges worked out from the tick
+model alone. The directed sequences cover trim steps to driven and undriven codes, a fast tick,
+en written and dropped during a sequence, restarts in every phase including the edge of the last
+tick, a tick that never comes, a tick stuck high after its first rise and one high throughout,
+writes to the two fields on neighbouring edges, and reset asserted at any point. The random
+part (400 operations, seed 20117) draws writes, tick times from 1 to 45 ms, ticks near the
+timeout, missing and stuck ticks, and resets. Every output of both fields is tested for unknown
+values around each reset.
+
+The figures of the run are listed below (trimreg_sim, sign-off sim at tt on 1a3db9e, 51.3 s of
+simulated time).
 
 .. list-table::
    :header-rows: 1
@@ -759,43 +920,63 @@ operations over both fields, seed 20117, 2206.2 s of simulated time).
      - RF
      - synthesizer's
    * - writes
-     - 265
-     - 261
-   * - ready rises
-     - 33
-     - 30
-   * - trim steps while ready, down and up
-     - 6 and 14
-     - 7 and 8
-   * - same trim written while ready
-     - 14
-     - 12
-   * - writes that change the field while the other field is ready
-     - 42
-     - 46
-   * - writes that change the field while the other field is counting
-     - 102
-     - 106
-   * - resets during settling, during the wake count, while ready and with en low
-     - 18, 1, 3, 13
-     - 17, 1, 3, 14
-   * - smallest margin of a ready rise over the modelled rail, reference and enable
-     - 11.5 s, 28.9 us
-     - 11.5 s, 28.9 us
+     - 254
+     - 278
+   * - ready rises, after reset and after a trim write
+     - 9 and 43
+     - 8 and 53
+   * - timer rises with drive and without (codes 13 to 15)
+     - 83 and 17
+     - 85 and 20
+   * - ticks counted, by timeout, by timeout with tick high
+     - 319, 55, 11
+     - 349, 36, 32
+   * - restarts in the start, follower, timing, empty, release and quiet phases
+     - 5, 35, 30, 1, 1, 1
+     - 6, 37, 30, 1, 1, 1
+   * - en written during a sequence, en dropped while ready
+     - 42 and 17
+     - 53 and 14
+   * - writes that change the field while the other field is ready or in a sequence
+     - 63 and 116
+     - 62 and 132
+   * - resets in a sequence, during the wake count, while ready and with en low
+     - 9, 1, 5, 12
+     - 6, 1, 10, 10
 
-Resets were asserted 15 times between edges, 8 times just before an edge, 4 times on an edge
-and 8 times just after. The run found no failure and no unknown output after reset. The enable
-margin also covers the 1.80 us wake of the run on 6ef2ef6. The planted fault
-ready_kept_on_trim (a trim write that does not restart its field's count) gave 386 failures in
-the same bench on the same commit.
+Resets were asserted 16 times between edges, 5 times just before an edge, 2 times on an edge
+and 4 times just after. The run found no failure and no unknown output after reset. The planted
+fault ready_kept_on_trim (a trim write that does not restart its field's sequence) gave 200
+failed checks in the same bench on the same commit, where the bench stops.
+
+13.3 Hardening
+--------------
 
 trimreg is hardened by the kit's stock OpenROAD flow on sky130hd (flow/trimreg/), with the
-ss_100C_1v60 and ff_n40C_1v95 Liberty corners and a 5% derate. In the run trimreg_flow,
-sign-off sim at tt on fa01ca9, it routes into a die of 8021 um2 at 40% core utilisation, with
-471 cells (56 flip-flops and 99 tap cells among them) besides the fill. It has no DRC, antenna,
-slew or capacitance violation, and worst slacks of 4.975 ns (setup, fast) and 0.115 ns (hold,
-fast). The flow's ``make lvs`` fails as installed and is not run, so the hardened logic has no
-LVS.
+ss_100C_1v60 and ff_n40C_1v95 Liberty corners and a 5% derate. tick and tick_syn have the same
+5 ns bound and no hold check as rst_n. The figures of the run are listed below (trimreg_flow,
+sign-off sim at tt on 625aaea, whose logic and flow files are those of 1a3db9e).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - item
+     - value
+   * - die
+     - 103.5 x 103.5 um (10707 um2), 40% core utilisation
+   * - cells besides the fill
+     - 659, with 76 flip-flops and 133 tap cells
+   * - worst setup slack
+     - 4.391 ns (slow)
+   * - worst hold slack
+     - 0.112 ns (fast)
+   * - DRC, antenna, slew, capacitance and fanout violations
+     - 0
+
+The setup figure is set by the 5 ns bound on the asynchronous inputs, because register paths
+have about 30 us of slack at this clock. The flow's ``make lvs`` fails as installed and is not
+run, so the hardened logic has no LVS.
 
 .. image:: trimreg_layout.png
 

@@ -33,3 +33,15 @@ waits for its due time or for a write or reset that moves it, and the bench says
 
 The bench now runs 400 random operations (seed 20117) over both fields and about 2200 s of
 simulated time, in under three minutes.
+
+## Settling sequence
+
+trimreg now raises ready from each reference's own timer (bias, drive, timer and tick of
+refassist), and the bench checks every edge against a reference model, so the full run is
+about 1.7 M cycles (51 s of simulated time) and takes about a minute.
+
+The first run of the fault ready_kept_on_trim under the new bench did not finish within ten
+minutes. With trim writes no longer restarting a sequence, the register's timer stays low, the
+tick model never ticks, and the model's sequences all end by TICK_TIMEOUT, so every directed and
+random sequence lasts 0.5 s a tick. The bench now stops at 200 failed checks and prints its
+counts as at a normal end, and the fault run ends after 0.37 s of simulated time.
