@@ -26,7 +26,8 @@ rt3    vdd    trim3  10k
 * blocks as in the top level
 * Two 0 V sources serve only as ammeters: vib in the IB wire (IB flows from the amplifier's
 * mirror into the bias cell's sink) and vbias_supply in the VDD wire of enbuf and bias.
-xvref  vdd 0 trim0 trim1 trim2 trim3 vref vref
+xvref  vdd 0 trim0 trim1 trim2 trim3 vref sel pw vref
+xassist vdd 0 0 0 0 sel pw tick refassist
 xcref  vref 0 cref
 xenbuf vdd_bias 0 en eni enbi enbuf
 xbias  vdd_bias 0 eni enbi ib_bias bias
@@ -37,7 +38,7 @@ vib          ib_amp ib_bias  dc 0
 vbias_supply vdd    vdd_bias dc 0
 
 * wire loads of the drawn macro (benches/wire_loads.spice), IB's on the bias cell's side of the probe
-xwires vref fb gate eni enbi ib_bias 0 wire_loads_rf
+xwires vref fb gate eni enbi ib_bias sel pw 0 wire_loads_rf
 
 * 100 pF and 1 mA at 1.2 V
 xcl    vout   0      load_cap

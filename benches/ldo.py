@@ -142,7 +142,7 @@ def includes(run):
     return "".join(f'.include "{path}"\n' for path in files)
 
 
-WIRED_NETS = ("vref", "fb", "gate", "eni", "enbi", "ib")
+WIRED_NETS = ("vref", "fb", "gate", "eni", "enbi", "ib", "sel", "pw")
 
 
 def wire_loads(prefix, rail, name="xwires", ground="0"):
@@ -189,15 +189,16 @@ xbias    vdd 0 eni enbi ib bias
 xea      vdd 0 eni enbi ib {amplifier_input} vref gate vout ea
 xpass    vdd 0 eni enbi gate vout passfet
 xfb      vout fb 0 fbdiv
-xwires   vref fb gate eni enbi ib 0 wire_loads_{rail.name}
+* no reference here: the wires of SEL and PW go to ground
+xwires   vref fb gate eni enbi ib 0 0 0 wire_loads_{rail.name}
 """
 
 
 def rail_under_test(rail):
     """One rail (the one-rail subcircuit), its wire loads and its load."""
     return """
-* one rail and its load
-xdut  vdd 0 en trim0 trim1 trim2 trim3 vout rail
+* one rail and its load, its assist idle
+xdut  vdd 0 en trim0 trim1 trim2 trim3 0 0 0 vout tick rail
 """ + wire_loads("xdut", rail) + """xcl   vout 0 load_cap
 iload vout 0 dc 0
 """
@@ -270,7 +271,7 @@ def macro_netlist(run, supply=None, woken=None, enable_at=1e-6, pins=("vdd", "0"
                  for rail in RAILS.values()]
     return includes(run) + SOLVER + "\n* supply\n" + supply + "".join(pins_text) + f"""
 * macro
-xdut {pins[0]} {pins[1]} en trim0 trim1 trim2 trim3 vout en_syn trim_syn0 trim_syn1 trim_syn2 trim_syn3 vout_syn orrtrimwake
+xdut {pins[0]} {pins[1]} en trim0 trim1 trim2 trim3 {pins[1]} {pins[1]} {pins[1]} vout tick en_syn trim_syn0 trim_syn1 trim_syn2 trim_syn3 {pins[1]} {pins[1]} {pins[1]} vout_syn tick_syn orrtrimwake
 """
 
 

@@ -33,7 +33,7 @@ def step_lines(code, label, vdd):
         f"tran 20n {STOP} 0 100n",
         "let vref_deviation = v(xdut.vref) - v(xdut.vref)[0]",
         "let vout_deviation = v(vout) - v(vout)[0]",
-        "let body_margin = v(xdut.xvref.vmid) - v(xdut.xvref.pw)",
+        "let body_margin = v(xdut.xvref.vmid) - v(xdut.pw)",
         f"let vref_{label}step_mv = 1e3*vecmax(abs(vref_deviation))",
         f"let vout_{label}step_mv = 1e3*vecmax(abs(vout_deviation))",
         f"let pw_margin_{label}mv = 1e3*vecmin(body_margin)",
@@ -71,7 +71,7 @@ def main():
     run = ldo.Run.from_environment()
     text = circuit(run)
     outputs, code, control = ldo.trimmed_start(run, text)
-    control += [f"alter iload dc={LOAD}", "save v(vout) v(xdut.vref) v(xdut.xvref.vmid) v(xdut.xvref.pw)"]
+    control += [f"alter iload dc={LOAD}", "save v(vout) v(xdut.vref) v(xdut.xvref.vmid) v(xdut.pw)"]
 
     # trimmed code, then the two ends of the ladder (code 15 takes the tap at VSS, code 0 the one nearest M2's source)
     runs = {"": code, "c15_": 15, "c0_": 0}

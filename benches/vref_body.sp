@@ -17,10 +17,11 @@ rt1      t1_in    trim1    10k
 rt2      t2_in    trim2    10k
 rt3      t3_in    trim3    10k
 
-* the cell, its hold capacitor and the amplifier's input gate
+* the cell with its assist idle, its hold capacitor and the amplifier's input gate
 * The input pair's gate as in power-down: channel ends held at VSS, n-well on VDD
 xdut     vdd      0        trim0    trim1    trim2    trim3
-+        vref     vref
++        vref     sel      pw       vref
+xassist  vdd      0        0        0        0        sel      pw       tick     refassist
 xcref    vref     0        cref
 xinput   0        vref     0        vdd      sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
@@ -37,7 +38,7 @@ set noaskquit
 * tree nodes against VSS and against the tree PMOS wells on VREF
 set tree = ( tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 )
 set tree = ( $tree level1_0 level1_1 level1_2 level1_3 level1_4 level1_5 level1_6 level1_7 )
-set tree = ( $tree level2_0 level2_1 level2_2 level2_3 level3_0 level3_1 pw )
+set tree = ( $tree level2_0 level2_1 level2_2 level2_3 level3_0 level3_1 )
 save v(vdd) v(vref) v(xdut.vmid) v(xdut.m3_1) v(xdut.m3_2) v(xdut.m3_3)
 
 * VMID and M3's stack nodes against VSS
@@ -49,6 +50,10 @@ foreach node $tree
   set terms = ( $terms v(xdut.$node) v(vref)-v(xdut.$node) )
 end
 
+* the tree's output SEL and the body node PW are pins of the cell, joined by the assist's cut
+save v(sel) v(pw)
+set terms = ( $terms v(sel) v(vref)-v(sel) v(pw) )
+
 * ladder drains against their own wells on the tap above
 * Ladder 0 drains into VSS, so its junction is tap 1 against VSS, listed with the tree.
 set below = tap1
@@ -58,8 +63,8 @@ foreach node tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap
 end
 
 * M2's source on VMID, drain and deep n-well on VREF
-set body = "min(v(xdut.vmid)-v(xdut.pw),v(vref)-v(xdut.pw))"
-set terms = ( $terms v(xdut.vmid)-v(xdut.pw) )
+set body = "min(v(xdut.vmid)-v(pw),v(vref)-v(pw))"
+set terms = ( $terms v(xdut.vmid)-v(pw) )
 
 * Every analysis starts from an empty plot (destroy all), so a run that fails to
 * converge or stops short leaves no vectors to read. It voids its event's figures
