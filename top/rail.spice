@@ -1,12 +1,12 @@
 * ==============================================================================
 * rail.spice  one regulator: reference, loop and pass device
 * ==============================================================================
-.subckt rail VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 BIAS DRIVE TIMER VOUT TICK
+.subckt rail VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 BIAS DRIVE TIMER TIMER_TAP VOUT TICK TICK_TAP
 
 * always on
 xvref   VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF SEL PW vref
 xcref   VREF VSS cref
-xassist VDD VSS BIAS DRIVE TIMER SEL PW TICK refassist
+xassist VDD VSS BIAS DRIVE TIMER TIMER_TAP SEL PW TICK TICK_TAP refassist
 
 * switched by EN
 xenbuf  VDD VSS EN ENI ENBI enbuf
