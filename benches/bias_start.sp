@@ -27,7 +27,7 @@ rt3    vdd    trim3  10k
 * Two 0 V sources serve only as ammeters: vib in the IB wire (IB flows from the amplifier's
 * mirror into the bias cell's sink) and vbias_supply in the VDD wire of enbuf and bias.
 xvref  vdd 0 trim0 trim1 trim2 trim3 vref sel pw vref
-xassist vdd 0 0 0 0 sel pw tick refassist
+xassist vdd 0 0 0 0 0 sel pw tick tick_tap refassist
 xcref  vref 0 cref
 xenbuf vdd_bias 0 en eni enbi enbuf
 xbias  vdd_bias 0 eni enbi ib_bias bias

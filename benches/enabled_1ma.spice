@@ -18,7 +18,7 @@ rt2   trim2 0 10k
 rt3   t3_in trim3 10k
 
 * rail, wire loads and load
-xdut  vdd 0 en trim0 trim1 trim2 trim3 0 0 0 vout tick rail
+xdut  vdd 0 en trim0 trim1 trim2 trim3 0 0 0 0 vout tick tick_tap rail
 xwires xdut.vref xdut.fb xdut.gate xdut.eni xdut.enbi xdut.ib xdut.sel xdut.pw 0 wire_loads_rf
 xcl   vout 0 load_cap
 iload vout 0 dc 1m

@@ -198,7 +198,7 @@ def rail_under_test(rail):
     """One rail (the one-rail subcircuit), its wire loads and its load."""
     return """
 * one rail and its load, its assist idle
-xdut  vdd 0 en trim0 trim1 trim2 trim3 0 0 0 vout tick rail
+xdut  vdd 0 en trim0 trim1 trim2 trim3 0 0 0 0 vout tick tick_tap rail
 """ + wire_loads("xdut", rail) + """xcl   vout 0 load_cap
 iload vout 0 dc 0
 """
@@ -271,7 +271,7 @@ def macro_netlist(run, supply=None, woken=None, enable_at=1e-6, pins=("vdd", "0"
                  for rail in RAILS.values()]
     return includes(run) + SOLVER + "\n* supply\n" + supply + "".join(pins_text) + f"""
 * macro
-xdut {pins[0]} {pins[1]} en trim0 trim1 trim2 trim3 {pins[1]} {pins[1]} {pins[1]} vout tick en_syn trim_syn0 trim_syn1 trim_syn2 trim_syn3 {pins[1]} {pins[1]} {pins[1]} vout_syn tick_syn orrtrimwake
+xdut {pins[0]} {pins[1]} en trim0 trim1 trim2 trim3 {pins[1]} {pins[1]} {pins[1]} {pins[1]} vout tick tick_tap en_syn trim_syn0 trim_syn1 trim_syn2 trim_syn3 {pins[1]} {pins[1]} {pins[1]} {pins[1]} vout_syn tick_syn tick_tap_syn orrtrimwake
 """
 
 

@@ -19,6 +19,6 @@ rts2    trim_syn2 0 10k
 rts3    t3_in     trim_syn3 10k
 
 * macro and its wire loads
-xdut    vdd 0 en trim0 trim1 trim2 trim3 0 0 0 vout tick en_syn trim_syn0 trim_syn1 trim_syn2 trim_syn3 0 0 0 vout_syn tick_syn orrtrimwake
+xdut    vdd 0 en trim0 trim1 trim2 trim3 0 0 0 0 vout tick tick_tap en_syn trim_syn0 trim_syn1 trim_syn2 trim_syn3 0 0 0 0 vout_syn tick_syn tick_tap_syn orrtrimwake
 xwires     xdut.xrf.vref  xdut.xrf.fb  xdut.xrf.gate  xdut.xrf.eni  xdut.xrf.enbi  xdut.xrf.ib  xdut.xrf.sel  xdut.xrf.pw  0 wire_loads_rf
 xwires_syn xdut.xsyn.vref xdut.xsyn.fb xdut.xsyn.gate xdut.xsyn.eni xdut.xsyn.enbi xdut.xsyn.ib xdut.xsyn.sel xdut.xsyn.pw 0 wire_loads_syn

@@ -26,7 +26,7 @@ vdd      vdd    0      dc {TRIM_VDD} ac 1
 """ + ldo.TRIM_PINS + f"""
 * reference, its hold capacitor and the drawn wire's load
 xvref    vdd 0 trim0 trim1 trim2 trim3 vref sel pw vref
-xassist  vdd 0 0 0 0 sel pw tick refassist
+xassist  vdd 0 0 0 0 0 sel pw tick tick_tap refassist
 xcref    vref 0 cref
 cw_vref  vref   0      {ldo.wire_load(run.rail, "vref")}
 """

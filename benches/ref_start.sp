@@ -16,6 +16,7 @@ vt3      t3_in    0        dc {vdd} pwl(0 {vdd} 1 {vdd})
 vbias    bias_in  0        dc 0 pwl(0 0 1 0)
 vdrive   drive_in 0        dc 0 pwl(0 0 1 0)
 vtimer   timer_in 0        dc 0 pwl(0 0 1 0)
+vtap     tap_in   0        dc 0 pwl(0 0 1 0)
 rt0      t0_in    trim0    10k
 rt1      t1_in    trim1    10k
 rt2      t2_in    trim2    10k
@@ -23,18 +24,21 @@ rt3      t3_in    trim3    10k
 rbias    bias_in  bias_pin 10k
 rdrive   drive_in drive_pin 10k
 rtimer   timer_in timer_pin 10k
+rtap     tap_in   tap_pin  10k
 
-* one rail powered down, with its wire loads and load; TICK into a logic input
+* one rail powered down, with its wire loads and load; each tick into a logic input
 * The pin nets are named apart from the cells (bias is one), whose names the sign-off reads
-xdut     vdd      0        en       trim0    trim1    trim2    trim3    bias_pin drive_pin timer_pin vout     tick     rail
+xdut     vdd      0        en       trim0    trim1    trim2    trim3    bias_pin drive_pin timer_pin tap_pin
++        vout     tick     tick_tap rail
 xwires   xdut.vref xdut.fb xdut.gate xdut.eni xdut.enbi xdut.ib xdut.sel xdut.pw 0 wire_loads_rf
 xcl      vout     0        load_cap
 xtick    vdd      0        tick     tick_seen en_driver
+xtickt   vdd      0        tick_tap tick_tap_seen en_driver
 
 .control
 set noaskquit
 set wr_singlescale
-save v(vdd) v(xdut.vref) v(xdut.pw) v(xdut.xvref.vmid) v(tick)
+save v(vdd) v(xdut.vref) v(xdut.pw) v(xdut.xvref.vmid) v(tick) v(tick_tap)
 op
 let supply = v(vdd)
 set high = "$&supply"
@@ -45,39 +49,58 @@ set started = 1
 * ------------------------------------------------------------------------------
 * sequence of trimreg (logic/trimreg.sv), in cycles of its 32.768 kHz clock
 * ------------------------------------------------------------------------------
-* After reset release (10 us, the end of the ramp) START cycles pass before BIAS rises; a write
-* changes the code and raises BIAS on its own edge. BIAS_CYCLES later DRIVE and TIMER rise
-* (DRIVE stays low at codes 13 to 15). A tick is counted two edges after the first edge that
-* sees it (two-flop synchroniser) and TIMER is then low for one cycle, so a tick takes
-* ceil(tick / cycle) + 3 cycles. DRIVE falls on the edge that counts the last tick, BIAS one
-* cycle later and ready one more cycle later. TIMER is held low in the event runs below: its only path to the
-* reference is the supply, an ideal source here, and its tick comes from the tick run.
+* Both timers rise on the event's edge: reset release (10 us, the end of the ramp) or a write,
+* which also changes the code and raises BIAS. A tick is counted two edges after the first edge
+* that sees it (two-flop synchroniser) and its timer is low for one cycle, so a tick takes
+* ceil(tick / cycle) + 3 cycles. After power-on BIAS rises 32 cycles after reset release and
+* DRIVE 32 cycles later; after a write DRIVE rises on the first counted core tick. DRIVE stays
+* low at codes 13 to 15. The sequence ends on the edge that counts the last tick of both counts:
+* DRIVE falls there, BIAS one cycle later, and ready rises one more cycle later.
+* The timers are held low in the event runs below: their only path to the reference is the
+* supply, an ideal source here, and their ticks come from the tick run.
 set cycle = 30.517578125e-6
-set start_cycles = 32
-set bias_cycles = 64
-set power_ticks = 8
-set trim_ticks = 4
 set reset_release = 10e-6
+set start_cycles = 32
+set bias_cycles = 32
+set power_core = 6
+set power_tap = 12
+set drive_core = 2
+set drive_tap = 9
+set plain_core = 3
+set plain_tap = 0
 
 * ------------------------------------------------------------------------------
-* one tick of the timer on a settled reference, code 8
+* one tick of each timer on a settled reference, code 8
 * ------------------------------------------------------------------------------
 compose timer_wave values 0 0 1e-3 0 1.0001e-3 $high
 alter @vtimer[pwl] = timer_wave
-tran 10u 0.5 0 1m
+alter @vtap[pwl] = timer_wave
+tran 10u 0.6 0 1m
 let above = v(tick) gt $half
 let tick_at = vecmin(time*above + 1e3*(1 - above))
 let tick_s = tick_at - 1e-3
-if tick_s gt 0.4
+let above = v(tick_tap) gt $half
+let tap_at = vecmin(time*above + 1e3*(1 - above))
+let tap_s = tap_at - 1e-3
+if tick_s gt 0.5
+  set started = 0
+end
+if tap_s gt 0.5
   set started = 0
 end
 let tick_ms = 1e3*tick_s
+let tap_tick_ms = 1e3*tap_s
 echo "tick_ms = $&tick_ms"
-let tick_cycles = ceil(tick_s/$cycle) + 3
-set tick_cycles = "$&tick_cycles"
+echo "tap_tick_ms = $&tap_tick_ms"
+let core_cycles = ceil(tick_s/$cycle) + 3
+let tap_cycles = ceil(tap_s/$cycle) + 3
+set core_cycles = "$&core_cycles"
+set tap_cycles = "$&tap_cycles"
 compose timer_wave values 0 0 1 0
 alter @vtimer[pwl] = timer_wave
+alter @vtap[pwl] = timer_wave
 alter vtimer dc = 0
+alter vtap dc = 0
 
 * ------------------------------------------------------------------------------
 * power-on at codes 0, 8 and 15, every node at 0
@@ -118,15 +141,17 @@ foreach code 0 8 15
 
   * assist and ready times of this power-on
   let bias_on = $reset_release + $start_cycles*$cycle
-  let drive_on = bias_on + $bias_cycles*$cycle
-  let drive_off = drive_on + ($power_ticks*$tick_cycles - 1)*$cycle
+  let drive_on = $reset_release + ($start_cycles + $bias_cycles)*$cycle
+  let done = max(max($power_core*$core_cycles, $power_tap*$tap_cycles) - 1, $start_cycles + $bias_cycles)
+  let drive_off = $reset_release + done*$cycle
   let bias_off = drive_off + $cycle
   let ready_at = drive_off + 2*$cycle
   let drive_level = $high
   if $code = 15
     let drive_level = 0
   end
-  let stop = 4*ready_at
+  * at least 3.5 s, so that a power-on slower than row ref_power_on's limit shows as such
+  let stop = max(4*ready_at, 3.5)
   set ready_at = "$&ready_at"
   compose supply values 0 0 10e-6 $high
   compose low values 0 0 10e-6 $level
@@ -167,10 +192,13 @@ foreach code 0 8 15
   set longest = "$&slowest"
   let slowest = max(settle, $power_longest)
   set power_longest = "$&slowest"
-  let lowest = min(ratio, $ratio_low)
-  set ratio_low = "$&lowest"
-  let highest = max(ratio, $ratio_high)
-  set ratio_high = "$&highest"
+  * trimreg resets to code 8, so ready after power-on is judged at code 8 alone
+  if $code = 8
+    let lowest = min(ratio, $ratio_low)
+    set ratio_low = "$&lowest"
+    let highest = max(ratio, $ratio_high)
+    set ratio_high = "$&highest"
+  end
 end
 
 * ------------------------------------------------------------------------------
@@ -211,17 +239,19 @@ foreach direction 1 0
   set pw_final = "$&pw_final"
   set pw_band = "$&pw_band"
 
-  * code 15 (up) leaves DRIVE low
+  * code 15 (up) leaves DRIVE low and takes the plain counts
   let bias_on = $write_at
-  let drive_on = bias_on + $bias_cycles*$cycle
-  let drive_off = drive_on + ($trim_ticks*$tick_cycles - 1)*$cycle
-  let bias_off = drive_off + $cycle
-  let ready_at = drive_off + 2*$cycle - $write_at
+  let drive_on = $write_at + ($core_cycles - 1)*$cycle
+  let done = max($drive_core*$core_cycles, $drive_tap*$tap_cycles) - 1
   let drive_level = $high
   if $direction = 1
+    let done = max($plain_core*$core_cycles, $plain_tap*$tap_cycles) - 1
     let drive_level = 0
   end
-  let stop = $write_at + 4*ready_at
+  let drive_off = $write_at + done*$cycle
+  let bias_off = drive_off + $cycle
+  let ready_at = drive_off + 2*$cycle - $write_at
+  let stop = $write_at + max(4*ready_at, 1)
   set ready_at = "$&ready_at"
   let bias_edge = bias_on + 1e-7
   let bias_end = bias_off + 1e-7
@@ -263,7 +293,8 @@ foreach direction 1 0
 end
 
 * longest settling of all five events (row ref_settle), of the power-on events, and the
-* lowest and highest ratio of ready time to settling time over the five events
+* lowest and highest ratio of ready time to settling time over power-on at code 8 and the
+* two trim steps
 let settle_ms = 1e3*$longest
 let power_on_ms = 1e3*$power_longest
 echo "settle_ms = $&settle_ms"

@@ -23,7 +23,7 @@ ren      en_in  en     1k
 """ + ldo.TRIM_PINS + f"""
 * reference; FB opened between the divider tap and the amplifier
 xvref    vdd 0 trim0 trim1 trim2 trim3 vref sel pw vref
-xassist  vdd 0 0 0 0 sel pw tick refassist
+xassist  vdd 0 0 0 0 0 sel pw tick tick_tap refassist
 xcref    vref 0 cref
 """ + ldo.loop_blocks(run.rail, "fbamp") + f"""
 * Tian probe, both sources 0 at DC, so the loop is closed for op and tran

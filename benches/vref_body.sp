@@ -21,7 +21,7 @@ rt3      t3_in    trim3    10k
 * The input pair's gate as in power-down: channel ends held at VSS, n-well on VDD
 xdut     vdd      0        trim0    trim1    trim2    trim3
 +        vref     sel      pw       vref
-xassist  vdd      0        0        0        0        sel      pw       tick     refassist
+xassist  vdd      0        0        0        0        0        sel      pw       tick     tick_tap refassist
 xcref    vref     0        cref
 xinput   0        vref     0        vdd      sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
