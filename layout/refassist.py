@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-from kit import MIM_CLEAR, MIM_ENC, MIM_STRIP, Drawing, Mos, mim, strip_to, tap, via_stack, run  # noqa: E402
+from kit import MIM_CLEAR, MIM_ENC, MIM_STRIP, PC_DIFF, PC_PDIFF, Drawing, Mos, mim, strip_to, tap, via_stack, run  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -27,9 +27,13 @@ X_SEL, X_PW = X0 - 1.6, X0 - 0.7
 Y_SEL_BAR, Y_PW_BAR = 0.95, 1.7
 GAP, GROUP_GAP = 1.0, 1.6
 RING = 0.41
-TCAP_SIDE, FTAIL_SIDE = 45.0, 22.0
+TCAP_SIDE, FTAIL_SIDE, TLCAP_SIDE = 35.0, 22.0, 12.0
+Y_TAP_ROW = 21.5            # tap timer's row, diffusion bottom, over its own channel
+HV_WELL_GAP = 2.5           # thick-oxide well to any other well
 SHORT_PAD = 0.35            # pad distance of the 0.5 um gates, clear of the terminals' li
 W_LINE, W_STUB = 0.3, 0.2
+IN_EXTRA = 0.3              # xin1's width over xin2's
+LOGIC_PINS = ("BIAS", "DRIVE", "TIMER", "TIMER_TAP", "TICK")
 M3_GAP = 0.3
 
 
@@ -161,7 +165,7 @@ def draw_nmos_row(d, low, high):
     pw_box = cut.boxes[1]
     pw_x = (pw_box[0] + pw_box[2]) / 2
     strip_to(d, pw_box, Y_PW_BAR)
-    pair_well_right = X0 + 0.145 - 2.305 + 9.1 + 0.18
+    pair_well_right = X0 + 0.145 - 2.305 + 9.66 + 0.18
     x = max(cut.bbox()[2] + GROUP_GAP, pair_well_right + 0.8)
 
     # mirror fx | fx | fsrc | fx | fout, and its source switch
@@ -180,13 +184,15 @@ def draw_nmos_row(d, low, high):
 
     # phase inverters: drive_low | DRIVE | VSS | TIMER | timer_low
     phase = device(d, low, high, "nlv", x, 0.42, 1.0, "ccc", ["drive_low", "VSS^", "timer_low"], ["DRIVE", "TIMER"])
-    x = phase.bbox()[2] + GROUP_GAP
+    x = phase.bbox()[2] + GAP
+    tap_run = device(d, low, high, "nlv", x, 0.42, 1.0, "cc", ["VSS^", "tap_run_low"], ["TIMER_TAP"])
+    x = tap_run.bbox()[2] + GROUP_GAP
 
-    # timer: switch and the eight natives
+    # timer: switch and the sixteen natives
     group.append(device(d, low, high, "nhv", x, 0.42, 1.0, "cc", ["tmir", "trep0"], ["TIMER"]))
     x = group[-1].bbox()[2] + GAP
-    natives.append(device(d, low, high, "nat", x, 0.42, 0.9, "c" + "s" * 7 + "c", ["trep0", "VSS^"],
-                          ["VSS^"] * 8))
+    natives.append(device(d, low, high, "nat", x, 0.42, 0.9, "c" + "s" * 15 + "c", ["trep0", "VSS^"],
+                          ["VSS^"] * 16))
     group.append(natives[-1])
     x = natives[-1].bbox()[2] + GROUP_GAP
     for mos in group[:2], group[2:]:
@@ -201,17 +207,20 @@ def draw_nmos_row(d, low, high):
     x = reset.bbox()[2] + GAP
     tick = device(d, low, high, "nlv", x, 0.42, 1.0, "ccc", ["tick_low", "VSS^", "TICK"], ["tcap", "tick_low"])
     return {"sel": sel_cols, "pw": pw_x, "end": tick.bbox()[2], "start": mirror.bbox()[0],
-            "phase": phase, "tick": tick}
+            "phase": phase, "tap_run": tap_run, "tick": tick}
 
 
 def draw_pmos_row(d, low, high, row):
     """Input pair in its own well over the cut, then the VDD well's devices."""
-    # input pair fx | SEL | ftail | fout | fout, its SEL gate on the left SEL column
+    # input pair fx | SEL | ftail and ftail | fout | fout on two strips, since the first is 0.3 um
+    # wider; its SEL gate on the left SEL column
     pair_x = row["sel"][0] - 0.305 - 2.0
-    pair = device(d, low, high, "plv", pair_x, 8.0, 4.0, "ccc", ["fx", "ftail", "fout"], [None, "fout"], top=Y_P)
-    pad = pair.gate_pad(0, "lo", 0.235)
+    first = device(d, low, high, "plv", pair_x, 8.0 + IN_EXTRA, 4.0, "cc", ["fx", "ftail"], [None], top=Y_P + IN_EXTRA)
+    pad = first.gate_pad(0, "lo", 0.235)
     d.vwire("met1", pad[0], pad[1], Y_SEL_BAR, W_STUB)
-    px0, py0, px1, py1 = pair.bbox()
+    second = device(d, low, high, "plv", first.bbox()[2] + 0.27, 8.0, 4.0, "cc", ["ftail", "fout"], ["fout"], top=Y_P)
+    px0, py0 = first.bbox()[0], first.bbox()[1]
+    px1, py1 = second.bbox()[2], first.bbox()[3]
     well_tap = tap(d, "nsdm", px0 - 0.27 - 0.41, py0, px0 - 0.27, py1)
     high.stubs["ftail"].append(((well_tap[0] + well_tap[2]) / 2, well_tap[3] - 0.1))
     d.box("nwell", px0 - 0.68 - 0.18, py0 - 0.18, px1 + 0.18, py1 + 0.18)
@@ -222,7 +231,9 @@ def draw_pmos_row(d, low, high, row):
     bias = device(d, low, high, "plv", x, 1.0, 4.0, "ccc", ["ftail", "VDD^", "fbias"], ["fbias", "fbias"], top=Y_P)
     x = max(bias.bbox()[2] + GAP, row["phase"].bbox()[0])
     device(d, low, high, "plv", x, 0.42, 1.0, "ccc", ["drive_low", "VDD^", "timer_low"], ["DRIVE", "TIMER"], top=Y_P)
-    x += 3.1 + GAP
+    x = max(x + 3.1 + GAP, row["tap_run"].bbox()[0])
+    tap_run = device(d, low, high, "plv", x, 0.42, 1.0, "cc", ["VDD^", "tap_run_low"], ["TIMER_TAP"], top=Y_P)
+    x = tap_run.bbox()[2] + GAP
     mirror = device(d, low, high, "plv", x, 4.2, 2.0, "ccccc", ["VDD^", "tmir", "VDD^", "tmir", "VDD^"],
                     ["tmir"] * 4, top=Y_P)
     x = mirror.bbox()[2] + GAP
@@ -233,7 +244,109 @@ def draw_pmos_row(d, low, high, row):
     box = tap(d, "nsdm", start, Y_NTAP, end, Y_NTAP + 0.41)
     d.box("met1", start, Y_NTAP, end, Y_NTAP + 0.41)
     d.box("nwell", start - 0.18, Y_NTAP - 0.18, end + 0.18, Y_P + 0.18)
-    return {"pair": pair, "end": end, "vdd_y": (box[1] + box[3]) / 2, "well_left": px0 - 0.86}
+    return {"pair": first, "end": end, "vdd_y": (box[1] + box[3]) / 2, "well_left": px0 - 0.86}
+
+
+def draw_tap_timer(d, channel, x, ring_top):
+    """Thick switches and the leakage unit on the row's bottom; the tap timer's inverters, reset
+    and ladder copy at its top, where tlcap is joined on met2 above the devices alone."""
+    y = Y_TAP_ROW
+
+    def down(mos, k, net):
+        box = mos.boxes[k]
+        channel.stubs[net].append(((box[0] + box[2]) / 2, box[1] + 0.1))
+
+    def well_tap(x0, y0, y1, net):
+        metal = tap(d, "nsdm", x0, y0, x0 + 0.41, y1)
+        if net:
+            channel.stubs[net].append(((metal[0] + metal[2]) / 2, metal[1] + 0.1))
+        return (x0, y0, x0 + 0.41, y1), metal
+
+    # thick switches tlad | tap_run_low | VDD | timer_low | tktop, in their own well on VDD
+    box, _ = well_tap(x + 0.4, y, y + 0.42, "VDD")
+    switches = Mos(d, "phv", box[2] + 0.37, y, 0.42, 1.0, "ccc")
+    down(switches, 0, "tlad")
+    down(switches, 1, "VDD")
+    for k, net in enumerate(("tap_run_low", "timer_low")):
+        channel.stubs[net].append(switches.gate_pad(k, "lo", PC_PDIFF))
+    sx0, sy0, sx1, sy1 = switches.bbox()
+    well = (x, y - 0.4, sx1 + 0.4, y + 0.42 + 0.4)
+    d.box("nwell", *well)
+    markers(d, ["hvi"], well, 0.4)
+    x = well[2] + HV_WELL_GAP
+
+    # leakage unit tktop | tktop | tcap in its own well, joined to the switch on met1 above
+    leak = Mos(d, "plv", x + 0.18, y, 0.42, 0.15, "cc")
+    down(leak, 1, "tcap")
+    pad = leak.gate_pad(0, "hi", 0.3)
+    lx0, _, lx1, _ = leak.bbox()
+    box, metal = well_tap(lx1 + 0.27, y, y + 0.42, None)
+    bar = y + 0.42 + 1.0
+    for column in (switches.boxes[2], leak.boxes[0], metal):
+        strip_to(d, column, bar)
+    d.box("met1", leak.boxes[0][0], pad[1] - 0.145, pad[0] + 0.145, bar)
+    d.hwire("met1", (switches.boxes[2][0] + switches.boxes[2][2]) / 2, (metal[0] + metal[2]) / 2, bar, W_LINE)
+    d.box("nwell", x, y - 0.25, box[2] + 0.18, y + 0.42 + 0.25)
+    x = box[2] + 0.18 + 1.4
+
+    # top of the row: inverters and reset, tlcap on met2 above them
+    top = y + 10.0
+    tlcap_y = top + 0.9
+    joins = []
+
+    # p inverter TICK_TAP | tap_low | VDD | tlcap | tap_low, in a VDD well
+    box, _ = well_tap(x + 0.18, top - 0.42, top, "VDD")
+    pinv = Mos(d, "plv", box[2] + 0.27, top - 0.42, 0.42, 1.0, "ccc")
+    for k, net in enumerate(("TICK_TAP", "VDD", "tap_low")):
+        down(pinv, k, net)
+    channel.stubs["tap_low"].append(pinv.gate_pad(0, "lo", PC_PDIFF))
+    joins.append(pinv.gate_pad(1, "hi", PC_PDIFF))
+    px1 = pinv.bbox()[2]
+    d.box("nwell", x, top - 0.42 - 0.25, px1 + 0.18, top + 0.25)
+    x = px1 + 0.18 + 0.6
+
+    # n inverter TICK_TAP | tap_low | VSS | tlcap | tap_low and the reset tlcap | tap_run_low | VSS
+    vss_tap = tap(d, "psdm", x, top - 0.42, x + 0.41, top)
+    ninv = Mos(d, "nlv", x + 0.41 + 0.4, top - 0.42, 0.42, 1.0, "ccc")
+    down(ninv, 0, "TICK_TAP")
+    down(ninv, 2, "tap_low")
+    channel.stubs["tap_low"].append(ninv.gate_pad(0, "lo", PC_DIFF))
+    joins.append(ninv.gate_pad(1, "hi", PC_DIFF))
+    reset = Mos(d, "nlv", ninv.bbox()[2] + GAP, top - 0.42, 0.42, 0.5, "cc")
+    channel.stubs["tap_run_low"].append(reset.gate_pad(0, "lo", SHORT_PAD))
+    strip_to(d, reset.boxes[0], tlcap_y)
+    joins.append(((reset.boxes[0][0] + reset.boxes[0][2]) / 2, tlcap_y))
+    for column in (vss_tap, ninv.boxes[1], reset.boxes[1]):
+        cx = (column[0] + column[2]) / 2
+        d.vwire("met1", cx, column[1] + 0.1, ring_top, W_LINE)
+    x = reset.bbox()[2] + 1.0
+
+    # ladder copy: ten 10/0.15 fingers, gates on a poly bar below the strip
+    box, _ = well_tap(x + 0.18, top - 10.0, top, "tlad")
+    ladder = Mos(d, "plv", box[2] + 0.27, top - 10.0, 10.0, 0.15, "c" * 11, poly_lo=0.67)
+    g0, g1 = ladder.gates[0][0], ladder.gates[-1][1]
+    ladder.rect("poly", g0, -0.67, g1, -0.34)
+    for k in range(11):
+        if k % 2 == 0:
+            down(ladder, k, "tlad")
+        else:
+            cx, _ = ladder.term_xy(k)
+            d.poly_contact(cx, top - 10.0 - 0.505)
+            d.mcon(cx, top - 10.0 - 0.505)
+            channel.stubs["tlad"].append((cx, top - 10.0 - 0.505))
+            strip_to(d, ladder.boxes[k], tlcap_y)
+            joins.append((cx, tlcap_y))
+    lx1 = ladder.bbox()[2]
+    d.box("nwell", x, top - 10.0 - 0.18, lx1 + 0.18, top + 0.18)
+
+    # tlcap: met1 up from each pad, one met2 line to the MIM's island
+    for jx, jy in joins:
+        d.vwire("met1", jx, jy, tlcap_y, W_STUB)
+        d.via1(jx, tlcap_y)
+    island = lx1 + 0.18 + 0.8
+    d.hwire("met2", joins[0][0], island, tlcap_y, W_LINE)
+    via_stack(d, island, tlcap_y, 2, 4)
+    return {"island": island, "tlcap_y": tlcap_y, "end": island + 0.25}
 
 
 # ------------------------------------------------------------------------------
@@ -253,10 +366,25 @@ def build():
     d.box("met1", row["start"], Y_PTAP, right + 1.0, Y_PTAP + 0.41)
 
     # capacitors: tail beside the channel's top, timing capacitor on the right
-    tcap_x = right + 5.0
     high.fixed["ftail"] = 6
     ftail_bottom = HIGH_TRACK + 6 * PITCH + MIM_CLEAR + 0.3
     ftail_x = X_SEL - 0.2
+    top_y = ftail_bottom + FTAIL_SIDE + MIM_ENC + 0.5
+
+    # tap timer over the upper channel, between the two capacitors, its MIM at the top
+    taps = Channel(Y_TAP_ROW - 1.1, -PITCH)
+    block = draw_tap_timer(d, taps, ftail_x + FTAIL_SIDE + MIM_ENC + 1.0, top_y + RING / 2)
+    tlcap_x = block["island"] + 0.25 + MIM_CLEAR + 0.05
+    tlcap_y = top_y - MIM_ENC - 0.5 - TLCAP_SIDE
+    strips = mim(d, tlcap_x, tlcap_y, TLCAP_SIDE, TLCAP_SIDE)
+    d.hwire("met4", block["island"], strips[-1], block["tlcap_y"], MIM_STRIP)
+    plate = (tlcap_x - MIM_ENC, tlcap_y - MIM_ENC, tlcap_x + TLCAP_SIDE + MIM_ENC, top_y + RING)
+    d.box("met3", *plate)
+    for k in range(3):
+        via_stack(d, plate[0] + 2.0 + k * 4.0, top_y + RING / 2, 1, 3)
+    met3.add("VSS", plate)
+    met3.add("tlcap", (block["island"] - 0.25, block["tlcap_y"] - 0.25, block["island"] + 0.25, block["tlcap_y"] + 0.25))
+    tcap_x = max(right + 5.0, plate[2] + 0.3 + 0.5 + 0.4 + MIM_CLEAR + MIM_ENC)
     ftail_strips = mim(d, ftail_x, ftail_bottom, FTAIL_SIDE, FTAIL_SIDE)
     island_y = HIGH_TRACK + 6 * PITCH
     for sx in ftail_strips:
@@ -272,7 +400,7 @@ def build():
     tcap_island = tcap_x - MIM_ENC - MIM_CLEAR - 0.4
     high.taps["tcap"].append(tcap_island)
     met3.add("VSS", (tcap_x - MIM_ENC, -1e3, 1e3, 1e3))
-    met3.add("tcap", (tcap_island - 0.25, HIGH_TRACK - 0.25, tcap_island + 0.25, HIGH_TRACK + 20))
+    met3.add("tcap", (tcap_island - 0.25, HIGH_TRACK - 0.25, tcap_island + 0.25, HIGH_TRACK + 6 * PITCH + 0.25))
 
     # SEL and PW: met3 straight down from the left corner
     via_stack(d, X_SEL, Y_SEL_BAR, 1, 3)
@@ -300,24 +428,45 @@ def build():
     risers = {}
     for net in sorted(set(low.stubs) & set(high.stubs), key=lambda n: low.span(n)[0]):
         a, b = low.span(net), high.span(net)
-        lo, hi = min(a[0], b[0]), max(a[1], b[1])
+        lo, hi = min(a[0], b[0]) - 3.0, max(a[1], b[1]) + 3.0
         xs = [lo + 0.1 * k for k in range(int((hi - lo) / 0.1) + 1)]
         x = pick(net, xs, riser_span, lambda v: outside(v, a) + outside(v, b))
         risers[net] = x
         low.taps[net].append(x)
         high.taps[net].append(x)
-    for net in ("BIAS", "DRIVE", "TIMER", "TICK"):
+    tap_span = (HIGH_TRACK, Y_TAP_ROW - 1.1)
+    tap_risers = {}
+    for net in sorted(set(high.stubs) & set(taps.stubs), key=lambda n: high.span(n)[0]):
+        a, b = high.span(net), taps.span(net)
+        lo, hi = min(a[0], b[0]), max(a[1], b[1])
+        xs = [lo + 0.1 * k for k in range(int((hi - lo) / 0.1) + 1)]
+        first = risers.get(net)
+        x = pick(net, ([first] if first else []) + xs, tap_span,
+                 lambda v: -1.0 if v == first else outside(v, a) + outside(v, b))
+        tap_risers[net] = x
+        high.taps[net].append(x)
+        taps.taps[net].append(x)
+    for net in LOGIC_PINS:
         lo, hi = low.span(net)
         xs = [lo + 0.1 * k for k in range(int((hi - lo) / 0.1) + 1)]
         x = pick(net, xs, drop_span, lambda v: -v)
         low.taps[net].append(x)
         pins[net] = x
-    vdd_x = pick("VDD", [right - 0.3 - 0.1 * k for k in range(8)], (drop_span[0], Y_NTAP + 0.5), lambda v: -v)
+    long_span = (drop_span[0], Y_TAP_ROW - 1.1)
+    vdd_x = pick("VDD", [right - 0.3 - 0.1 * k for k in range(20)], long_span, lambda v: -v)
     pins["VDD"] = vdd_x
+    taps.taps["VDD"].append(vdd_x)
+    tick = pins["TICK"]
+    x = pick("TICK_TAP", [tick + 0.1 * k for k in range(-100, 100)], long_span, lambda v: abs(v - tick + 0.8))
+    pins["TICK_TAP"] = x
+    taps.taps["TICK_TAP"].append(x)
 
     # tracks
     low.assign()
     high.assign()
+    taps.assign()
+    if taps.y(max(taps.track, key=taps.track.get)) < HIGH_TRACK + 7 * PITCH:
+        raise SystemExit("refassist.py: the tap timer's channel runs into the upper channel")
     if max(k for net, k in high.track.items() if net != "ftail") >= high.fixed["ftail"]:
         raise SystemExit("refassist.py: the upper channel runs into the tail capacitor")
     bottom = LOW_TRACK - PITCH * low.depth() - 0.2
@@ -325,21 +474,26 @@ def build():
     edge = ring_y0 - 0.13
     for net, x in risers.items():
         d.vwire("met3", x, low.y(net), high.y(net), W_LINE)
-    for net in ("BIAS", "DRIVE", "TIMER", "TICK"):
+    for net, x in tap_risers.items():
+        d.vwire("met3", x, high.y(net), taps.y(net), W_LINE)
+    for net in LOGIC_PINS:
         d.box("met3", pins[net] - 0.15, edge, pins[net] + 0.15, low.y(net))
+    d.box("met3", pins["TICK_TAP"] - 0.15, edge, pins["TICK_TAP"] + 0.15, taps.y("TICK_TAP"))
     low.draw(d)
     high.draw(d)
+    taps.draw(d)
 
     # VDD: from the well tap down to the bottom edge, right of every track
     via_stack(d, vdd_x, prow["vdd_y"], 1, 3)
-    d.box("met3", vdd_x - 0.15, edge, vdd_x + 0.15, prow["vdd_y"])
+    d.box("met3", vdd_x - 0.15, edge, vdd_x + 0.15, taps.y("VDD"))
 
     # SEL and PW drops
     d.box("met3", X_SEL - 0.15, edge, X_SEL + 0.15, Y_SEL_BAR)
     d.box("met3", X_PW - 0.15, edge, X_PW + 0.15, Y_PW_BAR)
 
     # timing capacitor and its bar
-    top_y = max(ftail_bottom + FTAIL_SIDE, ring_y0 + RING + 0.6 + TCAP_SIDE) + MIM_ENC + 0.5
+    if ring_y0 + RING + 0.6 + TCAP_SIDE + MIM_ENC + 0.5 > top_y:
+        raise SystemExit("refassist.py: the timing capacitor is taller than the tail capacitor's column")
     tcap_y = top_y - MIM_ENC - 0.5 - TCAP_SIDE
     strips = mim(d, tcap_x, tcap_y, TCAP_SIDE, TCAP_SIDE)
     y = high.y("tcap")
@@ -357,7 +511,7 @@ def build():
     d.vwire("met1", right + 0.7, Y_PTAP + 0.2, y0 + 0.2, W_LINE)
     d.box("met3", tcap_x - MIM_ENC, tcap_y - MIM_ENC, x1, top_y + RING)
     d.box("met3", x0, ftail_bottom - MIM_ENC, ftail_x + FTAIL_SIDE + MIM_ENC, top_y + RING)
-    for k in range(8):
+    for k in range(int((TCAP_SIDE - 1.0) / 5.5) + 1):
         yy = tcap_y + 2.0 + k * 5.5
         via_stack(d, x1 - RING / 2, yy, 1, 3)
     for k in range(5):
