@@ -37,7 +37,7 @@ PLACEMENT = {
     "vref":      (12.0, 14.0, R180),            # TRIM pins face the bottom edge, VREF the outer channel
     "bias":      (93.2, 14.0, R180),            # IB faces the inner channel
     "enbuf":     (120.0, 46.0, R0),
-    "refassist": (20.075, 94.0, R0),            # SEL and PW over the core's own, pins facing it
+    "refassist": (20.075, 95.6, R0),            # SEL and PW over the core's own, pins facing it
     "cref":      (12.0, 97.6 + RISE, R0),       # VREF on top, toward the amplifier
     "ea":        (12.0, 208.4 + RISE, R0),      # VREF and FB on the outer side, GATE and enables on top
     "fbdiv":     (12.0, 294.6 + RISE, R0),
@@ -171,12 +171,13 @@ X_IB, X_ENI, X_ENBI = 152.4, 153.6, 154.8
 Y_VDD_LOW = 8.0             # met3 from the trunk to the reference core and the bias cell
 Y_ENBI_LOW = 11.0           # met3, mid channel to the bias cell's ENBI
 Y_DIODE = 5.0               # antenna diodes
-# between the reference core and the settling assist, met3: its four logic pins, then VDD
-Y_BIAS_GAP, Y_DRIVE_GAP, Y_TIMER_GAP, Y_TICK_GAP, Y_VDD_GAP = 90.3, 91.1, 91.9, 92.7, 93.5
+# between the reference core and the settling assist, met3: its six logic pins, then VDD
+Y_ASSIST_GAP = {"BIAS": 90.3, "DRIVE": 91.1, "TIMER_TAP": 91.9, "TIMER": 92.7, "TICK": 93.5, "TICK_TAP": 94.3}
+Y_VDD_GAP = 95.1
 Y_JOIN = 92.6               # SEL and PW from met4 to met3
 # mid channel, met2 down to the bottom edge, beside EN
-X_ASSIST = {"BIAS": 87.7, "DRIVE": 88.3, "TIMER": 89.7, "TICK": 90.3}
-Y_ASSIST_DIODE = {"BIAS": 10.5, "DRIVE": 12.5, "TIMER": 10.5}
+X_ASSIST = {"BIAS": 87.7, "DRIVE": 88.3, "TIMER": 89.7, "TICK": 90.3, "TIMER_TAP": 91.8, "TICK_TAP": 92.4}
+Y_ASSIST_DIODE = {"BIAS": 10.5, "DRIVE": 12.5, "TIMER": 10.5, "TIMER_TAP": Y_DIODE}
 # between the hold capacitor and the amplifier
 Y_VREF_CAP, Y_IB = 201.0 + RISE, 205.0 + RISE
 # between the amplifier and the top row
@@ -273,7 +274,7 @@ def draw_rail(d, leaves):
         via(d, x, Y_JOIN, 3, 4)
         path(d, "met3", [(x, Y_JOIN), (x, assist.y + 0.4)], 0.3)
     # logic pins: met3 along the gap to the mid channel, met2 down to the bottom edge
-    for name, y in (("BIAS", Y_BIAS_GAP), ("DRIVE", Y_DRIVE_GAP), ("TIMER", Y_TIMER_GAP), ("TICK", Y_TICK_GAP)):
+    for name, y in Y_ASSIST_GAP.items():
         px = centre_of(pin(assist, name))[0]
         x = X_ASSIST[name]
         path(d, "met3", [(px, assist.y + 0.4), (px, y), (x, y)], 0.3)
@@ -434,7 +435,7 @@ def draw_rail(d, leaves):
 # ------------------------------------------------------------------------------
 WIDTH = 2 * RAIL_W
 SYN_NAMES = {"EN": "EN_SYN", "VOUT": "VOUT_SYN", **{f"TRIM{bit}": f"TRIM_SYN{bit}" for bit in range(4)},
-             **{name: f"{name}_SYN" for name in ("BIAS", "DRIVE", "TIMER", "TICK")}}
+             **{name: f"{name}_SYN" for name in ("BIAS", "DRIVE", "TIMER", "TIMER_TAP", "TICK", "TICK_TAP")}}
 X_VSS_PIN = 50.0            # VSS pin on the top edge, over the divider
 VSS_PIN_W = 4.0
 
@@ -505,9 +506,9 @@ def build():
 # ------------------------------------------------------------------------------
 LEF_LAYER = {"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
 # gate area on each input pin (um2): enbuf's first inverter, the reference's trim inverter, and
-# in the settling assist the gates that BIAS, DRIVE and TIMER reach
-GATE_AREA = {"EN": 0.225, "TRIM": 0.84, "BIAS": 0.92, "DRIVE": 1.47, "TIMER": 1.26}
-TICK_DIFF_AREA = 0.2436     # drains of the assist's output inverter
+# in the settling assist the gates that BIAS, DRIVE, TIMER_TAP and TIMER reach
+GATE_AREA = {"EN": 0.225, "TRIM": 0.84, "BIAS": 0.92, "DRIVE": 1.47, "TIMER_TAP": 0.84, "TIMER": 1.26}
+TICK_DIFF_AREA = 0.2436     # drains of either of the assist's output inverters
 DIODE_AREA = round(DIODE_SIDE * DIODE_SIDE, 4)
 
 
