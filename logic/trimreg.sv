@@ -2,12 +2,16 @@
 // trimreg.sv  always-on enable and trim register with ready
 // =============================================================================
 module trimreg #(
-    parameter int unsigned START_CYCLES = 32,     // 0.98 ms at 32.768 kHz
-    parameter int unsigned BIAS_CYCLES  = 64,     // 1.95 ms
-    parameter int unsigned POWER_TICKS  = 8,
-    parameter int unsigned TRIM_TICKS   = 4,
-    parameter int unsigned TICK_TIMEOUT = 16384,  // 0.50 s
-    parameter int unsigned WAKE_CYCLES  = 1       // 30.5 us
+    parameter int unsigned START_CYCLES      = 32,     // 0.98 ms at 32.768 kHz
+    parameter int unsigned BIAS_CYCLES       = 32,     // 0.98 ms
+    parameter int unsigned CORE_TICKS_POWER  = 18,
+    parameter int unsigned TAP_TICKS_POWER   = 11,
+    parameter int unsigned CORE_TICKS_DRIVEN = 5,
+    parameter int unsigned TAP_TICKS_DRIVEN  = 7,
+    parameter int unsigned CORE_TICKS_PLAIN  = 9,
+    parameter int unsigned TAP_TICKS_PLAIN   = 0,
+    parameter int unsigned TICK_TIMEOUT      = 16384,  // 0.50 s
+    parameter int unsigned WAKE_CYCLES       = 1       // 30.5 us
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -19,22 +23,36 @@ module trimreg #(
     output logic       bias,
     output logic       drive,
     output logic       timer,
+    output logic       timer_tap,
     input  logic       tick,
+    input  logic       tick_tap,
     output logic       en_syn,
     output logic [3:0] trim_syn,
     output logic       ready_syn,
     output logic       bias_syn,
     output logic       drive_syn,
     output logic       timer_syn,
-    input  logic       tick_syn
+    output logic       timer_tap_syn,
+    input  logic       tick_syn,
+    input  logic       tick_tap_syn
 );
 
+    // timers of one field
+    localparam int unsigned TIMERS = 2;
+    localparam int unsigned CORE   = 0;
+    localparam int unsigned TAP    = 1;
+
+    function automatic int unsigned larger(int unsigned first, int unsigned second);
+        return first > second ? first : second;
+    endfunction
+
     // counter widths
-    localparam int unsigned WAIT_LONGEST =
-        TICK_TIMEOUT > BIAS_CYCLES && TICK_TIMEOUT > START_CYCLES ? TICK_TIMEOUT :
-        BIAS_CYCLES > START_CYCLES ? BIAS_CYCLES : START_CYCLES;
-    localparam int unsigned WAIT_BITS  = WAIT_LONGEST > 1 ? $clog2(WAIT_LONGEST) : 1;
-    localparam int unsigned TICK_BITS  = $clog2((POWER_TICKS > TRIM_TICKS ? POWER_TICKS : TRIM_TICKS) + 1);
+    localparam int unsigned TICKS_MOST =
+        larger(larger(larger(CORE_TICKS_POWER, TAP_TICKS_POWER), larger(CORE_TICKS_DRIVEN, TAP_TICKS_DRIVEN)),
+               larger(CORE_TICKS_PLAIN, TAP_TICKS_PLAIN));
+    localparam int unsigned TICK_BITS  = TICKS_MOST > 0 ? $clog2(TICKS_MOST + 1) : 1;
+    localparam int unsigned WAIT_BITS  = $clog2(TICK_TIMEOUT);
+    localparam int unsigned START_BITS = $clog2(START_CYCLES + BIAS_CYCLES + 1);
     localparam int unsigned WAKE_BITS  = $clog2(WAKE_CYCLES + 1);
     localparam logic [3:0]  TRIM_RESET = 4'd8;
 
@@ -48,12 +66,9 @@ module trimreg #(
     localparam int unsigned SYN    = 1;
 
     // phases of the settling sequence
-    typedef enum logic [2:0] {
-        STARTING,   // after reset, bias low
-        BIASING,    // follower settling
-        TIMING,     // timer charging, waiting for a tick
-        EMPTYING,   // timer low for one cycle after a tick
-        RELEASING,  // drive and timer low, bias high
+    typedef enum logic [1:0] {
+        RUNNING,    // timers counting, bias high from its start
+        RELEASING,  // both counts reached, drive and timers low
         QUIETING,   // bias low, one cycle before settled
         SETTLED
     } phase_t;
@@ -77,37 +92,30 @@ module trimreg #(
 
     // fields
     // A write loads only the field it selects; the other field keeps its sequence.
-    wire [FIELDS-1:0]      field_tick = {tick_syn, tick};
-    wire [FIELDS-1:0]      field_en, field_ready, field_bias, field_drive, field_timer;
-    wire [FIELDS-1:0][3:0] field_trim;
+    wire [FIELDS-1:0][TIMERS-1:0] field_tick = {{tick_tap_syn, tick_syn}, {tick_tap, tick}};
+    wire [FIELDS-1:0][TIMERS-1:0] field_timer;
+    wire [FIELDS-1:0]             field_en, field_ready, field_bias, field_drive;
+    wire [FIELDS-1:0][3:0]        field_trim;
 
     for (genvar field = 0; field < FIELDS; field++) begin : rail
-        logic                 selected, code_changed, tick_rose, tick_counted;
-        logic                 en_reg, en_next, ready_reg;
-        logic [3:0]           trim_reg, trim_next;
-        logic [WAKE_BITS-1:0] wake_count, wake_next;
-        logic [2:0]           tick_pipe;
-        phase_t               phase, phase_next;
-        logic [WAIT_BITS-1:0] wait_count, wait_next;
-        logic [TICK_BITS-1:0] ticks_left, ticks_next;
-        logic                 bias_reg, bias_next;
-        logic                 drive_reg, drive_next;
-        logic                 timer_reg, timer_next;
-
-        // tick synchroniser
-        // tick_pipe[1] is the synchronised tick and tick_pipe[2] its value one edge earlier.
-        always_ff @(posedge clk or negedge rst_sync_n)
-            if (!rst_sync_n) tick_pipe <= 3'b000;
-            else             tick_pipe <= {tick_pipe[1:0], field_tick[field]};
-
-        assign tick_rose    = tick_pipe[1] && !tick_pipe[2];
-        assign tick_counted = tick_rose || wait_count == 0;
+        logic                  selected, code_changed, driven, core_counted, counts_reached, floor_reached;
+        logic                  en_reg, en_next, ready_reg;
+        logic [3:0]            trim_reg, trim_next;
+        logic [WAKE_BITS-1:0]  wake_count, wake_next;
+        logic [START_BITS-1:0] start_left, start_next;
+        phase_t                phase, phase_next;
+        logic                  after_reset, after_reset_next;
+        logic                  code_written;
+        logic                  bias_reg, bias_next;
+        logic                  drive_reg, drive_next;
+        logic [TIMERS-1:0]     counted, emptied;
 
         // write
         assign selected     = wr && write_field == field;
         assign en_next      = selected ? write_en   : en_reg;
         assign trim_next    = selected ? write_trim : trim_reg;
         assign code_changed = trim_next != trim_reg;
+        assign driven       = trim_reg < FIRST_UNDRIVEN;
 
         // wake count
         always_comb
@@ -118,69 +126,116 @@ module trimreg #(
             else
                 wake_next = wake_count;
 
-        // settling sequence
-        // wait_count times the start, the follower and the tick timeout in turn.
-        always_comb begin
-            phase_next = phase;
-            wait_next  = wait_count;
-            ticks_next = ticks_left;
-            bias_next  = bias_reg;
-            drive_next = drive_reg;
-            timer_next = timer_reg;
+        // timers
+        // Both rise on the release edge; a write restarts them one edge after its own.
+        for (genvar which = 0; which < TIMERS; which++) begin : count
+            logic                 tick_rose, tick_counted, running, running_next;
+            logic [2:0]           tick_pipe;
+            logic [TICK_BITS-1:0] ticks_left, ticks_next, ticks_restart;
+            logic [WAIT_BITS-1:0] wait_count, wait_next;
 
-            case (phase)
-                STARTING, BIASING:
-                    if (wait_count != 0)
-                        wait_next = wait_count - 1'b1;
-                    else if (phase == STARTING) begin
-                        phase_next = BIASING;
-                        wait_next  = WAIT_BITS'(BIAS_CYCLES - 1);
-                        bias_next  = 1'b1;
-                    end else begin
-                        phase_next = TIMING;
-                        wait_next  = WAIT_BITS'(TICK_TIMEOUT - 1);
-                        drive_next = trim_reg < FIRST_UNDRIVEN;
-                        timer_next = 1'b1;
-                    end
+            localparam int unsigned TICKS_POWER  = which == CORE ? CORE_TICKS_POWER  : TAP_TICKS_POWER;
+            localparam int unsigned TICKS_DRIVEN = which == CORE ? CORE_TICKS_DRIVEN : TAP_TICKS_DRIVEN;
+            localparam int unsigned TICKS_PLAIN  = which == CORE ? CORE_TICKS_PLAIN  : TAP_TICKS_PLAIN;
 
-                TIMING:
-                    if (!tick_counted)
-                        wait_next = wait_count - 1'b1;
-                    else if (ticks_left > 1) begin
-                        phase_next = EMPTYING;
-                        ticks_next = ticks_left - 1'b1;
-                        timer_next = 1'b0;
-                    end else begin
-                        phase_next = RELEASING;
-                        ticks_next = '0;
-                        drive_next = 1'b0;
-                        timer_next = 1'b0;
-                    end
+            // tick_pipe[1] is the synchronised tick and tick_pipe[2] its value one edge earlier.
+            always_ff @(posedge clk or negedge rst_sync_n)
+                if (!rst_sync_n) tick_pipe <= 3'b000;
+                else             tick_pipe <= {tick_pipe[1:0], field_tick[field][which]};
 
-                EMPTYING: begin
-                    phase_next = TIMING;
-                    wait_next  = WAIT_BITS'(TICK_TIMEOUT - 1);
-                    timer_next = 1'b1;
+            assign tick_rose = tick_pipe[1] && !tick_pipe[2];
+
+            // A tick first sampled on or before the edge the timer rose belongs to the charge
+            // before it, so rises are counted from the third edge of the run on.
+            assign tick_counted = running && (tick_rose && wait_count < WAIT_BITS'(TICK_TIMEOUT - 2) ||
+                                              wait_count == 0);
+
+            assign ticks_restart = after_reset ? TICK_BITS'(TICKS_POWER) :
+                                   trim_next < FIRST_UNDRIVEN ? TICK_BITS'(TICKS_DRIVEN) :
+                                   TICK_BITS'(TICKS_PLAIN);
+
+            always_comb begin
+                running_next = running;
+                ticks_next   = ticks_left;
+                wait_next    = wait_count;
+                if (code_changed) begin
+                    running_next = 1'b0;
+                    ticks_next   = ticks_restart;
+                end else if (tick_counted) begin
+                    running_next = 1'b0;
+                    ticks_next   = ticks_left - 1'b1;
+                end else if (running)
+                    wait_next    = wait_count - 1'b1;
+                else if (ticks_left != 0) begin
+                    running_next = 1'b1;
+                    wait_next    = WAIT_BITS'(TICK_TIMEOUT - 1);
+                end
+            end
+
+            always_ff @(posedge clk or negedge rst_sync_n)
+                if (!rst_sync_n) begin
+                    running    <= TICKS_POWER != 0;
+                    ticks_left <= TICK_BITS'(TICKS_POWER);
+                    wait_count <= WAIT_BITS'(TICK_TIMEOUT - 1);
+                end else begin
+                    running    <= running_next;
+                    ticks_left <= ticks_next;
+                    wait_count <= wait_next;
                 end
 
+            assign counted[which] = tick_counted;
+            assign emptied[which] = ticks_next == 0;
+
+            // running leaves reset high, so the release edge itself raises the timer.
+            assign field_timer[field][which] = running && rst_sync_n;
+        end
+
+        // settling sequence
+        // start_left counts from the release edge to bias at START_CYCLES and to the end of
+        // the follower's settling at START_CYCLES + BIAS_CYCLES, where it reads 1.
+        assign core_counted   = counted[CORE];
+        assign counts_reached = &emptied;
+        assign floor_reached  = start_left <= 1;
+
+        always_comb begin
+            phase_next       = phase;
+            start_next       = start_left != 0 ? start_left - 1'b1 : start_left;
+            bias_next        = bias_reg;
+            drive_next       = drive_reg;
+            after_reset_next = after_reset;
+
+            if (start_left == START_BITS'(BIAS_CYCLES + 1))
+                bias_next = 1'b1;
+            if (start_left == 1 && !code_written)
+                drive_next = driven;
+            if (code_written && core_counted)
+                drive_next = driven;
+
+            case (phase)
                 RELEASING: begin
                     phase_next = QUIETING;
                     bias_next  = 1'b0;
                 end
-
-                default:
+                QUIETING:
                     phase_next = SETTLED;
+                default: ;
             endcase
 
             // A new code restarts the sequence with the follower already biased.
             if (code_changed) begin
-                phase_next = BIASING;
-                wait_next  = WAIT_BITS'(BIAS_CYCLES - 1);
-                ticks_next = TICK_BITS'(TRIM_TICKS);
+                phase_next = RUNNING;
                 bias_next  = 1'b1;
                 drive_next = 1'b0;
-                timer_next = 1'b0;
             end
+
+            if (phase_next == RUNNING && counts_reached && floor_reached) begin
+                phase_next = RELEASING;
+                drive_next = 1'b0;
+            end
+
+            // The power-on counts hold through restarts until the sequence settles.
+            if (phase_next == SETTLED)
+                after_reset_next = 1'b0;
         end
 
         // registers
@@ -188,27 +243,27 @@ module trimreg #(
         // or changes trim, never one cycle later.
         always_ff @(posedge clk or negedge rst_sync_n)
             if (!rst_sync_n) begin
-                en_reg     <= 1'b0;
-                trim_reg   <= TRIM_RESET;
-                wake_count <= WAKE_BITS'(WAKE_CYCLES);
-                phase      <= STARTING;
-                wait_count <= WAIT_BITS'(START_CYCLES - 1);
-                ticks_left <= TICK_BITS'(POWER_TICKS);
-                bias_reg   <= 1'b0;
-                drive_reg  <= 1'b0;
-                timer_reg  <= 1'b0;
-                ready_reg  <= 1'b0;
+                en_reg       <= 1'b0;
+                trim_reg     <= TRIM_RESET;
+                wake_count   <= WAKE_BITS'(WAKE_CYCLES);
+                phase        <= RUNNING;
+                start_left   <= START_BITS'(START_CYCLES + BIAS_CYCLES);
+                after_reset  <= 1'b1;
+                code_written <= 1'b0;
+                bias_reg     <= 1'b0;
+                drive_reg    <= 1'b0;
+                ready_reg    <= 1'b0;
             end else begin
-                en_reg     <= en_next;
-                trim_reg   <= trim_next;
-                wake_count <= wake_next;
-                phase      <= phase_next;
-                wait_count <= wait_next;
-                ticks_left <= ticks_next;
-                bias_reg   <= bias_next;
-                drive_reg  <= drive_next;
-                timer_reg  <= timer_next;
-                ready_reg  <= en_next && phase_next == SETTLED && wake_next == 0;
+                en_reg       <= en_next;
+                trim_reg     <= trim_next;
+                wake_count   <= wake_next;
+                phase        <= phase_next;
+                start_left   <= start_next;
+                after_reset  <= after_reset_next;
+                code_written <= code_written || code_changed;
+                bias_reg     <= bias_next;
+                drive_reg    <= drive_next;
+                ready_reg    <= en_next && phase_next == SETTLED && wake_next == 0;
             end
 
         assign field_en[field]    = en_reg;
@@ -216,21 +271,22 @@ module trimreg #(
         assign field_ready[field] = ready_reg;
         assign field_bias[field]  = bias_reg;
         assign field_drive[field] = drive_reg;
-        assign field_timer[field] = timer_reg;
     end
 
     // outputs
-    assign en        = field_en[RF];
-    assign trim      = field_trim[RF];
-    assign ready     = field_ready[RF];
-    assign bias      = field_bias[RF];
-    assign drive     = field_drive[RF];
-    assign timer     = field_timer[RF];
-    assign en_syn    = field_en[SYN];
-    assign trim_syn  = field_trim[SYN];
-    assign ready_syn = field_ready[SYN];
-    assign bias_syn  = field_bias[SYN];
-    assign drive_syn = field_drive[SYN];
-    assign timer_syn = field_timer[SYN];
+    assign en            = field_en[RF];
+    assign trim          = field_trim[RF];
+    assign ready         = field_ready[RF];
+    assign bias          = field_bias[RF];
+    assign drive         = field_drive[RF];
+    assign timer         = field_timer[RF][CORE];
+    assign timer_tap     = field_timer[RF][TAP];
+    assign en_syn        = field_en[SYN];
+    assign trim_syn      = field_trim[SYN];
+    assign ready_syn     = field_ready[SYN];
+    assign bias_syn      = field_bias[SYN];
+    assign drive_syn     = field_drive[SYN];
+    assign timer_syn     = field_timer[SYN][CORE];
+    assign timer_tap_syn = field_timer[SYN][TAP];
 
 endmodule

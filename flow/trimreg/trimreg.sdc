@@ -49,9 +49,9 @@ set_false_path -hold -from [get_ports rst_n]
 # ------------------------------------------------------------------------------
 # Asynchronous ticks
 # ------------------------------------------------------------------------------
-# tick and tick_syn come from each reference's timer with no relation to clk and
-# enter a two-flop synchroniser, so they get the same bound as rst_n.
-set ticks [get_ports {tick tick_syn}]
+# The ticks come from the timers of each reference's assist with no relation to
+# clk and enter a two-flop synchroniser each, so they get the same bound as rst_n.
+set ticks [get_ports {tick tick_tap tick_syn tick_tap_syn}]
 
 set_max_delay 5.0 -ignore_clock_latency -from $ticks
 set_false_path -hold -from $ticks
