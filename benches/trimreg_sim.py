@@ -16,7 +16,15 @@ COUNTS = "failures", "reset_unknowns"
 END_LINE = "trimreg_tb: end of run"
 LISTED = re.compile(r"^  \s*\d+\.\d+ s  ")
 COMPILE_MINUTES = 2
-RUN_MINUTES = 10
+RUN_MINUTES = 20
+
+# The default counts, then a set with counts of 0 that the defaults never reach: no core
+# timer at all, and a plain write that settles on its own edge.
+CONFIGURATIONS = {
+    "default": {},
+    "zero_counts": {"CORE_TICKS_POWER": 0, "TAP_TICKS_POWER": 3, "CORE_TICKS_DRIVEN": 0,
+                    "TAP_TICKS_DRIVEN": 2, "CORE_TICKS_PLAIN": 0, "TAP_TICKS_PLAIN": 0},
+}
 
 
 def work_folder():
@@ -86,20 +94,29 @@ def failed_checks(text):
     return [line.strip() for line in text.splitlines() if LISTED.match(line)]
 
 
+def run_configuration(name, parameters, folder, iverilog, vvp):
+    """Counts of one configuration of the testbench, with its failed checks on stderr."""
+    program = folder / f"trimreg_sim_{name}.vvp"
+    program.unlink(missing_ok=True)
+    overrides = [f"-P{TOP}.{parameter}={value}" for parameter, value in parameters.items()]
+    run([iverilog, "-g2012", "-s", TOP, *overrides, "-o", str(program), *map(str, SOURCES)],
+        folder, folder / f"trimreg_sim_{name}_compile.log", COMPILE_MINUTES)
+    text = run([vvp, "-n", str(program)], folder, folder / f"trimreg_sim_{name}.log", RUN_MINUTES)
+    counts = read_counts(text)
+    for line in failed_checks(text):
+        print(f"{name}: {line}", file=sys.stderr)
+    return counts
+
+
 def main():
     folder = work_folder()
     iverilog, vvp = tool("iverilog"), tool("vvp")
-    program = folder / "trimreg_sim.vvp"
-    program.unlink(missing_ok=True)
-
-    run([iverilog, "-g2012", "-s", TOP, "-o", str(program), *map(str, SOURCES)],
-        folder, folder / "trimreg_sim_compile.log", COMPILE_MINUTES)
-    text = run([vvp, "-n", str(program)], folder, folder / "trimreg_sim.log", RUN_MINUTES)
-    counts = read_counts(text)
-
-    for line in failed_checks(text):
-        print(line, file=sys.stderr)
-    ldo.report(counts)
+    totals = dict.fromkeys(COUNTS, 0)
+    for name, parameters in CONFIGURATIONS.items():
+        counts = run_configuration(name, parameters, folder, iverilog, vvp)
+        for count in COUNTS:
+            totals[count] += counts[count]
+    ldo.report(totals)
 
 
 if __name__ == "__main__":
