@@ -45,3 +45,24 @@ minutes. With trim writes no longer restarting a sequence, the register's timer 
 tick model never ticks, and the model's sequences all end by TICK_TIMEOUT, so every directed and
 random sequence lasts 0.5 s a tick. The bench now stops at 200 failed checks and prints its
 counts as at a normal end, and the fault run ends after 0.37 s of simulated time.
+
+## Two timers
+
+Each field now runs a core timer and a tap timer, and the bench checks both. Two problems came
+up while the bench was extended.
+
+The first timelines failed on edges where the register was right. The timeline task kept the
+worked-out rise and count edges in arrays local to the automatic task, and the RF and SYN
+timelines run at once in a fork. Icarus 13.0 gave both calls the same arrays, so the SYN
+timeline checked against the RF field's edges. The arrays are now kept in the module, indexed
+by field, and the bench says why beside them.
+
+The first full run did not end. The restart test waited for the model to hold exactly one core
+tick and no tap tick to go, but at the slow corner the core count of a driven write ends long
+before the tap count, so that state never came and the wait ran on to the time limit. The wait
+now asks for one tick left over both timers and then waits for the timer that holds it.
+
+Sequences are longer with two timers (up to 13377 cycles after power-on at the slow corner, and
+9.00 s after reset with no tick at all), so the random part was cut to 300 operations with fewer
+missing ticks, and it prints its progress every 100 operations. The bench also runs a second
+time with counts of 0, which the defaults cannot reach for the core timer.
