@@ -118,9 +118,9 @@ The macro's pins are listed below.
      - 1.2 V synthesizer's rail, 0 to 5 mA, 100 pF load
 
 The register trimreg (logic/trimreg.sv) drives the enable, trim and settling-assist inputs of
-both rails from the always-on clock domain and reads back each reference's timer, EN, TRIM,
-BIAS, DRIVE, TIMER and TICK for the RF rail and the same pins with the suffix _SYN for the
-synthesizer's rail. Its ports are listed below.
+both rails from the always-on clock domain and reads back the ticks of each assist's two timers.
+It connects to EN, TRIM, BIAS, DRIVE, TIMER, TIMER_TAP, TICK and TICK_TAP for the RF rail and to
+the same pins with the suffix _SYN for the synthesizer's rail. Its ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -158,10 +158,16 @@ synthesizer's rail. Its ports are listed below.
      - to DRIVE, drives the reference's body from the follower, 0 after reset
    * - timer
      - output
-     - to TIMER, lets the timer's capacitor charge, 0 after reset
+     - to TIMER, runs the core timer (a replica of the core's chain current), low empties its capacitor, 0 during reset
+   * - timer_tap
+     - output
+     - to TIMER_TAP, runs the tap timer (a copy of the ladder's leakage), low empties its capacitor, 0 during reset
    * - tick
      - input
-     - from TICK, the timer's capacitor is charged, asynchronous
+     - from TICK, the core timer's capacitor is charged, asynchronous
+   * - tick_tap
+     - input
+     - from TICK_TAP, the tap timer's capacitor is charged, asynchronous
    * - en_syn
      - output
      - to the macro's EN_SYN pin, 0 after reset
@@ -171,12 +177,12 @@ synthesizer's rail. Its ports are listed below.
    * - ready_syn
      - output
      - the synthesizer's rail is usable (section 13)
-   * - bias_syn, drive_syn, timer_syn
+   * - bias_syn, drive_syn, timer_syn, timer_tap_syn
      - output
-     - to BIAS_SYN, DRIVE_SYN and TIMER_SYN, as bias, drive and timer, 0 after reset
-   * - tick_syn
+     - to BIAS_SYN, DRIVE_SYN, TIMER_SYN and TIMER_TAP_SYN, as bias, drive, timer and timer_tap
+   * - tick_syn, tick_tap_syn
      - input
-     - from TICK_SYN, as tick
+     - from TICK_SYN and TICK_TAP_SYN, as tick and tick_tap
 
 3. Operating conditions
 =======================
@@ -704,11 +710,11 @@ and 2. Its noise from 100 Hz to 1 MHz is 106.6 uVrms at tt, 112.1 uVrms at slow 
 13. Control logic
 =================
 
-trimreg is an always-on register of 76 flip-flops on the 32.768 kHz clock. It holds one field
-for each rail, the RF rail (en, trim, bias, drive, timer, tick and ready) and the synthesizer's
-rail (the same ports with the suffix _syn). A write loads en and trim into the field that
-wdata[5] selects and leaves the other field as it was, including its sequence. The write format
-is listed below.
+trimreg is an always-on register of 138 flip-flops on the 32.768 kHz clock. It holds one
+field for each rail, the RF rail (en, trim, bias, drive, timer, timer_tap, tick, tick_tap and
+ready) and the synthesizer's rail (the same ports with the suffix _syn). A write loads en and
+trim into the field that wdata[5] selects and leaves the other field as it was, including its
+sequence. The write format is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -736,127 +742,139 @@ is listed below.
 
 Each field runs its reference's settling assist (cell refassist) through one sequence after
 reset release and after every write that changes its trim code. A write that changes only en
-does not start it. The sequence starts on edge 0, which is the write's edge for a trim write
-(the new code is on trim from that edge) and START_CYCLES after the synchroniser's release edge
-for reset. The synchroniser's release edge is the second rising edge of clk that samples rst_n
-high. The assist's timer is charged by a copy of the reference's own current, so its tick
-marks out the reference's settling at every corner. tick is sampled by two flip-flops, and a
-tick is counted on the edge after the synchronised tick rises, which is the third rising edge
-that samples tick high. A tick that stays high is counted once. The phases are listed below,
-with their lengths for the default parameters.
+does not start it. The assist has two timers, each run by its own pin and reporting on its own
+tick. The core timer is charged by a replica of the core's chain current and the tap timer by
+a copy of the ladder's leakage, so each tick marks out the settling of its own part of the
+reference at every corner. The number of ticks counted on each timer depends on the event that
+started the sequence, as listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 26 8 8 8
+   :widths: 20 40 20 20
 
-   * - phase
+   * - event
      - starts on
-     - length
-     - bias
-     - drive
-     - timer
-   * - start
-     - release edge, after reset only
-     - START_CYCLES, 32 cycles (0.98 ms)
-     - 0
-     - 0
-     - 0
-   * - follower
-     - edge 0
-     - BIAS_CYCLES, 64 cycles (1.95 ms)
-     - 1
-     - 0
-     - 0
-   * - timing
-     - edge 0 + BIAS_CYCLES, then one cycle after each counted tick
-     - until a tick is counted, at most TICK_TIMEOUT, 16384 cycles (0.50 s)
-     - 1
-     - 1 (0 for codes 13 to 15)
-     - 1
-   * - empty
-     - edge that counts a tick, all but the last
-     - 1 cycle
-     - 1
-     - 1 (0 for codes 13 to 15)
-     - 0
-   * - release
-     - edge that counts the last tick
-     - 1 cycle
-     - 1
-     - 0
-     - 0
-   * - quiet
-     - one edge after the last tick
-     - 1 cycle
-     - 0
-     - 0
-     - 0
-   * - settled
-     - two edges after the last tick
-     - until the next trim write or reset
-     - 0
-     - 0
-     - 0
+     - core ticks
+     - tap ticks
+   * - power-on
+     - the synchroniser's release edge R, the second rising edge of clk that samples rst_n high
+     - CORE_TICKS_POWER, 18
+     - TAP_TICKS_POWER, 11
+   * - driven write
+     - the edge of a write that changes the code to 0..12
+     - CORE_TICKS_DRIVEN, 5
+     - TAP_TICKS_DRIVEN, 7
+   * - plain write
+     - the edge of a write that changes the code to 13..15
+     - CORE_TICKS_PLAIN, 9
+     - TAP_TICKS_PLAIN, 0
 
-The count ends at POWER_TICKS after reset and at TRIM_TICKS after a write. drive stays low for
-codes 13 to 15, because their taps sit near VSS, where the follower cannot reach, and the tree
-alone sets the body there. A write that changes the code during a sequence starts it again on
-its own edge with TRIM_TICKS: bias stays high, drive and timer fall on that edge and rise again
-BIAS_CYCLES later. A code written during the start phase after reset also starts a trim
-sequence on its own edge.
+A timer rises on R after reset and one edge after the write's edge otherwise. tick is sampled
+by two flip-flops, and a tick first sampled high on edge S is counted on S + 2. The timer falls
+on the edge that counts a tick and rises again on the next edge, so its capacitor is emptied
+for one cycle. Only rising edges of the synchronised tick are counted, and only those first
+sampled after the edge on which the timer rose, because an earlier one belongs to the charge
+before it. If no tick is counted within TICK_TIMEOUT cycles of the timer rising, one is counted
+anyway on that edge. A timer stays low once its count is reached, and a timer whose count is 0
+never rises. The outputs of one field are listed below by edge.
 
-A field's ready rises on the edge its reference counts as settled, if en is high and the wake
-count (WAKE_CYCLES after en rises) has run out, and otherwise on the edge where both hold. ready
-is 0 whenever en is 0, and it falls on the same clock edge as en or as a change of the code.
-A write of the present code changes nothing. Reset gives both fields code 8 with en, bias,
-drive, timer and ready low.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
 
-The time from edge 0 to ready follows from the tick time of the reference. The testbench's
-timelines give the edges below (tick rising 45, 5 and 1 ms after timer, the slow, typical and
-fast corners of refassist, trimreg_sim on 1a3db9e), except the fast figure after reset, which
-follows from the same rule. Each counted tick adds the tick time rounded up to whole cycles plus
-three cycles, two for the synchroniser and one with timer low.
+   * - output
+     - after power-on
+     - after a write
+   * - trim
+     - 8 from reset
+     - the new code from the write's edge
+   * - bias
+     - rises on R + START_CYCLES (32), falls on C + 1
+     - rises on the write's edge, falls on C + 1
+   * - drive
+     - rises on R + START_CYCLES + BIAS_CYCLES (64) for codes 0..12, low from C
+     - rises on the edge that counts the first core tick for codes 0..12, low from C
+   * - timer, timer_tap
+     - rise on R, low from the edge that reaches their count
+     - rise on the write's edge + 1, low from the edge that reaches their count
+   * - ready
+     - rises on C + 2
+     - rises on C + 2
+
+C is the first edge on which both counts are reached, and after power-on it is never before
+R + START_CYCLES + BIAS_CYCLES. A write whose two counts are 0 has C on its own edge. drive stays
+low for codes 13 to 15, because their taps sit near VSS, where the follower cannot reach, and
+the tree alone sets the body there. If C falls on the edge on which drive would rise, drive
+stays low.
+
+A write that changes the code during a sequence, on any edge up to C + 2, starts it again on
+its own edge. bias stays high, drive and both timers fall on that edge, and the timers rise again
+one edge later. The new sequence takes the counts of the new code's kind, except during the
+sequence after reset, which keeps the power-on counts and its end no earlier than
+R + START_CYCLES + BIAS_CYCLES, so that firmware writing its code right after reset does not
+shorten the power-on wait. In the restarted sequence drive rises on the first counted core tick.
+
+A field's ready rises on C + 2 if en is high and the wake count (WAKE_CYCLES after en rises) has
+run out, and otherwise on the edge where both hold. ready is 0 whenever en is 0, and it falls on
+the same clock edge as en or as a change of the code. A write of the present code changes
+nothing. Reset gives both fields code 8 with en, bias, drive, both timers and ready low.
+
+The synchroniser leaves reset low, so a tick already high at release is taken as first sampled
+on R + 1 and counted on R + 3. A tick that stays high after being counted is counted once, and
+later intervals end by timeout.
+
+The edges of each sequence follow from the tick times. A tick d after its timer rises on edge T
+is first sampled on the first edge after T + d and counted two edges later, so each counted tick
+adds d rounded up to whole cycles plus three. The ready edges below come from the testbench's
+timelines (trimreg_sim on 0a657c2), with the tick times of refassist at each corner (core 18 ms,
+1.8 ms and 0.22 ms, tap 37 ms, 58 us and 0.3 us).
 
 .. list-table::
    :header-rows: 1
    :widths: 28 18 18 18 18
 
-   * - event
-     - tick 45 ms
-     - tick 5 ms
-     - tick 1 ms
+   * - edge, after the event's edge
+     - slow
+     - tt
+     - fast
      - no tick
-   * - timer rises, after edge 0
-     - 64
-     - 64
-     - 64
-     - 64
-   * - first tick counted, after edge 0
-     - 1541
-     - 230
-     - 99
-     - 16448
-   * - each further tick counted
-     - 1478 later
-     - 167 later
-     - 36 later
-     - 16385 later
-   * - ready after a trim write (4 ticks), after edge 0
-     - 5977 (182.4 ms)
-     - 733 (22.4 ms)
-     - 209 (6.4 ms)
-     - 65605 (2.00 s)
-   * - ready after reset (8 ticks), after the release edge
-     - 11921 (363.8 ms)
-     - 1433 (43.7 ms)
-     - 385 (11.7 ms)
-     - 131177 (4.00 s)
+   * - cycles per counted core tick
+     - 593
+     - 62
+     - 11
+     - 16385
+   * - cycles per counted tap tick
+     - 1216
+     - 5
+     - 4
+     - 16385
+   * - drive after a driven write
+     - 593
+     - 62
+     - 11
+     - 16385
+   * - ready after power-on (18 and 11 ticks)
+     - 13377 (408.2 ms)
+     - 1117 (34.1 ms)
+     - 199 (6.07 ms)
+     - 294931 (9.00 s)
+   * - ready after a driven write (5 and 7 ticks)
+     - 8514 (259.8 ms)
+     - 312 (9.52 ms)
+     - 57 (1.74 ms)
+     - 114697 (3.50 s)
+   * - ready after a plain write (9 and 0 ticks)
+     - 5339 (162.9 ms)
+     - 560 (17.1 ms)
+     - 101 (3.08 ms)
+     - 147467 (4.50 s)
 
-The timeout is a fallback and not the normal path. If no tick is counted within TICK_TIMEOUT
-cycles of timer rising, one is counted anyway, so that ready rises within 4.00 s of reset
-release and within 2.00 s of a trim write even if the timer never ticks. A tick first sampled
-on the edge of a timeout is counted again in the next interval. Both fields share one set of parameters, because the rails are the same circuit. The
-parameters are listed below.
+After power-on the first tick of each timer is counted one edge earlier than the table gives,
+because the timers rise on R itself, and the power-on figures include this. The slow sequences
+are set by the tap timer and the others by the core timer. The timeout is a fallback and not the
+normal path, and it bounds ready to 9.00 s after reset release and 4.50 s after a write even if
+neither timer ticks. Both fields share one set of parameters, because the rails are the same
+circuit. The parameters are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -869,23 +887,27 @@ parameters are listed below.
    * - START_CYCLES
      - 32
      - 0.98 ms
-     - from the synchroniser's release edge to bias rising
+     - from R to bias rising after power-on
    * - BIAS_CYCLES
-     - 64
-     - 1.95 ms
-     - follower settling, from bias rising to drive and timer rising
-   * - POWER_TICKS
-     - 8
+     - 32
+     - 0.98 ms
+     - follower settling after power-on, from bias rising to drive rising and the earliest end
+   * - CORE_TICKS_POWER, TAP_TICKS_POWER
+     - 18, 11
      -
-     - ticks counted after reset, to be set from the reference's simulations
-   * - TRIM_TICKS
-     - 4
+     - core and tap ticks counted after reset, and after a code written during that sequence
+   * - CORE_TICKS_DRIVEN, TAP_TICKS_DRIVEN
+     - 5, 7
      -
-     - ticks counted after a trim write, to be set from the reference's simulations
+     - core and tap ticks counted after a write of a code 0..12
+   * - CORE_TICKS_PLAIN, TAP_TICKS_PLAIN
+     - 9, 0
+     -
+     - core and tap ticks counted after a write of a code 13..15
    * - TICK_TIMEOUT
      - 16384
      - 0.50 s
-     - longest wait for one tick
+     - longest wait for one tick, on each timer
    * - WAKE_CYCLES
      - 1
      - 30.5 us
@@ -894,23 +916,28 @@ parameters are listed below.
 13.2 Verification
 -----------------
 
-The bench trimreg_sim runs trimreg in Icarus with a tick model for each field, whose tick rises
-a set time after timer rises and falls 2 us after timer falls. The RF field takes the slow tick
-(45 ms) and the synthesizer's field the typical one (5 ms) unless a sequence sets another. A
-reference model of the sequence steps on every rising edge from the same inputs, and every
-output of both fields is compared with it 1 ns after each edge and after each reset assertion.
-A change of any output away from a rising edge or a reset counts as a failure. Directed
-timelines check each undisturbed sequence on every edge against edges worked out from the tick
-model alone. The directed sequences cover trim steps to driven and undriven codes, a fast tick,
-en written and dropped during a sequence, restarts in every phase including the edge of the last
-tick, a tick that never comes, a tick stuck high after its first rise and one high throughout,
-writes to the two fields on neighbouring edges, and reset asserted at any point. The random
-part (400 operations, seed 20117) draws writes, tick times from 1 to 45 ms, ticks near the
-timeout, missing and stuck ticks, and resets. Every output of both fields is tested for unknown
-values around each reset.
+The bench trimreg_sim runs trimreg in Icarus with a tick model for each of the four timers,
+whose tick rises a set time after its timer rises and falls 2 us after the timer falls. The RF
+field takes the slow ticks and the synthesizer's field the typical ones unless a sequence sets
+others, and the fast tap tick (0.3 us) is shorter than one clock cycle. A reference model of the
+sequence steps on every rising edge from the same inputs, and every output of both fields is
+compared with it 1 ns after each edge and after each reset assertion. A change of any output
+away from a rising edge or a reset counts as a failure. Directed timelines check each undisturbed
+sequence on every edge against edges worked out from the tick model alone. The directed
+sequences cover the three kinds of event at each corner and with the two timers at different
+corners, en written and dropped during a sequence, restarts while both timers run and on the
+edges of a core tick, a tap tick, the last tick, bias falling and settling, codes written during
+the power-on sequence before and after drive rises, ticks that never come, ticks stuck high after
+their first rise and high throughout (after reset as well), writes to the two fields on
+neighbouring edges, and reset asserted at any point. The random part (300 operations, seed 20117)
+draws writes, tick times over each timer's range, ticks near the timeout, missing and stuck
+ticks, and resets. Every output of both fields is tested for unknown values around each reset.
+The bench runs twice, with the default counts and with the counts set to 0 wherever the
+defaults allow (0 core ticks for every event, 3 and 2 tap ticks after power-on and after a
+driven write, none after a plain write), so that a timer that never rises, a write that settles
+on its own edge and a power-on sequence that ends on R + 64 are covered.
 
-The figures of the run are listed below (trimreg_sim, sign-off sim at tt on 1a3db9e, 51.3 s of
-simulated time).
+The figures of the default run are listed below (trimreg_sim on 0a657c2, whose logic is that of b895fa3, 121.0 s of simulated time).
 
 .. list-table::
    :header-rows: 1
@@ -920,42 +947,53 @@ simulated time).
      - RF
      - synthesizer's
    * - writes
-     - 254
-     - 278
-   * - ready rises, after reset and after a trim write
-     - 9 and 43
-     - 8 and 53
-   * - timer rises with drive and without (codes 13 to 15)
-     - 83 and 17
-     - 85 and 20
-   * - ticks counted, by timeout, by timeout with tick high
-     - 319, 55, 11
-     - 349, 36, 32
-   * - restarts in the start, follower, timing, empty, release and quiet phases
-     - 5, 35, 30, 1, 1, 1
-     - 6, 37, 30, 1, 1, 1
+     - 212
+     - 234
+   * - ready rises after power-on, a driven write and a plain write
+     - 10, 36, 15
+     - 11, 30, 16
+   * - drive rises, sequences at codes 13 to 15
+     - 71 and 28
+     - 64 and 36
+   * - core ticks counted, by timeout, by timeout with tick high
+     - 730, 31, 8
+     - 639, 119, 25
+   * - tap ticks counted, by timeout, by timeout with tick high
+     - 427, 80, 23
+     - 573, 31, 13
+   * - tick rises ignored as first sampled on or before the timer's rise (core and tap)
+     - 2 and 0
+     - 1 and 2
+   * - restarts in the start, follower, timing, release and quiet phases
+     - 3, 1, 48, 1, 1
+     - 4, 1, 66, 1, 1
+   * - restarts on the edge of a core tick and of a tap tick
+     - 2 and 2
+     - 2 and 7
    * - en written during a sequence, en dropped while ready
-     - 42 and 17
-     - 53 and 14
+     - 31 and 13
+     - 39 and 10
    * - writes that change the field while the other field is ready or in a sequence
-     - 63 and 116
-     - 62 and 132
+     - 64 and 87
+     - 62 and 108
    * - resets in a sequence, during the wake count, while ready and with en low
-     - 9, 1, 5, 12
-     - 6, 1, 10, 10
+     - 3, 1, 9, 8
+     - 4, 1, 9, 7
 
-Resets were asserted 16 times between edges, 5 times just before an edge, 2 times on an edge
-and 4 times just after. The run found no failure and no unknown output after reset. The planted
-fault ready_kept_on_trim (a trim write that does not restart its field's sequence) gave 200
-failed checks in the same bench on the same commit, where the bench stops.
+Resets were asserted 13 times between edges, 3 times just before an edge, 3 times on an edge
+and 2 times just after. Neither run found a failure or an unknown output after reset (the run
+with counts of 0 took 18.8 s of simulated time). The planted fault ready_kept_on_trim (a trim
+write that does not restart its field's sequence) gave 200 failed checks in the same bench on
+the same commit, where the bench stops.
 
 13.3 Hardening
 --------------
 
 trimreg is hardened by the kit's stock OpenROAD flow on sky130hd (flow/trimreg/), with the
-ss_100C_1v60 and ff_n40C_1v95 Liberty corners and a 5% derate. tick and tick_syn have the same
-5 ns bound and no hold check as rst_n. The figures of the run are listed below (trimreg_flow,
-sign-off sim at tt on 625aaea, whose logic and flow files are those of 1a3db9e).
+ss_100C_1v60 and ff_n40C_1v95 Liberty corners and a 5% derate. The four tick inputs have the same
+5 ns bound and no hold check as rst_n. timer and timer_tap of each field are gated by the reset
+synchroniser's output, so that they rise on the release edge and are low during reset. The
+figures of the run are listed below (trimreg_flow, sign-off sim at tt on b895fa3).
 
 .. list-table::
    :header-rows: 1
@@ -964,13 +1002,13 @@ sign-off sim at tt on 625aaea, whose logic and flow files are those of 1a3db9e).
    * - item
      - value
    * - die
-     - 103.5 x 103.5 um (10707 um2), 40% core utilisation
+     - 132.6 x 132.6 um (17587 um2), 40% core utilisation
    * - cells besides the fill
-     - 659, with 76 flip-flops and 133 tap cells
+     - 1079, with 138 flip-flops and 220 tap cells
    * - worst setup slack
-     - 4.391 ns (slow)
+     - 4.384 ns (slow)
    * - worst hold slack
-     - 0.112 ns (fast)
+     - 0.152 ns (fast)
    * - DRC, antenna, slew, capacitance and fanout violations
      - 0
 
