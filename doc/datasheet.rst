@@ -937,7 +937,7 @@ defaults allow (0 core ticks for every event, 3 and 2 tap ticks after power-on a
 driven write, none after a plain write), so that a timer that never rises, a write that settles
 on its own edge and a power-on sequence that ends on R + 64 are covered.
 
-The figures of the default run are listed below (trimreg_sim on 0a657c2, whose logic is that of b895fa3, 121.0 s of simulated time).
+The figures of the default run are listed below (trimreg_sim, sign-off sim at tt on 0a657c2, whose logic is that of b895fa3, 121.0 s of simulated time).
 
 .. list-table::
    :header-rows: 1
