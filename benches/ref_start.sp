@@ -49,13 +49,14 @@ set started = 1
 * ------------------------------------------------------------------------------
 * sequence of trimreg (logic/trimreg.sv), in cycles of its 32.768 kHz clock
 * ------------------------------------------------------------------------------
-* Both timers rise on the event's edge: reset release (10 us, the end of the ramp) or a write,
-* which also changes the code and raises BIAS. A tick is counted two edges after the first edge
+* Both timers rise on reset release (10 us, the end of the ramp), or one edge after a write,
+* which changes the code and raises BIAS on its own edge. A tick is counted two edges after the first edge
 * that sees it (two-flop synchroniser) and its timer is low for one cycle, so a tick takes
 * ceil(tick / cycle) + 3 cycles. After power-on BIAS rises 32 cycles after reset release and
 * DRIVE 32 cycles later; after a write DRIVE rises on the first counted core tick. DRIVE stays
-* low at codes 13 to 15. The sequence ends on the edge that counts the last tick of both counts:
-* DRIVE falls there, BIAS one cycle later, and ready rises one more cycle later.
+* low at codes 13 to 15. The sequence ends on the edge that counts the last tick of both counts,
+* after power-on not before DRIVE has risen and after a write to codes 13 to 15 not before 100
+* cycles: DRIVE falls there, BIAS one cycle later, and ready rises one more cycle later.
 * The timers are held low in the event runs below: their only path to the reference is the
 * supply, an ideal source here, and their ticks come from the tick run.
 set cycle = 30.517578125e-6
@@ -63,11 +64,12 @@ set reset_release = 10e-6
 set start_cycles = 32
 set bias_cycles = 32
 set power_core = 6
-set power_tap = 12
+set power_tap = 22
 set drive_core = 2
-set drive_tap = 9
+set drive_tap = 15
 set plain_core = 3
 set plain_tap = 0
+set plain_min = 100
 
 * ------------------------------------------------------------------------------
 * one tick of each timer on a settled reference, code 8
@@ -239,13 +241,14 @@ foreach direction 1 0
   set pw_final = "$&pw_final"
   set pw_band = "$&pw_band"
 
-  * code 15 (up) leaves DRIVE low and takes the plain counts
+  * the timers rise one edge after the write's; code 15 (up) leaves DRIVE low and takes the
+  * plain counts and floor
   let bias_on = $write_at
-  let drive_on = $write_at + ($core_cycles - 1)*$cycle
-  let done = max($drive_core*$core_cycles, $drive_tap*$tap_cycles) - 1
+  let drive_on = $write_at + $core_cycles*$cycle
+  let done = max($drive_core*$core_cycles, $drive_tap*$tap_cycles)
   let drive_level = $high
   if $direction = 1
-    let done = max($plain_core*$core_cycles, $plain_tap*$tap_cycles) - 1
+    let done = max(max($plain_core*$core_cycles, $plain_tap*$tap_cycles), $plain_min)
     let drive_level = 0
   end
   let drive_off = $write_at + done*$cycle

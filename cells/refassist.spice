@@ -20,9 +20,10 @@ xdrive   fout     DRIVE    PW       VSS      sky130_fd_pr__nfet_g5v0d10v5 w=0.42
 
 * follower, SEL onto fout
 * The input pair sits in its own n-well on the tail, so its gate sees no supply edge.
-* 8/4 keeps its random offset within about 3 mV over mismatch with ~70 fF on SEL; the
-* input device is 4% wider to take out the +2 mV that the mirror's unequal drains give
-xin1     fx       SEL      ftail    ftail    sky130_fd_pr__pfet_01v8      w=8.3  l=4   nf=1 ad=2.407 as=2.407 pd=17.18 ps=17.18
+* 8/4 keeps its random offset within about 3 mV over mismatch with ~70 fF on SEL. Its
+* +1.3 to +2.6 mV from the mirror's unequal drains is kept: it offsets most of the tap's
+* lift by M2's body leakage, which the follower takes away while it drives PW
+xin1     fx       SEL      ftail    ftail    sky130_fd_pr__pfet_01v8      w=8    l=4   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xin2     fout     fout     ftail    ftail    sky130_fd_pr__pfet_01v8      w=8    l=4   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmr1     fx       fx       fsrc     VSS      sky130_fd_pr__nfet_01v8      w=4    l=8   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr2     fout     fx       fsrc     VSS      sky130_fd_pr__nfet_01v8      w=4    l=8   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

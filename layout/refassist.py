@@ -32,7 +32,7 @@ Y_TAP_ROW = 21.5            # tap timer's row, diffusion bottom, over its own ch
 HV_WELL_GAP = 2.5           # thick-oxide well to any other well
 SHORT_PAD = 0.35            # pad distance of the 0.5 um gates, clear of the terminals' li
 W_LINE, W_STUB = 0.3, 0.2
-IN_EXTRA = 0.3              # xin1's width over xin2's
+IN_EXTRA = 0.0              # xin1's width over xin2's
 LOGIC_PINS = ("BIAS", "DRIVE", "TIMER", "TIMER_TAP", "TICK")
 M3_GAP = 0.3
 
