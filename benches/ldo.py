@@ -377,7 +377,9 @@ def trimmed_macro(run, circuit):
     suffixes = tuple(rail.suffix for rail in RAILS.values())
     outputs = search(run, *TRIM_VOLTS, TRIM_LOAD, circuit, suffixes)
     codes = {s: pick_code(outputs[s]) for s in suffixes}
-    return outputs, codes, trimmed_lines(codes) + corner_lines(run, codes)
+    # Pivoting as in the search: with both assists idle their held nodes float at the
+    # femtoampere level, and at slow the operating point is lost without it
+    return outputs, codes, [PIVOTING] + trimmed_lines(codes) + corner_lines(run, codes)
 
 
 def check_same_circuit(searched, again, code):

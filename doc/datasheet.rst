@@ -107,12 +107,27 @@ The macro's pins are listed below.
    * - VOUT
      - output
      - 1.2 V RF rail, 0 to 5 mA, 100 pF load
+   * - BIAS
+     - input
+     - high powers the RF reference's settling assist (section 5); low, it draws no current
+   * - DRIVE
+     - input
+     - high cuts the tap tree from M2's body and drives the body from the assist's follower
+   * - TIMER, TIMER_TAP
+     - input
+     - high runs the core timer and the tap timer; low empties their capacitors
+   * - TICK, TICK_TAP
+     - output
+     - high once the core timer's or the tap timer's capacitor is charged, to trimreg
    * - EN_SYN
      - input
      - as EN, for the synthesizer's rail
    * - TRIM_SYN0..TRIM_SYN3
      - input
      - as TRIM0..TRIM3, for the synthesizer's rail
+   * - BIAS_SYN, DRIVE_SYN, TIMER_SYN, TIMER_TAP_SYN, TICK_SYN, TICK_TAP_SYN
+     - as above
+     - as BIAS to TICK_TAP, for the synthesizer's rail
    * - VOUT_SYN
      - output
      - 1.2 V synthesizer's rail, 0 to 5 mA, 100 pF load
