@@ -4,11 +4,12 @@
 module trimreg #(
     parameter int unsigned START_CYCLES      = 32,     // 0.98 ms at 32.768 kHz
     parameter int unsigned BIAS_CYCLES       = 32,     // 0.98 ms
-    parameter int unsigned CORE_TICKS_POWER  = 18,
-    parameter int unsigned TAP_TICKS_POWER   = 11,
-    parameter int unsigned CORE_TICKS_DRIVEN = 5,
-    parameter int unsigned TAP_TICKS_DRIVEN  = 7,
-    parameter int unsigned CORE_TICKS_PLAIN  = 9,
+    parameter int unsigned PLAIN_MIN_CYCLES  = 100,    // 3.05 ms
+    parameter int unsigned CORE_TICKS_POWER  = 6,
+    parameter int unsigned TAP_TICKS_POWER   = 22,
+    parameter int unsigned CORE_TICKS_DRIVEN = 2,
+    parameter int unsigned TAP_TICKS_DRIVEN  = 15,
+    parameter int unsigned CORE_TICKS_PLAIN  = 3,
     parameter int unsigned TAP_TICKS_PLAIN   = 0,
     parameter int unsigned TICK_TIMEOUT      = 16384,  // 0.50 s
     parameter int unsigned WAKE_CYCLES       = 1       // 30.5 us
@@ -53,6 +54,7 @@ module trimreg #(
     localparam int unsigned TICK_BITS  = TICKS_MOST > 0 ? $clog2(TICKS_MOST + 1) : 1;
     localparam int unsigned WAIT_BITS  = $clog2(TICK_TIMEOUT);
     localparam int unsigned START_BITS = $clog2(START_CYCLES + BIAS_CYCLES + 1);
+    localparam int unsigned PLAIN_BITS = PLAIN_MIN_CYCLES > 0 ? $clog2(PLAIN_MIN_CYCLES + 1) : 1;
     localparam int unsigned WAKE_BITS  = $clog2(WAKE_CYCLES + 1);
     localparam logic [3:0]  TRIM_RESET = 4'd8;
 
@@ -99,10 +101,12 @@ module trimreg #(
 
     for (genvar field = 0; field < FIELDS; field++) begin : rail
         logic                  selected, code_changed, driven, core_counted, counts_reached, floor_reached;
+        logic                  plain_written;
         logic                  en_reg, en_next, ready_reg;
         logic [3:0]            trim_reg, trim_next;
         logic [WAKE_BITS-1:0]  wake_count, wake_next;
         logic [START_BITS-1:0] start_left, start_next;
+        logic [PLAIN_BITS-1:0] plain_left, plain_next;
         phase_t                phase, phase_next;
         logic                  after_reset, after_reset_next;
         logic                  code_written;
@@ -111,11 +115,12 @@ module trimreg #(
         logic [TIMERS-1:0]     counted, emptied;
 
         // write
-        assign selected     = wr && write_field == field;
-        assign en_next      = selected ? write_en   : en_reg;
-        assign trim_next    = selected ? write_trim : trim_reg;
-        assign code_changed = trim_next != trim_reg;
-        assign driven       = trim_reg < FIRST_UNDRIVEN;
+        assign selected      = wr && write_field == field;
+        assign en_next       = selected ? write_en   : en_reg;
+        assign trim_next     = selected ? write_trim : trim_reg;
+        assign code_changed  = trim_next != trim_reg;
+        assign plain_written = code_changed && trim_next >= FIRST_UNDRIVEN;
+        assign driven        = trim_reg < FIRST_UNDRIVEN;
 
         // wake count
         always_comb
@@ -190,12 +195,24 @@ module trimreg #(
             assign field_timer[field][which] = running && rst_sync_n;
         end
 
+        // plain floor
+        // plain_next reaches 0 on the write's edge + PLAIN_MIN_CYCLES. Every code change loads
+        // it, so a driven write drops the floor of the plain write before it.
+        always_comb
+            if (code_changed)
+                plain_next = plain_written ? PLAIN_BITS'(PLAIN_MIN_CYCLES) : '0;
+            else if (plain_left != 0)
+                plain_next = plain_left - 1'b1;
+            else
+                plain_next = plain_left;
+
         // settling sequence
         // start_left counts from the release edge to bias at START_CYCLES and to the end of
-        // the follower's settling at START_CYCLES + BIAS_CYCLES, where it reads 1.
+        // the follower's settling at START_CYCLES + BIAS_CYCLES, where it reads 1. The later
+        // of that floor and the plain floor holds.
         assign core_counted   = counted[CORE];
         assign counts_reached = &emptied;
-        assign floor_reached  = start_left <= 1;
+        assign floor_reached  = start_left <= 1 && plain_next == 0;
 
         always_comb begin
             phase_next       = phase;
@@ -248,6 +265,7 @@ module trimreg #(
                 wake_count   <= WAKE_BITS'(WAKE_CYCLES);
                 phase        <= RUNNING;
                 start_left   <= START_BITS'(START_CYCLES + BIAS_CYCLES);
+                plain_left   <= '0;
                 after_reset  <= 1'b1;
                 code_written <= 1'b0;
                 bias_reg     <= 1'b0;
@@ -259,6 +277,7 @@ module trimreg #(
                 wake_count   <= wake_next;
                 phase        <= phase_next;
                 start_left   <= start_next;
+                plain_left   <= plain_next;
                 after_reset  <= after_reset_next;
                 code_written <= code_written || code_changed;
                 bias_reg     <= bias_next;
