@@ -19,11 +19,12 @@ COMPILE_MINUTES = 2
 RUN_MINUTES = 20
 
 # The default counts, then a set with counts of 0 that the defaults never reach: no core
-# timer at all, and a plain write that settles on its own edge.
+# timer at all, and a plain write with no floor that settles on its own edge.
 CONFIGURATIONS = {
     "default": {},
-    "zero_counts": {"CORE_TICKS_POWER": 0, "TAP_TICKS_POWER": 3, "CORE_TICKS_DRIVEN": 0,
-                    "TAP_TICKS_DRIVEN": 2, "CORE_TICKS_PLAIN": 0, "TAP_TICKS_PLAIN": 0},
+    "zero_counts": {"PLAIN_MIN_CYCLES": 0, "CORE_TICKS_POWER": 0, "TAP_TICKS_POWER": 3,
+                    "CORE_TICKS_DRIVEN": 0, "TAP_TICKS_DRIVEN": 2, "CORE_TICKS_PLAIN": 0,
+                    "TAP_TICKS_PLAIN": 0},
 }
 
 

@@ -4,11 +4,12 @@
 `timescale 1ps/1ps
 
 module trimreg_tb #(
-    parameter int CORE_TICKS_POWER  = 18,
-    parameter int TAP_TICKS_POWER   = 11,
-    parameter int CORE_TICKS_DRIVEN = 5,
-    parameter int TAP_TICKS_DRIVEN  = 7,
-    parameter int CORE_TICKS_PLAIN  = 9,
+    parameter int PLAIN_MIN_CYCLES  = 100,
+    parameter int CORE_TICKS_POWER  = 6,
+    parameter int TAP_TICKS_POWER   = 22,
+    parameter int CORE_TICKS_DRIVEN = 2,
+    parameter int TAP_TICKS_DRIVEN  = 15,
+    parameter int CORE_TICKS_PLAIN  = 3,
     parameter int TAP_TICKS_PLAIN   = 0
 );
 
@@ -41,13 +42,14 @@ module trimreg_tb #(
     localparam longint NEAR_EDGE   = 1;
     localparam longint CHECK_DELAY = 1000;
 
-    // tick after its timer rises at each corner, and its fall after the timer falls
-    localparam longint CORE_SLOW = 64'd18_000_000_000;
-    localparam longint CORE_TT   = 64'd1_800_000_000;
-    localparam longint CORE_FAST = 64'd220_000_000;
-    localparam longint TAP_SLOW  = 64'd37_000_000_000;
-    localparam longint TAP_TT    = 64'd58_000_000;
-    localparam longint TAP_FAST  = 64'd300_000;
+    // tick after its timer rises at each corner (extracted refassist), and its fall after
+    // the timer falls
+    localparam longint CORE_SLOW = 64'd65_200_000_000;
+    localparam longint CORE_TT   = 64'd6_630_000_000;
+    localparam longint CORE_FAST = 64'd637_000_000;
+    localparam longint TAP_SLOW  = 64'd38_000_000_000;
+    localparam longint TAP_TT    = 64'd58_500_000;
+    localparam longint TAP_FAST  = 64'd325_000;
     localparam longint TICK_FALL = 64'd2_000_000;
 
     // tick behaviour of a timer
@@ -106,6 +108,7 @@ module trimreg_tb #(
     logic [CHANNELS-1:0] tick_level = '0;
 
     trimreg #(
+        .PLAIN_MIN_CYCLES  (PLAIN_MIN_CYCLES),
         .CORE_TICKS_POWER  (CORE_TICKS_POWER),
         .TAP_TICKS_POWER   (TAP_TICKS_POWER),
         .CORE_TICKS_DRIVEN (CORE_TICKS_DRIVEN),
@@ -309,6 +312,7 @@ module trimreg_tb #(
     int                     model_kind   [FIELDS];
     logic [FIELDS-1:0]      after_reset, code_written;
     longint                 wake_edge    [FIELDS];
+    longint                 plain_floor  [FIELDS];
     logic [1:0]             model_rst_pipe;
     logic                   released     = 1'b0;
     logic                   checking     = 1'b0;
@@ -322,6 +326,8 @@ module trimreg_tb #(
     int undriven_sequences  [FIELDS];
     int drive_rises         [FIELDS];
     int ends_on_floor       [FIELDS];
+    int ends_on_plain_floor [FIELDS];
+    int ends_past_plain     [FIELDS];
     int ticks_counted       [CHANNELS];
     int timeouts            [CHANNELS];
     int timeouts_tick_high  [CHANNELS];
@@ -346,6 +352,7 @@ module trimreg_tb #(
             after_reset[field]  = 1'b1;
             code_written[field] = 1'b0;
             wake_edge[field]    = 0;
+            plain_floor[field]  = 0;
         end
         for (int index = 0; index < CHANNELS; index++) begin
             model_tick_pipe[index] = 3'b000;
@@ -440,6 +447,7 @@ module trimreg_tb #(
             for (int which = 0; which < TIMERS; which++)
                 if (counted[which] && phase_before != SETTLED) restarts_on_count[field][which]++;
             model_kind[field]   = after_reset[field] ? POWER : kind_of(next_trim);
+            plain_floor[field]  = kind_of(next_trim) == PLAIN ? edge_index + PLAIN_MIN_CYCLES : 0;
             model_phase[field]  = RUNNING;
             code_written[field] = 1'b1;
             model_bias[field]   = 1'b1;
@@ -452,11 +460,17 @@ module trimreg_tb #(
             if (next_trim >= FIRST_UNDRIVEN) undriven_sequences[field]++;
         end
 
+        // The power-on floor and the floor of the last code written, if plain, both hold.
         emptied = ticks_left[channel(field, CORE)] == 0 && ticks_left[channel(field, TAP)] == 0;
         if (model_phase[field] == RUNNING && emptied &&
-            (!after_reset[field] || edge_index >= release_edge + START_CYCLES + BIAS_CYCLES)) begin
+            (!after_reset[field] || edge_index >= release_edge + START_CYCLES + BIAS_CYCLES) &&
+            edge_index >= plain_floor[field]) begin
             if (after_reset[field] && edge_index == release_edge + START_CYCLES + BIAS_CYCLES)
                 ends_on_floor[field]++;
+            if (plain_floor[field] != 0 && edge_index == plain_floor[field] && PLAIN_MIN_CYCLES > 0)
+                ends_on_plain_floor[field]++;
+            else if (plain_floor[field] != 0)
+                ends_past_plain[field]++;
             model_phase[field] = RELEASING;
             model_drive[field] = 1'b0;
         end
@@ -659,7 +673,9 @@ module trimreg_tb #(
     // again one edge after each counted tick. A tick that rises while its timer is high is
     // first sampled on the next edge S and counted on S + 2, or by timeout TICK_TIMEOUT
     // after the timer rose. The synchroniser leaves reset low, so a tick high at release
-    // counts as first sampled on the edge after it. It prints each edge as an offset from
+    // counts as first sampled on the edge after it. A plain code ends no earlier than
+    // PLAIN_MIN_CYCLES after event_edge, and a code written during the power-on sequence no
+    // earlier than the power-on floor as well. It prints each edge as an offset from
     // event_edge and returns on the falling edge after ready can rise.
     // Arrays of a field's timeline are kept here, because Icarus 13.0 shares the arrays of an
     // automatic task between the two timelines that run at once.
@@ -678,6 +694,8 @@ module trimreg_tb #(
         code       = out_trim[field];
         kind       = origin == FROM_WRITE ? kind_of(code) : POWER;
         floor_edge = origin == FROM_WRITE ? event_edge : release_edge + START_CYCLES + BIAS_CYCLES;
+        if (origin != FROM_RESET && code >= FIRST_UNDRIVEN && event_edge + PLAIN_MIN_CYCLES > floor_edge)
+            floor_edge = event_edge + PLAIN_MIN_CYCLES;
         offsets    = "";
 
         // edges from the tick model
@@ -711,7 +729,7 @@ module trimreg_tb #(
         end
 
         bias_edge  = origin == FROM_RESET ? release_edge + START_CYCLES : event_edge;
-        drive_edge = origin == FROM_RESET ? floor_edge :
+        drive_edge = origin == FROM_RESET ? release_edge + START_CYCLES + BIAS_CYCLES :
                      timeline_wanted[field][CORE] > 0     ? timeline_counts[field][CORE][0] : finish;
         if (code >= FIRST_UNDRIVEN || drive_edge >= finish) drive_edge = finish;
 
@@ -744,9 +762,9 @@ module trimreg_tb #(
 
         drive_text = "none";
         if (drive_edge < finish) drive_text = $sformatf("+%0d", drive_edge - event_edge);
-        $display("trimreg_tb: %s %s, code %0d:%s, bias +%0d, drive %s, end +%0d, bias falls +%0d, settled +%0d",
-                 field_name(field), what, code, offsets, bias_edge - event_edge, drive_text, finish - event_edge,
-                 finish + 1 - event_edge, finish + 2 - event_edge);
+        $display("trimreg_tb: %s %s, code %0d:%s, bias +%0d, drive %s, floor +%0d, end +%0d, bias falls +%0d, settled +%0d",
+                 field_name(field), what, code, offsets, bias_edge - event_edge, drive_text, floor_edge - event_edge,
+                 finish - event_edge, finish + 1 - event_edge, finish + 2 - event_edge);
         cycles(1);
     endtask
 
@@ -929,6 +947,29 @@ module trimreg_tb #(
         expect_outputs(other, 1'b1, other_trim, 1'b0, 1'b0, 2'b00, 1'b1, "other field at the end");
     endtask
 
+    // Plain writes whose counts end before and after the floor, and a plain sequence restarted
+    // by a plain and by a driven write. At the fast ticks the three core ticks of a plain write
+    // end near +72 and the fifteen tap ticks of a driven write near +60, both inside the floor.
+    task automatic plain_floors(int field);
+        section = {field_name(field), " plain floor"};
+        set_corner(field, FAST);
+        write(field, 1'b1, 4'd13);
+        expect_timeline(field, last_edge(), FROM_WRITE, "code 13, counts end before the floor");
+        set_corner(field, TT);
+        write(field, 1'b1, 4'd14);
+        expect_timeline(field, last_edge(), FROM_WRITE, "code 13 -> 14, counts end after the floor");
+        set_corner(field, FAST);
+        write(field, 1'b1, 4'd15);
+        cycles(40);
+        write(field, 1'b1, 4'd13);
+        expect_timeline(field, last_edge(), FROM_WRITE, "code 15 -> 13, 41 edges into a plain sequence");
+        write(field, 1'b1, 4'd14);
+        cycles(20);
+        write(field, 1'b1, 4'd2);
+        expect_timeline(field, last_edge(), FROM_WRITE, "code 14 -> 2, 21 edges into a plain sequence");
+        default_corners();
+    endtask
+
     // Writes to the two fields on neighbouring edges, so that a sequence started or a ready
     // cleared in the wrong field moves an edge by one or drops a ready that must stay.
     task automatic two_fields();
@@ -1062,6 +1103,32 @@ module trimreg_tb #(
         join
         wait_settled(RF);
         wait_settled(SYN);
+
+        // RF takes the fast tap time on both timers, so that its power-on counts end before
+        // the plain floor, and SYN the fast ticks, whose counts end after it.
+        section = "plain writes during the power-on sequence";
+        set_tick(RF, CORE, TICK_NORMAL, TAP_FAST);
+        set_tick(RF, TAP, TICK_NORMAL, TAP_FAST);
+        reset_pulse(-HALF_PERIOD / 2, 1, HALF_PERIOD / 2);
+        cycles(10);
+        write(RF, 1'b1, 4'd15);
+        write_edge = last_edge();
+        write(SYN, 1'b1, 4'd14);
+        expect_timelines(write_edge, WRITTEN_AFTER_RESET, write_edge + 1, WRITTEN_AFTER_RESET,
+                         "plain codes written before bias rises");
+        wait_settled(RF);
+        wait_settled(SYN);
+        default_corners();
+
+        section = "power-on at the fast ticks";
+        set_corner(RF, FAST);
+        set_corner(SYN, FAST);
+        reset_pulse(-HALF_PERIOD / 2, 1, HALF_PERIOD / 2);
+        write(RF, 1'b1, TRIM_RESET);
+        write(SYN, 1'b1, TRIM_RESET);
+        expect_timelines(release_edge, FROM_RESET, release_edge, FROM_RESET, "power-on at the fast ticks");
+        wait_settled(RF);
+        wait_settled(SYN);
         default_corners();
 
         section = "power-on with the ticks missing";
@@ -1185,8 +1252,9 @@ module trimreg_tb #(
             $display("trimreg_tb: %s: %0d writes, %0d ready rises (%0d after power-on, %0d after a driven write, %0d after a plain write)",
                      field_name(field), writes[field], ready_rises[field], ready_rises_after[field][POWER],
                      ready_rises_after[field][DRIVEN], ready_rises_after[field][PLAIN]);
-            $display("trimreg_tb: %s: drive rises %0d, sequences at codes 13 to 15 %0d, ends on the power-on floor %0d",
-                     field_name(field), drive_rises[field], undriven_sequences[field], ends_on_floor[field]);
+            $display("trimreg_tb: %s: drive rises %0d, sequences at codes 13 to 15 %0d, ends on the power-on floor %0d, on the plain floor %0d, after it %0d",
+                     field_name(field), drive_rises[field], undriven_sequences[field], ends_on_floor[field],
+                     ends_on_plain_floor[field], ends_past_plain[field]);
             for (int which = 0; which < TIMERS; which++) begin
                 index = channel(field, which);
                 $display("trimreg_tb: %s %s timer: ticks counted %0d, %0d of them by timeout (%0d with tick high), rises inside the blanking %0d",
@@ -1207,9 +1275,9 @@ module trimreg_tb #(
         end
         $display("trimreg_tb: resets asserted between edges %0d, before %0d, at %0d, after %0d",
                  resets_at[BETWEEN_EDGES], resets_at[BEFORE_EDGE], resets_at[AT_EDGE], resets_at[AFTER_EDGE]);
-        $display("trimreg_tb: ticks power-on %0d/%0d, driven %0d/%0d, plain %0d/%0d (core/tap)",
+        $display("trimreg_tb: ticks power-on %0d/%0d, driven %0d/%0d, plain %0d/%0d (core/tap), plain floor %0d",
                  CORE_TICKS_POWER, TAP_TICKS_POWER, CORE_TICKS_DRIVEN, TAP_TICKS_DRIVEN, CORE_TICKS_PLAIN,
-                 TAP_TICKS_PLAIN);
+                 TAP_TICKS_PLAIN, PLAIN_MIN_CYCLES);
         $display("trimreg_tb: seed %0d, simulated %.1f s", RANDOM_SEED, seconds(now()));
         if (listed_count == 0)
             $display("trimreg_tb: no check failed");
@@ -1241,6 +1309,8 @@ module trimreg_tb #(
         power_on();
         one_field(RF);
         one_field(SYN);
+        plain_floors(RF);
+        plain_floors(SYN);
         two_fields();
         resets();
         random_sequence();
@@ -1258,6 +1328,10 @@ module trimreg_tb #(
             for (int kind = POWER; kind < KINDS; kind++)
                 require(ready_rises_after[field][kind], $sformatf("%s ready rise after an event of kind %0d", name, kind));
             require(undriven_sequences[field], {name, " drive skipped for codes 13 to 15"});
+            if (PLAIN_MIN_CYCLES > 0) begin
+                require(ends_on_plain_floor[field], {name, " end on the plain floor"});
+                require(ends_past_plain[field], {name, " plain end after the floor"});
+            end
             if (CORE_TICKS_DRIVEN > 1 || CORE_TICKS_POWER > 0 && TAP_TICKS_POWER > 0)
                 require(drive_rises[field], {name, " drive rise"});
             for (int which = 0; which < TIMERS; which++) begin
