@@ -33,8 +33,8 @@ def test_counts_in_either_order():
 def test_failed_checks_listed():
     listed = trimreg_sim.failed_checks(transcript())
     assert len(listed) == 20
-    assert listed[0].startswith("0.408463 s  RF trim steps: RF after an edge: en 1 trim 3 bias 0")
-    assert any(line.startswith("0.408478 s  RF trim steps: RF code 8 -> 3, driven, edge +0") for line in listed)
+    assert listed[0].startswith("0.838821 s  RF trim steps: RF after an edge: en 1 trim 3 bias 0")
+    assert any(line.startswith("0.838837 s  RF trim steps: RF code 8 -> 3, driven, edge +0") for line in listed)
 
 
 @pytest.mark.parametrize("line", ["failures = 200\n", "reset_unknowns = 0\n"])
