@@ -66,3 +66,16 @@ Sequences are longer with two timers (up to 13377 cycles after power-on at the s
 9.00 s after reset with no tick at all), so the random part was cut to 300 operations with fewer
 missing ticks, and it prints its progress every 100 operations. The bench also runs a second
 time with counts of 0, which the defaults cannot reach for the core timer.
+
+## Plain floor and fitted counts
+
+A plain write now ends no earlier than PLAIN_MIN_CYCLES (100) after its edge, and the counts
+were fitted to the extracted timers (6/22 after power-on, 2/15 after a driven write, 3/0 after a
+plain write). The tick model takes the extracted tick times, so the slow power-on sequence grows
+to 27479 cycles and the default run to about 148 s of simulated time and seven minutes.
+
+The power-on counts at the fast ticks end near +144, later than the floor of a plain write made
+early in the power-on sequence, so such a write cannot show which floor holds. The directed case
+gives both RF timers the fast tap time, whose 6 and 22 ticks end on +88, and its sequence ends
+on the plain floor at +100. The run with counts of 0 sets PLAIN_MIN_CYCLES to 0, so that it
+still covers a plain write settling on its own edge.
