@@ -710,7 +710,7 @@ and 2. Its noise from 100 Hz to 1 MHz is 106.6 uVrms at tt, 112.1 uVrms at slow 
 13. Control logic
 =================
 
-trimreg is an always-on register of 138 flip-flops on the 32.768 kHz clock. It holds one
+trimreg is an always-on register of 152 flip-flops on the 32.768 kHz clock. It holds one
 field for each rail, the RF rail (en, trim, bias, drive, timer, timer_tap, tick, tick_tap and
 ready) and the synthesizer's rail (the same ports with the suffix _syn). A write loads en and
 trim into the field that wdata[5] selects and leaves the other field as it was, including its
@@ -758,16 +758,18 @@ started the sequence, as listed below.
      - tap ticks
    * - power-on
      - the synchroniser's release edge R, the second rising edge of clk that samples rst_n high
-     - CORE_TICKS_POWER, 18
-     - TAP_TICKS_POWER, 11
+     - CORE_TICKS_POWER, 6
+     - TAP_TICKS_POWER, 22
    * - driven write
-     - the edge of a write that changes the code to 0..12
-     - CORE_TICKS_DRIVEN, 5
-     - TAP_TICKS_DRIVEN, 7
+     - the edge W of a write that changes the code to 0..12
+     - CORE_TICKS_DRIVEN, 2
+     - TAP_TICKS_DRIVEN, 15
    * - plain write
-     - the edge of a write that changes the code to 13..15
-     - CORE_TICKS_PLAIN, 9
+     - the edge W of a write that changes the code to 13..15
+     - CORE_TICKS_PLAIN, 3
      - TAP_TICKS_PLAIN, 0
+
+The counts were fitted to the timers of the extracted refassist cell.
 
 A timer rises on R after reset and one edge after the write's edge otherwise. tick is sampled
 by two flip-flops, and a tick first sampled high on edge S is counted on S + 2. The timer falls
@@ -801,9 +803,10 @@ never rises. The outputs of one field are listed below by edge.
      - rises on C + 2
      - rises on C + 2
 
-C is the first edge on which both counts are reached, and after power-on it is never before
-R + START_CYCLES + BIAS_CYCLES. A write whose two counts are 0 has C on its own edge. drive stays
-low for codes 13 to 15, because their taps sit near VSS, where the follower cannot reach, and
+C is the first edge on which both counts are reached and the sequence's floor has passed. After
+power-on the floor is R + START_CYCLES + BIAS_CYCLES (R + 64), and after a plain write it is
+W + PLAIN_MIN_CYCLES (W + 100). A driven write has no floor, and one whose two counts are 0 has C
+on its own edge. drive stays low for codes 13 to 15, because their taps sit near VSS, where the follower cannot reach, and
 the tree alone sets the body there. If C falls on the edge on which drive would rise, drive
 stays low.
 
@@ -813,6 +816,10 @@ one edge later. The new sequence takes the counts of the new code's kind, except
 sequence after reset, which keeps the power-on counts and its end no earlier than
 R + START_CYCLES + BIAS_CYCLES, so that firmware writing its code right after reset does not
 shorten the power-on wait. In the restarted sequence drive rises on the first counted core tick.
+A plain write that restarts a sequence sets the plain floor from its own edge, and the floor of an
+earlier plain write no longer holds. During the power-on sequence the later of the power-on
+floor and the plain floor holds. A driven write clears the plain floor, also when it restarts a
+plain sequence.
 
 A field's ready rises on C + 2 if en is high and the wake count (WAKE_CYCLES after en rises) has
 run out, and otherwise on the edge where both hold. ready is 0 whenever en is 0, and it falls on
@@ -825,9 +832,31 @@ later intervals end by timeout.
 
 The edges of each sequence follow from the tick times. A tick d after its timer rises on edge T
 is first sampled on the first edge after T + d and counted two edges later, so each counted tick
-adds d rounded up to whole cycles plus three. The ready edges below come from the testbench's
-timelines (trimreg_sim on 0a657c2), with the tick times of refassist at each corner (core 18 ms,
-1.8 ms and 0.22 ms, tap 37 ms, 58 us and 0.3 us).
+adds d rounded up to whole cycles plus three. The testbench's tick model uses the tick times of
+the extracted refassist cell, listed below with the edges that follow from them. Every edge of
+the slow, tt and fast columns is printed by a timeline of the default run of trimreg_sim (sign-off
+sim at tt on 8ed2890), and the no-tick column is worked from TICK_TIMEOUT. The no-tick edges of a
+driven write also appear in that run, where the core ticks are counted and the tap tick never
+comes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - tick after its timer rises
+     - slow
+     - tt
+     - fast
+   * - core timer
+     - 65.2 ms
+     - 6.63 ms
+     - 0.637 ms
+   * - tap timer
+     - 38.0 ms
+     - 58.5 us
+     - 0.325 us
+
+The edges after each kind of event are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -839,41 +868,42 @@ timelines (trimreg_sim on 0a657c2), with the tick times of refassist at each cor
      - fast
      - no tick
    * - cycles per counted core tick
-     - 593
-     - 62
-     - 11
+     - 2140
+     - 221
+     - 24
      - 16385
    * - cycles per counted tap tick
-     - 1216
+     - 1249
      - 5
      - 4
      - 16385
    * - drive after a driven write
-     - 593
-     - 62
-     - 11
+     - 2140
+     - 221
+     - 24
      - 16385
-   * - ready after power-on (18 and 11 ticks)
-     - 13377 (408.2 ms)
-     - 1117 (34.1 ms)
-     - 199 (6.07 ms)
-     - 294931 (9.00 s)
-   * - ready after a driven write (5 and 7 ticks)
-     - 8514 (259.8 ms)
-     - 312 (9.52 ms)
-     - 57 (1.74 ms)
-     - 114697 (3.50 s)
-   * - ready after a plain write (9 and 0 ticks)
-     - 5339 (162.9 ms)
-     - 560 (17.1 ms)
-     - 101 (3.08 ms)
-     - 147467 (4.50 s)
+   * - ready after power-on (6 and 22 ticks)
+     - 27479 (838.6 ms)
+     - 1327 (40.5 ms)
+     - 145 (4.43 ms)
+     - 360471 (11.0 s)
+   * - ready after a driven write (2 and 15 ticks)
+     - 18737 (571.8 ms)
+     - 444 (13.5 ms)
+     - 62 (1.89 ms)
+     - 245777 (7.50 s)
+   * - ready after a plain write (3 and 0 ticks)
+     - 6422 (196.0 ms)
+     - 665 (20.3 ms)
+     - 102 (3.11 ms, on the floor)
+     - 49157 (1.50 s)
 
 After power-on the first tick of each timer is counted one edge earlier than the table gives,
-because the timers rise on R itself, and the power-on figures include this. The slow sequences
-are set by the tap timer and the others by the core timer. The timeout is a fallback and not the
-normal path, and it bounds ready to 9.00 s after reset release and 4.50 s after a write even if
-neither timer ticks. Both fields share one set of parameters, because the rails are the same
+because the timers rise on R itself, and the power-on figures include this. The tap timer sets
+the slow power-on and driven sequences and the fast driven one, and the core timer the others,
+except the fast plain write, whose three core ticks end on +72 and which ends on its floor. The
+timeout is a fallback and not the normal path, and it bounds ready to 11.0 s after reset release
+and 7.50 s after a write even if neither timer ticks. Both fields share one set of parameters, because the rails are the same
 circuit. The parameters are listed below.
 
 .. list-table::
@@ -892,16 +922,20 @@ circuit. The parameters are listed below.
      - 32
      - 0.98 ms
      - follower settling after power-on, from bias rising to drive rising and the earliest end
+   * - PLAIN_MIN_CYCLES
+     - 100
+     - 3.05 ms
+     - earliest end after a write of a code 13..15, from the write's edge
    * - CORE_TICKS_POWER, TAP_TICKS_POWER
-     - 18, 11
+     - 6, 22
      -
      - core and tap ticks counted after reset, and after a code written during that sequence
    * - CORE_TICKS_DRIVEN, TAP_TICKS_DRIVEN
-     - 5, 7
+     - 2, 15
      -
      - core and tap ticks counted after a write of a code 0..12
    * - CORE_TICKS_PLAIN, TAP_TICKS_PLAIN
-     - 9, 0
+     - 3, 0
      -
      - core and tap ticks counted after a write of a code 13..15
    * - TICK_TIMEOUT
@@ -919,7 +953,8 @@ circuit. The parameters are listed below.
 The bench trimreg_sim runs trimreg in Icarus with a tick model for each of the four timers,
 whose tick rises a set time after its timer rises and falls 2 us after the timer falls. The RF
 field takes the slow ticks and the synthesizer's field the typical ones unless a sequence sets
-others, and the fast tap tick (0.3 us) is shorter than one clock cycle. A reference model of the
+others, and the tick times are those of the extracted refassist cell (section 13.1). The fast tap
+tick (0.325 us) is shorter than one clock cycle. A reference model of the
 sequence steps on every rising edge from the same inputs, and every output of both fields is
 compared with it 1 ns after each edge and after each reset assertion. A change of any output
 away from a rising edge or a reset counts as a failure. Directed timelines check each undisturbed
@@ -927,17 +962,20 @@ sequence on every edge against edges worked out from the tick model alone. The d
 sequences cover the three kinds of event at each corner and with the two timers at different
 corners, en written and dropped during a sequence, restarts while both timers run and on the
 edges of a core tick, a tap tick, the last tick, bias falling and settling, codes written during
-the power-on sequence before and after drive rises, ticks that never come, ticks stuck high after
+the power-on sequence before and after drive rises, plain writes whose counts end before and after
+their floor, a plain sequence restarted by a plain and by a driven write, plain codes written
+during the power-on sequence with counts ending before and after the plain floor, power-on at the
+fast ticks, ticks that never come, ticks stuck high after
 their first rise and high throughout (after reset as well), writes to the two fields on
 neighbouring edges, and reset asserted at any point. The random part (300 operations, seed 20117)
 draws writes, tick times over each timer's range, ticks near the timeout, missing and stuck
 ticks, and resets. Every output of both fields is tested for unknown values around each reset.
 The bench runs twice, with the default counts and with the counts set to 0 wherever the
 defaults allow (0 core ticks for every event, 3 and 2 tap ticks after power-on and after a
-driven write, none after a plain write), so that a timer that never rises, a write that settles
-on its own edge and a power-on sequence that ends on R + 64 are covered.
+driven write, none after a plain write, PLAIN_MIN_CYCLES 0), so that a timer that never rises, a
+write that settles on its own edge and a power-on sequence that ends on R + 64 are covered.
 
-The figures of the default run are listed below (trimreg_sim, sign-off sim at tt on 0a657c2, whose logic is that of b895fa3, 121.0 s of simulated time).
+The figures of the default run are listed below (trimreg_sim, sign-off sim at tt on 8ed2890, whose logic is that of 876fa78, 148.2 s of simulated time).
 
 .. list-table::
    :header-rows: 1
@@ -947,44 +985,47 @@ The figures of the default run are listed below (trimreg_sim, sign-off sim at tt
      - RF
      - synthesizer's
    * - writes
-     - 212
-     - 234
+     - 220
+     - 242
    * - ready rises after power-on, a driven write and a plain write
-     - 10, 36, 15
-     - 11, 30, 16
+     - 12, 37, 18
+     - 13, 31, 18
    * - drive rises, sequences at codes 13 to 15
-     - 71 and 28
-     - 64 and 36
+     - 70 and 34
+     - 62 and 42
+   * - plain sequences ending on their floor and after it
+     - 11 and 12
+     - 3 and 17
    * - core ticks counted, by timeout, by timeout with tick high
-     - 730, 31, 8
-     - 639, 119, 25
+     - 285, 10, 2
+     - 245, 41, 7
    * - tap ticks counted, by timeout, by timeout with tick high
-     - 427, 80, 23
-     - 573, 31, 13
+     - 940, 169, 50
+     - 1197, 66, 29
    * - tick rises ignored as first sampled on or before the timer's rise (core and tap)
-     - 2 and 0
-     - 1 and 2
+     - 0 and 0
+     - 0 and 2
    * - restarts in the start, follower, timing, release and quiet phases
-     - 3, 1, 48, 1, 1
-     - 4, 1, 66, 1, 1
+     - 4, 1, 50, 1, 1
+     - 5, 1, 69, 1, 1
    * - restarts on the edge of a core tick and of a tap tick
-     - 2 and 2
+     - 2 and 3
      - 2 and 7
    * - en written during a sequence, en dropped while ready
-     - 31 and 13
-     - 39 and 10
+     - 32 and 13
+     - 40 and 10
    * - writes that change the field while the other field is ready or in a sequence
-     - 64 and 87
-     - 62 and 108
+     - 68 and 91
+     - 68 and 110
    * - resets in a sequence, during the wake count, while ready and with en low
-     - 3, 1, 9, 8
-     - 4, 1, 9, 7
+     - 3, 1, 11, 8
+     - 4, 1, 11, 7
 
-Resets were asserted 13 times between edges, 3 times just before an edge, 3 times on an edge
+Resets were asserted 15 times between edges, 3 times just before an edge, 3 times on an edge
 and 2 times just after. Neither run found a failure or an unknown output after reset (the run
-with counts of 0 took 18.8 s of simulated time). The planted fault ready_kept_on_trim (a trim
-write that does not restart its field's sequence) gave 200 failed checks in the same bench on
-the same commit, where the bench stops.
+with counts of 0 took 18.9 s of simulated time). The planted fault ready_kept_on_trim (a trim
+write that does not restart its field's sequence) gave 200 failed checks in each of the two runs
+of the same bench on 8ed2890, where the bench stops, and no unknown output after reset.
 
 13.3 Hardening
 --------------
@@ -993,7 +1034,7 @@ trimreg is hardened by the kit's stock OpenROAD flow on sky130hd (flow/trimreg/)
 ss_100C_1v60 and ff_n40C_1v95 Liberty corners and a 5% derate. The four tick inputs have the same
 5 ns bound and no hold check as rst_n. timer and timer_tap of each field are gated by the reset
 synchroniser's output, so that they rise on the release edge and are low during reset. The
-figures of the run are listed below (trimreg_flow, sign-off sim at tt on b895fa3).
+figures of the run are listed below (trimreg_flow, sign-off sim at tt on 876fa78).
 
 .. list-table::
    :header-rows: 1
@@ -1002,13 +1043,13 @@ figures of the run are listed below (trimreg_flow, sign-off sim at tt on b895fa3
    * - item
      - value
    * - die
-     - 132.6 x 132.6 um (17587 um2), 40% core utilisation
+     - 140.4 x 140.4 um (19707 um2), 40% core utilisation
    * - cells besides the fill
-     - 1079, with 138 flip-flops and 220 tap cells
+     - 1186, with 152 flip-flops and 234 tap cells
    * - worst setup slack
-     - 4.384 ns (slow)
+     - 4.386 ns (slow)
    * - worst hold slack
-     - 0.152 ns (fast)
+     - 0.089 ns (fast)
    * - DRC, antenna, slew, capacitance and fanout violations
      - 0
 

@@ -72,7 +72,7 @@ time with counts of 0, which the defaults cannot reach for the core timer.
 A plain write now ends no earlier than PLAIN_MIN_CYCLES (100) after its edge, and the counts
 were fitted to the extracted timers (6/22 after power-on, 2/15 after a driven write, 3/0 after a
 plain write). The tick model takes the extracted tick times, so the slow power-on sequence grows
-to 27479 cycles and the default run to about 148 s of simulated time and seven minutes.
+to 27479 cycles and the default run to about 148 s of simulated time and five minutes.
 
 The power-on counts at the fast ticks end near +144, later than the floor of a plain write made
 early in the power-on sequence, so such a write cannot show which floor holds. The directed case
