@@ -378,13 +378,13 @@ picked code (7 at tt, 14 at slow, 2 at fast).
    * - flow_setup_slack, slow and fast Liberty, 5% derate (ns)
      - >= 0
      -
-     - 4.975 (fast)
+     - 4.386 (slow)
      -
      - routed trimreg
    * - flow_hold_slack, slow and fast Liberty, 5% derate (ns)
      - >= 0
      -
-     - 0.115 (fast)
+     - 0.089 (fast)
      -
      - routed trimreg
    * - flow_violations after routing
@@ -427,10 +427,12 @@ picked code (7 at tt, 14 at slow, 2 at fast).
 Every figure of the table comes from the sign-off run on 356e7a6, body_reverse_bias and
 junction_reverse_bias from its run of signoff/vref.toml, except pd_current_hot (bench iq,
 signoff sim at each corner on 4e6d895, section 7) and the logic rows. These come from
-Icarus (trimreg_sim) and from the OpenROAD flow (trimreg_flow) with both fields of trimreg,
-sign-off sim at tt on fa01ca9. The two benches run once and have no process corner. The setup figure is set by the 5 ns bound on the asynchronous rst_n input, because
+Icarus (trimreg_sim, sign-off sim at tt on 8ed2890) and from the OpenROAD flow (trimreg_flow,
+sign-off sim at tt on 876fa78) with both fields of trimreg and both timers of each. The two
+benches run once and have no process corner. The setup figure is set by the 5 ns bound on the asynchronous rst_n input, because
 register-to-register paths have about 30 us of slack at this clock. The rows ref_settle and
-ref_settle_mc are open (section 5 and section 17).
+ref_settle_mc are open, and the settling rows of the assist (ref_power_on and the ready rows)
+are given in section 5 (section 17 lists what is open).
 
 Each drawn block has its own configuration with one row on the block alone, judged on its
 extraction in the same run. Their figures are listed below.
@@ -495,11 +497,22 @@ the ramp.
 5. Power-on and trim-step settling
 ==================================
 
-The reference runs on picoamperes, so it settles slowly after power-on and after a trim step.
-Bench ref_start holds the whole macro with EN low. It ramps VDD from 0 V in 10 us with every
-node at 0, at codes 0, 8 and 15, and then steps the code from 0 to 15 and from 15 to 0 on a
-settled reference. VREF counts as settled within 1% of its operating point, and PW within 1% of
-VMID. The times are listed below (sign-off run on 6ef2ef6, extracted).
+The reference runs on picoamperes, so on its own it settles slowly after power-on and after a
+trim step: M2's body (PW) charges through a ladder tap that carries femtoamperes at slow onto the
+3.2 pF hold capacitor, and VREF moves until PW has settled. A settling assist beside each rail's
+reference (cell refassist) supplies that charge. While DRIVE is high it cuts the tap tree's
+output SEL from PW and a follower copies SEL onto PW, so the tap settles only SEL. trimreg runs
+the assist and raises ready from two timers in the same cell: a replica of the core's native
+chain, which follows VREF's settling, and a copy of the ladder's leakage, which follows the
+taps. The assist draws no current once BIAS is low (0.6 pA at slow, 2.9 pA at tt and 28 pA at
+fast, bench refassist_follow, extracted cell). Section 13 gives the sequence.
+
+Bench ref_start holds the whole rail with EN low. It ramps VDD from 0 V in 10 us with every node
+at 0, at codes 0, 8 and 15, and then writes code 15 to a settled reference at code 0 and code 0
+to one at code 15, with the assist's pins driven as trimreg drives them. VREF counts as settled
+within 1% of its operating point, and PW within 1% of VMID. ready is worked out from trimreg's
+cycles and the two timers' ticks of the same run. The times are listed below (sign-off run on
+d4c36bd, every block extracted).
 
 .. list-table::
    :header-rows: 1
@@ -510,38 +523,71 @@ VMID. The times are listed below (sign-off run on 6ef2ef6, extracted).
      - slow, VREF / PW
      - fast, VREF / PW
    * - power-on at code 0
-     - 30 ms / 67 ms
-     - 1.71 s / 5.83 s
-     - 3.1 ms / 3.1 ms
+     - 20.7 ms / 20.7 ms
+     - 0.148 s / 0.553 s
+     - 2.80 ms / 2.80 ms
    * - power-on at code 8
-     - 0.12 s / 0.33 s
-     - 11.7 s / 33.8 s
-     - 3.1 ms / 4.0 ms
+     - 23.6 ms / 23.6 ms
+     - 0.240 s / 0.600 s
+     - 3.67 ms / 2.90 ms
    * - power-on at code 15
-     - 31 ms / 6 us
-     - 0.24 s / 7 us
-     - 4.5 ms / 6 us
-   * - trim step, code 0 -> 15
-     - 11 ms / 6 us
-     - 0.12 s / 10 us
-     - 1.4 ms / 5 us
-   * - trim step, code 15 -> 0
-     - 21 ms / 50 ms
-     - 1.61 s / 5.73 s
-     - 1.0 ms / 0.5 ms
+     - 30.6 ms / 7 us
+     - 0.236 s / 8 us
+     - 4.74 ms / 1 ms
+   * - write, code 0 -> 15
+     - 15.1 ms / 7 us
+     - 0.129 s / 10 us
+     - 1.78 ms / 5 us
+   * - write, code 15 -> 0
+     - 11.8 ms / 7.6 ms
+     - 0.158 s / 0.463 s
+     - 1.08 ms / 0.92 ms
 
-At slow, M2's body charges through a tap that carries femtoamperes onto the 3.2 pF hold
-capacitor, and VREF moves until PW has settled. Five fixed-seed mismatch samples at slow put
-the longest time, PW after power-on at code 8, between 31.4 and 36.2 s, and the step from code
-15 to 0 between 5.09 and 7.24 s. The 31 x 31 um units of cref (23.6 pF in place of 22 pF) add
-about 7% to VREF's own time constant. These times set trimreg's REF_SETTLE_CYCLES (section 13).
-The project row ref_settle asks for 10 ms at every corner and is not met: the circuit has no
-settling assist. notes/settling-assist.md records three attempts and shows why PW cannot settle
-within 10 ms at slow while its only target is a ladder tap that carries femtoamperes. The supply
-ramp must not lift PW above VMID or VREF at any time (row body_reverse_bias).
+Without the assist the slowest of these, PW after power-on at code 8 at slow, took 33.8 s
+(sign-off run on 356e7a6). The bound of ideal followers on PW and VREF is 0.69 s there (design
+review R20). Row ref_power_on asks for at most 3.4 s after power-on and is met at every corner;
+row ref_settle (10 ms) stays out of reach at tt and slow.
 
-The power-on of VREF, VMID and PW at code 8 in the sign-off run on 356e7a6 is shown below on a
-logarithmic time axis.
+The ready times of the same run are listed below, with their ratio to the settling time. trimreg
+powers up at its reset code 8, so ready after power-on is judged at code 8. Rows ready_not_early
+and ready_not_late hold that ratio between 1 and 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - event
+     - tt
+     - slow
+     - fast
+   * - core tick / tap tick
+     - 6.63 ms / 58.5 us
+     - 65.2 ms / 38.0 ms
+     - 0.637 ms / 0.33 us
+   * - power-on at code 8, ready (ratio)
+     - 40.5 ms (1.71)
+     - 0.838 s (1.40)
+     - 4.44 ms (1.21)
+   * - write 0 -> 15, ready (ratio)
+     - 20.3 ms (1.34)
+     - 0.196 s (1.52)
+     - 3.11 ms (1.75)
+   * - write 15 -> 0, ready (ratio)
+     - 13.5 ms (1.14)
+     - 0.571 s (1.23)
+     - 1.89 ms (1.76)
+
+Mismatch moves both the settling and the timers. Over five fixed-seed samples at slow in the same
+run, two samples settle after power-on in 0.46 and 0.66 s, and in three PW is not back within its
+band at the end of the bench's 3.5 s, because the follower lets go of PW a few millivolts off.
+The core timer's tick spreads from 45 to 92 ms. Rows ready_not_early_mc and ready_not_late_mc
+are not met and are listed in section 17. After a write to codes 13 and 14 the assist leaves PW
+to the tree, because its follower cannot reach within a few millivolts of a tap below about
+80 mV; there PW settles in seconds at slow.
+
+The supply ramp must not lift PW above VMID or VREF at any time (row body_reverse_bias, 3.70 mV
+least at slow with the assist idle, bench vref_body). The power-on of VREF, VMID and PW at code
+8 in the sign-off run on d4c36bd is shown below on a logarithmic time axis.
 
 .. image:: power_on.png
 
@@ -1539,10 +1585,12 @@ signoff/pending, which CI prints. The figures of rows come from the sign-off run
    * - sf_operating_point
      - At the kit's sf section one code of the command benches' trim search (code 1, 1 mA) has an operating point that neither gmin nor source stepping reaches, and the benches refuse the transient op that follows. Newton swings by +-38 uV about the true point on M2's p-well, whose current is rough at the femtoampere level (notes/crossings.md, section 6.4).
    * - ref_settle
-     - Out of reach in the specified cell (the row carries out_of_reach with three records, notes/ref-settle/). The reference settles in 33.8 s at slow (PW after power-on at code 8), 0.33 s at tt and 4.5 ms at fast (bench ref_start), against 10 ms. Ideal followers copying the selected tap onto PW and the core onto VREF would still need 0.69 s at slow, because the ladder's taps carry femtoamperes.
+     - Out of reach in the specified cell (the row carries out_of_reach with three records, notes/ref-settle/). With the settling assist the reference settles in 0.60 s at slow (PW after power-on at code 8), 30.6 ms at tt and 4.74 ms at fast (bench ref_start, sign-off run on d4c36bd), against 10 ms and down from 33.8 s at slow without the assist. Ideal followers copying the selected tap onto PW and the core onto VREF would still need 0.69 s at slow, because the ladder's taps carry femtoamperes.
    * - ref_settle_mc
-     - Out of reach for the reason of ref_settle: 31.4 to 36.2 s over five fixed-seed samples at slow (bench ref_start).
-   * - settling_assist
-     - The reference's settling assist is not built, so cell vref has none drawn and no planted fault is aimed at one. PW within 10 ms at slow needs taps on a string that carries the core's own current, a new core rather than an assist (notes/settling-assist.md).
+     - Out of reach for the reason of ref_settle. Over five fixed-seed samples at slow two samples settle in 0.46 and 0.66 s after power-on, and three are not back within 1% by the end of their 3.5 s runs (sign-off run on d4c36bd).
+   * - ready_not_early_mc, ready_not_late_mc
+     - Over five fixed-seed samples at slow the ratio of ready time to settling time spans 0.22 to 2.12 (sign-off run on d4c36bd). The core timer's tick spreads from 45 to 92 ms against 65 ms without mismatch, and in three samples PW is a few millivolts outside its band when the follower lets go (notes/settling-assist-follower.md).
+   * - assist_codes_13_14
+     - After a write to codes 13 and 14 the assist leaves PW to the tree, whose taps there settle in seconds at slow, while ready follows the plain counts. No bench event runs these codes.
    * - junction_reverse_bias
-     - Junctions of the reference core other than M2's body are forward-biased by the tree's channel charge on full-scale trim steps and at power-on: least -465.5 / -465.1 / -467.6 mV at tt / slow / fast (bench vref_body, extracted cell). The best cut found on the schematic still leaves -55 to -325 mV on trim steps (notes/vref-junction-margins.md).
+     - Junctions of the reference core other than M2's body are forward-biased by the tree's channel charge on full-scale trim steps and at power-on: least -465.5 / -465.1 / -467.6 mV at tt / slow / fast (bench vref_body, extracted cell). The best cut found on the schematic still leaves -55 to -325 mV on trim steps (notes/vref-junction-margins.md). The assist leaves this unchanged, since the code changes while its cut is still closed.

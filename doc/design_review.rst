@@ -76,8 +76,8 @@ layout and the other blocks schematic.
    * - R8
      - ready rose while the reference was still settling.
      - high
-     - trimreg holds ready low for REF_SETTLE_CYCLES = 1572864 (48.0 s at 32.768 kHz) after
-       reset release and after every trim change, against the longest settling of bench
+     - trimreg holds ready low for REF_SETTLE_CYCLES = 1572864 (48.0 s at 32.768 kHz; since
+       R20 replaced by the assist's two timers) after reset release and after every trim change, against the longest settling of bench
        ref_start at slow over five mismatch samples, 36.5 s (mean 34.3 s, spread 2.1 s).
      - Bench trimreg_sim (row logic_bench): its model of the macro uses the slow settling times,
        and a failure is counted whenever ready is 1 while the modelled rail is outside 1%. The
@@ -223,7 +223,7 @@ the reference cell's extraction at slow in scratch decks. Its findings are liste
      - ready waits 40 s after every reset and trim write, and some mismatch samples at slow
        settle later than that.
      - high
-     - REF_SETTLE_CYCLES is now 1572864 (48.0 s), above the longest of five mismatch samples at
+     - REF_SETTLE_CYCLES (until R20, which replaced it by the assist's timers) was 1572864 (48.0 s), above the longest of five mismatch samples at
        slow (36.5 s) by 6.5 times their spread. A settling assist that brings this to
        milliseconds is not built: three attempts with followers on VREF and PW forward-biased
        M2 at power-on or left the taps unsettled (notes/settling-assist.md).
@@ -346,10 +346,16 @@ test that covers it. Figures without another source come from the sign-off run o
      - high
      - ref_settle and ref_settle_mc carry out_of_reach with three records
        (notes/ref-settle/attempt-1.md to attempt-3.md, the last with the 0.69 s bound of ideal
-       followers) and stay on the open list with their figures. The assist and a ready that
-       follows the reference are later work.
-     - Bench ref_start: 33.8 s at slow (PW after power-on at code 8), 36.2 s worst of five
-       samples.
+       followers) and stay on the open list with their figures. A settling assist beside the
+       core (cell refassist) cuts the tap tree from PW and drives PW from a follower of the
+       selected tap; two timers in it (a replica of the chain, a copy of the ladder's leakage)
+       replace trimreg's fixed 48 s count, and ready follows them
+       (notes/settling-assist-follower.md).
+     - Bench ref_start: 33.8 s at slow (PW after power-on at code 8) before the assist, 0.60 s
+       with it (row ref_power_on, at most 3.4 s; sign-off run on d4c36bd). Rows ready_not_early
+       and ready_not_late (ready 1.14 to 1.76 times the settling time at every corner); their
+       mismatch rows at slow are open. Planted fault assist_drive_tied_off fails
+       ref_power_on.
    * - R21
      - Supply edges of 100 ns move VOUT outside the 36 mV window.
      - medium

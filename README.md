@@ -208,7 +208,7 @@ and in the schematic, fails psrr_100k (21.4 dB at slow). One unit of the divider
 resistor shorted, drawn and in the schematic (a gain of 2.0 in place of 1.8), fails
 trim_residual (108 mV at fast). The synthesizer's rail enabled by EN in the top level fails
 rail_enable_split (1139 to 1253 mV on the rail that should be down, every corner). A trim
-write that does not restart trimreg's settling count fails logic_bench (386 failed checks). M2's deep n-well left out of the drawing fails LVS of
+write that does not restart trimreg's settling count fails logic_bench (386 failed checks in that run). M2's deep n-well left out of the drawing fails LVS of
 the reference core, and a join of the divider's upper resistor left out of its drawing fails
 LVS of the divider.
 
@@ -245,25 +245,30 @@ The junctions other than M2's body are forward-biased by the tree's channel char
 full-scale trim steps and at power-on (notes/vref-junction-margins.md).
 
 The reference settles slowly after power-on because it runs on picoamperes, and at slow M2's
-body is charged through a ladder that carries femtoamperes. The settling times that bench
-ref_start printed in the run on 6ef2ef6 are listed below (EN low, VREF within 1% of its operating
-point, PW within 1% of VMID). The run on 356e7a6 gave the same
-longest times within 3% (33.8 s at slow, 0.33 s at tt, 4.3 ms at fast). Row ref_settle (10 ms)
-is met at fast only, and it is out of reach at slow in this cell: ideal followers would still
-need 0.69 s (notes/ref-settle/ holds the three attempts and the bound).
+body is charged through a ladder that carries femtoamperes. A settling assist beside each
+reference (cell refassist, datasheet section 5) cuts the tap tree from M2's body while a follower
+drives the body from the selected tap, and two timers in the same cell, a replica of the core's
+chain and a copy of the ladder's leakage, tell trimreg when the reference has settled. The times
+that bench ref_start printed in the sign-off run on d4c36bd are listed below (EN low, VREF within
+1% of its operating point, PW within 1% of VMID, every block extracted).
 
 | event | tt, VREF / PW | slow, VREF / PW | fast, VREF / PW |
 |---|---|---|---|
-| power-on at code 0, VDD 0 -> supply in 10 us | 30 ms / 67 ms | 1.71 s / 5.83 s | 3.1 ms / 3.1 ms |
-| power-on at code 8 | 0.12 s / 0.33 s | 11.7 s / 33.8 s | 3.1 ms / 4.0 ms |
-| power-on at code 15 | 31 ms / 6 us | 0.24 s / 7 us | 4.5 ms / 6 us |
-| trim step, code 0 -> 15 | 11 ms / 6 us | 0.12 s / 10 us | 1.4 ms / 5 us |
-| trim step, code 15 -> 0 | 21 ms / 50 ms | 1.61 s / 5.73 s | 1.0 ms / 0.5 ms |
+| power-on at code 0, VDD 0 -> supply in 10 us | 20.7 ms / 20.7 ms | 0.148 s / 0.553 s | 2.80 ms / 2.80 ms |
+| power-on at code 8 | 23.6 ms / 23.6 ms | 0.240 s / 0.600 s | 3.67 ms / 2.90 ms |
+| power-on at code 15 | 30.6 ms / 7 us | 0.236 s / 8 us | 4.74 ms / 1 ms |
+| write, code 0 -> 15 | 15.1 ms / 7 us | 0.129 s / 10 us | 1.78 ms / 5 us |
+| write, code 15 -> 0 | 11.8 ms / 7.6 ms | 0.158 s / 0.463 s | 1.08 ms / 0.92 ms |
 
-Over five fixed-seed mismatch samples at slow the longest time, PW after power-on at code 8,
-lies from 31.5 to 36.2 s in the run on 356e7a6 (row ref_settle_mc). trimreg keeps ready low for 48.0 s after reset
-release and after every trim change, which covers these samples (datasheet section 13). The
-power-on at code 8 is shown below on a logarithmic time axis.
+Without the assist the slowest, PW after power-on at code 8 at slow, took 33.8 s (run on
+356e7a6). Row ref_power_on (at most 3.4 s after power-on) is met at every corner; row ref_settle
+(10 ms) stays out of reach at tt and slow, where ideal followers would still need 0.69 s
+(notes/ref-settle/). ready rises 1.14 to 1.76 times the settling time after power-on at the
+reset code and after both writes, at every corner (rows ready_not_early and ready_not_late). Over
+five fixed-seed mismatch samples at slow it spans 0.22 to 2.12 times, because the core timer's
+natives and the follower's release spread; rows ready_not_early_mc and ready_not_late_mc stay
+open (notes/settling-assist-follower.md). The power-on at code 8 is shown below on a logarithmic
+time axis.
 
 ![Reference power-on at code 8, EN low](doc/power_on.png)
 

@@ -21,21 +21,23 @@ trimreg counts the ticks of each and ends the sequence when both counts are reac
 | write to codes 0-12 | on the write | first core tick | 2 | 9 |
 | write to codes 13-15 | on the write | never | 3 | 0 |
 
-## 2. Figures of the schematic
+## 2. Figures
 
-Scratch copies of benches/ref_start.sp with refassist and the core as schematics, the other
-blocks extracted, sign-off corner headers and start-up options, no mismatch. The sign-off
-figures of the extracted cells are in the datasheet's power-on section.
+Sign-off run on d4c36bd, every block extracted, bench ref_start. The datasheet's section 5 has
+the settling time of every event.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| core tick (ms) | 6.52 | 64.8 | 0.609 |
-| tap tick (ms) | 0.058 | 37.3 | 0.0003 |
-| power-on, longest of codes 0, 8 and 15 (s) | 0.029 | 0.316 | 0.0046 |
-| ready / settling, lowest to highest of power-on at code 8 and both steps | 1.32 to 1.79 | 1.33 to 1.52 | 0.87 to 1.31 |
+| core tick / tap tick | 6.63 ms / 58.5 us | 65.2 ms / 38.0 ms | 0.637 ms / 0.33 us |
+| power-on, longest of codes 0, 8 and 15 | 30.6 ms | 0.600 s | 4.74 ms |
+| ready / settling, lowest to highest of power-on at code 8 and both writes | 1.14 to 1.71 | 1.23 to 1.52 | 1.21 to 1.76 |
 
-Five fixed-seed mismatch samples at slow gave core ticks of 80 to 119 ms against 65 ms without
-mismatch, and in two samples PW was not back within 1% of VMID 3.5 s after power-on.
+Five fixed-seed mismatch samples at slow in the same run gave core ticks of 45 to 92 ms. Two
+samples settled after power-on in 0.46 and 0.66 s; in three, PW was not back within 1% of VMID
+3.5 s after power-on, and the ratio of ready to settling time spanned 0.22 to 2.12.
+
+The counts were fitted on these extracted ticks. On the schematic cells the same counts gave
+ratios up to 2.6 at slow, since the schematic settles faster.
 
 ## 3. What failed on the way
 
@@ -52,12 +54,18 @@ mismatch, and in two samples PW was not back within 1% of VMID 3.5 s after power
 | a 4% wider input device to cancel the pair's +2 mV | it added to the error above | the pair stays equal |
 | ready too early on 15 -> 0 at slow and too late at fast with one timer | the chain's replica follows VREF (9.5 : 1 : 0.18 slow to fast) while the taps set the slow corner | the tap timer, counted apart |
 | ready 2.2 times the settling at fast | the replica ran about 1.5 times slow there, and each tick costs three cycles of the 32.768 kHz clock | one unit of ladder leakage beside the mirror; larger MIM for fewer, longer ticks |
-| the core timer with eight 0.42/0.9 natives spread 46 to 113 ms at slow over five samples | the natives' mismatch; with an ideal current the spread was 5% | sixteen natives, still 80 to 119 ms |
+| the core timer with eight 0.42/0.9 natives spread 46 to 113 ms at slow over five samples | the natives' mismatch; with an ideal current the spread was 5% | sixteen natives, still 45 to 92 ms (section 4) |
+| ready 0.88 of the settling time on the write to code 15 at fast | released at 2.2 ms, VREF's step there takes 1.8 to 2.5 ms, and three core ticks cost 24 cycles each | a floor of 100 cycles after writes to codes 13 to 15 |
+| the macro benches' operating point lost at slow (wake, isolation), a transient op refused | the idle follower's tail, drains and mirror source float at the femtoampere level in both rails | a shunt (option rshunt) on every node of the macro decks, the same in the trim search and the runs after it: 1e16 Ohm for wake, 1e15 Ohm for isolation |
+| a diode keeper (pfet_g5v0d10v5 0.42/2) from VDD on the tail, tried on the schematic | it defined the idle tail and fixed one mismatch sample, but made the settling at tt six times longer | not kept |
 | the bench's probes of the core went flat in the sign-off run | a deck node named bias, which is also a cell's name, made the sign-off take the rail's instance for an extracted cell | pin nets named apart from the cells |
 
 ## 4. Open
 
-The follower's random offset (about +-2.6 mV over five samples) and the tap's 3.75 mV lift at
-slow leave PW outside its band at release in some samples, and the core timer's mismatch moves
-ready by up to 80%. Rows ready_not_early_mc and ready_not_late_mc stay pending with their
-figures. Codes 13 and 14 get no DRIVE and settle through the tree alone, seconds at slow.
+Over mismatch the follower lets go of PW a few millivolts off in some samples: its own random
+offset (within 1 mV on the extracted cell over five samples) adds to the 3.75 mV by which M2's
+body leakage lifts the tap at slow when the tree carries it, and the idle follower's floating
+tail and drains leave the operating point and the end of the run apart in two of five samples.
+The core timer's natives spread its tick by up to 40%. Rows ready_not_early_mc and
+ready_not_late_mc stay pending with their figures. Codes 13 and 14 get no DRIVE and settle
+through the tree alone, seconds at slow.
