@@ -31,10 +31,6 @@ xmr2     fout     fx       fsrc     VSS      sky130_fd_pr__nfet_01v8      w=4   
 * so the pair's gate charge stays on SEL and PW when the follower stops
 xmsw     fsrc     BIAS     VSS      VSS      sky130_fd_pr__nfet_01v8      w=1    l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xctail   ftail    VSS      sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* A weak thick diode from VDD keeps the idle tail, and through the pair the drains, near
-* VDD less a threshold; floating, they left the operating point lost at slow and moved
-* from sample to sample. It is off while the follower runs
-xkeep    ftail    ftail    VDD      VDD      sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * follower bias, two natives at VGS = 0
 xtail    ftail    fbias    VDD      VDD      sky130_fd_pr__pfet_01v8      w=1    l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

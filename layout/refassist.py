@@ -349,26 +349,6 @@ def draw_tap_timer(d, channel, x, ring_top):
     return {"island": island, "tlcap_y": tlcap_y, "end": island + 0.25}
 
 
-def draw_keeper(d, high, taps, x, y):
-    """Thick diode ftail | ftail | VDD under the tail capacitor, in its own well on VDD, its
-    drain and gate dropping to the ftail track and its source and tap rising to VDD."""
-    # A second tap at the drain end keeps every point of the 20 um strip within 15 um of a
-    # tap (LU.3). It is joined through the well alone.
-    tap(d, "nsdm", x + 0.4, y, x + 0.81, y + 0.42, metal=False)
-    keeper = Mos(d, "phv", x + 1.18, y, 0.42, 20.0, "cc")
-    high.stubs["ftail"].append(((keeper.boxes[0][0] + keeper.boxes[0][2]) / 2, keeper.boxes[0][1] + 0.1))
-    g0, _ = keeper.gates[0]
-    high.stubs["ftail"].append(keeper.gate_pad(0, "lo", PC_PDIFF, at=g0 + 0.3))
-    kx1 = keeper.bbox()[2]
-    tap(d, "nsdm", kx1 + 0.37, y, kx1 + 0.78, y + 0.42)
-    for cx in ((keeper.boxes[1][0] + keeper.boxes[1][2]) / 2, kx1 + 0.575):
-        taps.stubs["VDD"].append((cx, y + 0.32))
-    well = (x, y - 0.4, kx1 + 0.78 + 0.4, y + 0.42 + 0.4)
-    d.box("nwell", *well)
-    markers(d, ["hvi"], well, 0.4)
-    return well
-
-
 # ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
@@ -394,9 +374,6 @@ def build():
     # tap timer over the upper channel, between the two capacitors, its MIM at the top
     taps = Channel(Y_TAP_ROW - 1.1, -PITCH)
     block = draw_tap_timer(d, taps, ftail_x + FTAIL_SIDE + MIM_ENC + 1.0, top_y + RING / 2)
-
-    # keeper under the tail capacitor, over the ftail track
-    draw_keeper(d, high, taps, ftail_x, HIGH_TRACK + 6 * PITCH + 1.2)
     tlcap_x = block["island"] + 0.25 + MIM_CLEAR + 0.05
     tlcap_y = top_y - MIM_ENC - 0.5 - TLCAP_SIDE
     strips = mim(d, tlcap_x, tlcap_y, TLCAP_SIDE, TLCAP_SIDE)

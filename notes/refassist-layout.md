@@ -29,11 +29,6 @@ are the output inverters, the reset xtlrst and the ladder copy xtlad (ten 10/0.1
 gates on a poly bar below the strip) in its own well on tlad, 1.0 um from every other
 diffusion. The 12 x 12 um tap MIM sits beside xtlad at the top edge, its plate over the ring.
 
-The keeper xkeep (0.42/20 um, thick oxide) lies under the tail MIM, 1.2 um above the ftail
-track, in its own well on VDD with a tap at each end because the 20 um strip would otherwise
-break LU.3. Its drain and gate drop to the ftail track, and its source and right tap rise to
-the VDD track of the tap timer's channel.
-
 tlcap is kept out of every channel. The reset's drain, both inverter gates and xtlad's drains
 are taken up on met1 to one met2 line 0.9 um above the devices, which ends at the MIM's island
 (about 14 um in all). Only VSS crosses it, on met1. The extraction gives tlcap 8.6 fF to VSS and
