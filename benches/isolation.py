@@ -101,7 +101,8 @@ def main():
     source = source_volts(run.vdd)
 
     # the trim search fixes the RF code that the trim waves start from
-    outputs, codes, control = ldo.trimmed_macro(run, circuit(run))
+    # the supply's inductors need 1e15 Ohm (1e-15 S, the tool notes' bound for gmin) at slow
+    outputs, codes, control = ldo.trimmed_macro(run, circuit(run), shunt=1e15)
     text = circuit(run, codes[""])
     control += [f"alter vdd dc={source}", f"alter rload resistance={STANDING_OHMS}",
                 f"alter rload_syn resistance={STANDING_OHMS}", "alter iload dc=0", "alter iload_syn dc=0",

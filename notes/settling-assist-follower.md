@@ -7,8 +7,7 @@ joins SEL to PW through a cut switch (nfet_g5v0d10v5 0.42/1, with a 0.42/0.5 dum
 While DRIVE is high the cut is open and a follower copies SEL onto PW through a second switch,
 so PW's 3.6 pF comes from the supply and the tap only has to settle SEL, about 0.1 pF. The
 follower is a pfet_01v8 8/4 pair in its own n-well on the tail, an nfet_01v8 4/8 mirror whose
-sources open with BIAS, a 22x22 um MIM on the tail, a weak thick diode (0.42/20) from VDD that
-keeps the idle tail defined, and two natives at VGS = 0 for its bias.
+sources open with BIAS, a 22x22 um MIM on the tail and two natives at VGS = 0 for its bias.
 
 Two timers give ready. The core timer is sixteen natives at VGS = 0 (a replica of the core's
 chain) whose current a 40:1 mirror puts on a 35x35 um MIM, with one unit of ladder leakage
@@ -57,8 +56,8 @@ ratios up to 2.6 at slow, since the schematic settles faster.
 | ready 2.2 times the settling at fast | the replica ran about 1.5 times slow there, and each tick costs three cycles of the 32.768 kHz clock | one unit of ladder leakage beside the mirror; larger MIM for fewer, longer ticks |
 | the core timer with eight 0.42/0.9 natives spread 46 to 113 ms at slow over five samples | the natives' mismatch; with an ideal current the spread was 5% | sixteen natives, still 45 to 92 ms (section 4) |
 | ready 0.88 of the settling time on the write to code 15 at fast | released at 2.2 ms, VREF's step there takes 1.8 to 2.5 ms, and three core ticks cost 24 cycles each | a floor of 100 cycles after writes to codes 13 to 15 |
-| the macro benches' operating point lost at slow (wake, isolation), a transient op refused | the idle follower's tail, drains and mirror source float at the femtoampere level in both rails | a shunt (option rshunt) of 1e16 Ohm on every node let wake converge; isolation failed with 1e15, 3e15 and 1e16 Ohm and with extra operating points on the way to the corner; not kept |
-| a diode keeper (pfet_g5v0d10v5 0.42/2) from VDD on the tail, tried on the schematic | it defined the idle tail and fixed one mismatch sample, but the tt settling grew six times | the same keeper at 0.42/20: tt and slow settle as without it, the mismatch sample settles in 0.86 s in place of more than 3.5 s, and the isolation deck's operating point converges at slow without a shunt |
+| the macro benches' operating point lost at slow (wake, isolation), a transient op refused | the idle follower's tail, drains and mirror source float at the femtoampere level in both rails | a shunt (option rshunt) on every node of the macro decks, the same in the trim search and the runs after it: 1e16 Ohm for wake, 1e15 Ohm for isolation |
+| a diode keeper (pfet_g5v0d10v5 0.42/2) from VDD on the tail, tried on the schematic | it defined the idle tail and fixed one mismatch sample, but made the settling at tt six times longer | not kept |
 | the bench's probes of the core went flat in the sign-off run | a deck node named bias, which is also a cell's name, made the sign-off take the rail's instance for an extracted cell | pin nets named apart from the cells |
 
 ## 4. Open
@@ -66,8 +65,7 @@ ratios up to 2.6 at slow, since the schematic settles faster.
 Over mismatch the follower lets go of PW a few millivolts off in some samples: its own random
 offset (within 1 mV on the extracted cell over five samples) adds to the 3.75 mV by which M2's
 body leakage lifts the tap at slow when the tree carries it, and the idle follower's floating
-tail and drains left the operating point and the end of the run apart in two of five samples
-before the keeper was added.
+tail and drains leave the operating point and the end of the run apart in two of five samples.
 The core timer's natives spread its tick by up to 40%. Rows ready_not_early_mc and
 ready_not_late_mc stay pending with their figures. Codes 13 and 14 get no DRIVE and settle
 through the tree alone, seconds at slow.
