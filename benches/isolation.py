@@ -101,8 +101,10 @@ def main():
     source = source_volts(run.vdd)
 
     # the trim search fixes the RF code that the trim waves start from
-    # the supply's inductors need 1e15 Ohm (1e-15 S, the tool notes' bound for gmin) at slow
-    outputs, codes, control = ldo.trimmed_macro(run, circuit(run), shunt=1e15)
+    # With the supply's inductors only gmin at 1e-15 S (the tool notes' bound) finds the operating
+    # point at slow; shunts of 1e15 to 1e16 Ohm did not. VREF's level moves by about a millivolt
+    # with it, and the rows judge moves of VOUT about its own level
+    outputs, codes, control = ldo.trimmed_macro(run, circuit(run), options=["option gmin=1e-15"])
     text = circuit(run, codes[""])
     control += [f"alter vdd dc={source}", f"alter rload resistance={STANDING_OHMS}",
                 f"alter rload_syn resistance={STANDING_OHMS}", "alter iload dc=0", "alter iload_syn dc=0",

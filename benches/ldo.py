@@ -316,13 +316,13 @@ def values(text, names, run_name):
         raise BenchError(f"run {run_name}: {error}") from None
 
 
-def search(run, temp, vdd, load, circuit, suffixes, options=()):
+def search(run, temp, vdd, load, circuit, suffixes):
     """VOUT of each rail named by its suffix at all sixteen codes, every rail enabled and at one code.
 
     One mismatch draw; code 8 is read twice. The rails share only the supply, so stepping them
     together gives each rail's own curve.
     """
-    control = [PIVOTING, *options] + conditions_lines(temp, vdd, load, suffixes) + [f"alter ven{s} dc={vdd}" for s in suffixes]
+    control = [PIVOTING] + conditions_lines(temp, vdd, load, suffixes) + [f"alter ven{s} dc={vdd}" for s in suffixes]
     for code, tag in [*((code, f"c{code}") for code in range(16)), (8, "c8_again")]:
         control += [line for s in suffixes for line in code_lines(code, vdd, s)] + ["op"]
         for s in suffixes:
@@ -371,18 +371,18 @@ def trimmed_start(run, circuit=None):
     return outputs, code, trimmed_lines({"": code}) + corner_lines(run, {"": code})
 
 
-def trimmed_macro(run, circuit, shunt=None):
+def trimmed_macro(run, circuit, options=()):
     """Both rails of the macro trimmed by one search: {suffix: outputs}, {suffix: code}, control lines
-    as trimmed_start's, with vout_trimmed and vout_syn_trimmed read again."""
+    as trimmed_start's, with vout_trimmed and vout_syn_trimmed read again. options are ngspice
+    option lines set after that reading, before the move to the corner."""
     # With both assists idle, the follower's held tail and its drains float at the femtoampere
-    # level, and at slow the macro's operating point can be lost to a transient op. A shunt
-    # resistance on every node (option rshunt) lets it converge; the search and the runs after it
-    # take the same one, so that they read one circuit
-    options = [f"option rshunt={shunt:g}"] if shunt else []
+    # level, and at slow the macro's operating point at the corner can be lost to a transient op;
+    # the benches that meet it pass a convergence option here. The search and the reading after
+    # it run without, so that they read one circuit
     suffixes = tuple(rail.suffix for rail in RAILS.values())
-    outputs = search(run, *TRIM_VOLTS, TRIM_LOAD, circuit, suffixes, options)
+    outputs = search(run, *TRIM_VOLTS, TRIM_LOAD, circuit, suffixes)
     codes = {s: pick_code(outputs[s]) for s in suffixes}
-    return outputs, codes, [PIVOTING, *options] + trimmed_lines(codes) + corner_lines(run, codes)
+    return outputs, codes, [PIVOTING] + trimmed_lines(codes) + list(options) + corner_lines(run, codes)
 
 
 def check_same_circuit(searched, again, code):

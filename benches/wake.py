@@ -17,8 +17,8 @@ def main():
     rail, other = run.rail, ldo.other(run.rail)
     s, vref = rail.suffix, f"v({ldo.inner(run, rail, 'vref')})"
     text = ldo.macro_netlist(run, woken=rail)
-    # 1e16 Ohm (1e-16 S) is a three-thousandth of a tap's conductance at slow
-    outputs, codes, control = ldo.trimmed_macro(run, text, shunt=1e16)
+    # a 1e16 Ohm shunt on every node (1e-16 S, a three-thousandth of a tap's conductance at slow)
+    outputs, codes, control = ldo.trimmed_macro(run, text, options=["option rshunt=1e16"])
     code = codes[s]
 
     # final value: operating point with EN high, same conditions as the transient

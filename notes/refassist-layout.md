@@ -11,8 +11,8 @@ its BIAS switch, the follower's bias switch and natives, the phase inverters, th
 inverter, the timer's switch and sixteen natives, the reset device and the tick inverters. The
 PMOS row holds the input pair in its own n-well on ftail, directly over the cut, and then in the
 VDD well the bias pair, the phase inverters, the TIMER_TAP inverter, the 40:1 mirror and its four
-series outputs, and the tick inverters. The pair stands on two strips (8.3/4 and 8/4) because
-its input device is the wider one, and the first strip grows 0.3 um upward. The NMOS
+series outputs, and the tick inverters. The pair stands on two strips, both 8/4 (the input
+device was 8.3/4 for a while, section 4, and layout/refassist.py keeps IN_EXTRA for it at 0). The NMOS
 row's terminals and gates drop to a met2 channel below it, and the PMOS row's rise to a channel
 above it. Met3 risers join the two channels, and every pin leaves the bottom edge on met3. The
 22 x 22 um tail MIM stands over the upper channel at the left, and the 35 x 35 um timing MIM
@@ -101,8 +101,9 @@ nominal run and the range over five fixed-seed mismatch samples.
 | slow | -0.04 (-1.03 to +0.60) | 65.2 (75.9 to 118.8) | 37.9 (34.9 to 40.2) | 0.61 (0.60 to 0.62) |
 | fast | +0.76 (-0.04 to +1.35) | 0.625 (0.492 to 0.711) | 0.000325 (0.000313 to 0.000332) | 28.0 (25.9 to 29.5) |
 
-The tap tick is read with 20 ns steps wherever it is under 0.2 ms. The follower_offset row
-(within 3 mV) is met.
+The tap tick is read with 20 ns steps wherever it is under 0.2 ms. The figures above are of the
+8.3/4 input device. With the pair equal again and the keeper, the follower_offset row (within
+3 mV) misses in three of fifteen samples, worst +4.25 mV at fast (signoff/pending).
 
 The tap channel's TICK_TAP track runs beside tcap's, which couples them by 3.3 fF. A TICK_TAP
 edge during the core timer's count moves tcap by about 2.4 mV on its 2.45 pF, well under the
@@ -140,4 +141,6 @@ five fixed-seed samples the extracted cell gives -0.13 to +5.05 mV at tt, -0.54 
 slow and +0.92 to +5.51 mV at fast. The schematic's comment expects about 1 mV. One tick
 is 6.1 ms at tt, 57 ms at slow and 1.08 ms at fast, where that comment gave 1.6 ms and 14 ms.
 Fix: the input device is 4% wider (8.3 um) to take out the mirror's unequal drains, and the row
-is held to 3 mV. The redrawn cell gives -1.03 to +1.35 mV over every corner and sample.
+is held to 3 mV. The redrawn cell gave -1.03 to +1.35 mV over every corner and sample. The
+input device went back to 8 um afterwards: the +1.3 to +2.6 mV it takes out offsets most of the
+tap's lift by M2's body leakage at slow (notes/settling-assist-follower.md).

@@ -56,8 +56,8 @@ ratios up to 2.6 at slow, since the schematic settles faster.
 | ready 2.2 times the settling at fast | the replica ran about 1.5 times slow there, and each tick costs three cycles of the 32.768 kHz clock | one unit of ladder leakage beside the mirror; larger MIM for fewer, longer ticks |
 | the core timer with eight 0.42/0.9 natives spread 46 to 113 ms at slow over five samples | the natives' mismatch; with an ideal current the spread was 5% | sixteen natives, still 45 to 92 ms (section 4) |
 | ready 0.88 of the settling time on the write to code 15 at fast | released at 2.2 ms, VREF's step there takes 1.8 to 2.5 ms, and three core ticks cost 24 cycles each | a floor of 100 cycles after writes to codes 13 to 15 |
-| the macro benches' operating point lost at slow (wake, isolation), a transient op refused | the idle follower's tail, drains and mirror source float at the femtoampere level in both rails | a shunt (option rshunt) on every node of the macro decks, the same in the trim search and the runs after it: 1e16 Ohm for wake, 1e15 Ohm for isolation |
-| a diode keeper (pfet_g5v0d10v5 0.42/2) from VDD on the tail, tried on the schematic | it defined the idle tail and fixed one mismatch sample, but made the settling at tt six times longer | not kept |
+| the macro benches' operating point lost at slow (wake, isolation), a transient op refused | the idle follower's tail, drains and mirror source float at the femtoampere level in both rails | wake takes a 1e16 Ohm shunt on every node (option rshunt) in its search and the runs after it; isolation, with its supply inductors, failed with shunts of 1e15 to 1e16 Ohm, with extra operating points on the way to the corner and with nodesets on the floating nodes, and takes gmin at 1e-15 S, the tool notes' bound |
+| a diode keeper (pfet_g5v0d10v5) from VDD on the tail | at 0.42/2 the tt settling grew six times; at 0.42/20, drawn and extracted, it defined the idle tail, let the isolation deck converge at slow without help and settled one mismatch sample, but the supply ramp then reached PW through the tail and the pair's gate: body_reverse_bias -4.75 mV at slow, and ready came at 0.86 of the settling time at fast | not kept |
 | the bench's probes of the core went flat in the sign-off run | a deck node named bias, which is also a cell's name, made the sign-off take the rail's instance for an extracted cell | pin nets named apart from the cells |
 
 ## 4. Open
