@@ -55,7 +55,7 @@ set started = 1
 * ceil(tick / cycle) + 3 cycles. After power-on BIAS rises 32 cycles after reset release and
 * DRIVE 32 cycles later; after a write DRIVE rises on the first counted core tick. DRIVE stays
 * low at codes 13 to 15. The sequence ends on the edge that counts the last tick of both counts,
-* after power-on not before DRIVE has risen and after a write to codes 13 to 15 not before 100
+* after power-on not before the edge on which DRIVE rises and after a write to codes 13 to 15 not before 100
 * cycles: DRIVE falls there, BIAS one cycle later, and ready rises one more cycle later.
 * The timers are held low in the event runs below: their only path to the reference is the
 * supply, an ideal source here, and their ticks come from the tick run.

@@ -504,8 +504,9 @@ reference (cell refassist) supplies that charge. While DRIVE is high it cuts the
 output SEL from PW and a follower copies SEL onto PW, so the tap settles only SEL. trimreg runs
 the assist and raises ready from two timers in the same cell: a replica of the core's native
 chain, which follows VREF's settling, and a copy of the ladder's leakage, which follows the
-taps. The assist draws no current once BIAS is low (0.6 pA at slow, 2.9 pA at tt and 28 pA at
-fast, bench refassist_follow, extracted cell). Section 13 gives the sequence.
+taps. Once BIAS is low the assist draws only leakage: 0.61 pA at slow, 2.9 pA at tt and 28 pA at
+fast (bench refassist_follow, extracted cell, CI run of signoff/refassist.toml on f894349).
+Section 13 gives the sequence.
 
 Bench ref_start holds the whole rail with EN low. It ramps VDD from 0 V in 10 us with every node
 at 0, at codes 0, 8 and 15, and then writes code 15 to a settled reference at code 0 and code 0
@@ -585,8 +586,9 @@ are not met and are listed in section 17. After a write to codes 13 and 14 the a
 to the tree, because its follower cannot reach within a few millivolts of a tap below about
 80 mV; there PW settles in seconds at slow.
 
-The supply ramp must not lift PW above VMID or VREF at any time (row body_reverse_bias, 3.70 mV
-least at slow with the assist idle, bench vref_body). The power-on of VREF, VMID and PW at code
+The supply ramp must not lift PW above VMID or VREF at any time (row body_reverse_bias, least
+4.95 / 3.70 / 9.45 mV at tt / slow / fast with the assist idle, bench vref_body, extracted cell,
+CI run of signoff/vref.toml on f894349). The power-on of VREF, VMID and PW at code
 8 in the sign-off run on d4c36bd is shown below on a logarithmic time axis.
 
 .. image:: power_on.png

@@ -32,7 +32,6 @@ Y_TAP_ROW = 21.5            # tap timer's row, diffusion bottom, over its own ch
 HV_WELL_GAP = 2.5           # thick-oxide well to any other well
 SHORT_PAD = 0.35            # pad distance of the 0.5 um gates, clear of the terminals' li
 W_LINE, W_STUB = 0.3, 0.2
-IN_EXTRA = 0.0              # xin1's width over xin2's
 LOGIC_PINS = ("BIAS", "DRIVE", "TIMER", "TIMER_TAP", "TICK")
 M3_GAP = 0.3
 
@@ -212,10 +211,10 @@ def draw_nmos_row(d, low, high):
 
 def draw_pmos_row(d, low, high, row):
     """Input pair in its own well over the cut, then the VDD well's devices."""
-    # input pair fx | SEL | ftail and ftail | fout | fout on two strips, since the first is 0.3 um
-    # wider; its SEL gate on the left SEL column
+    # input pair fx | SEL | ftail and ftail | fout | fout on two strips; its SEL gate on the
+    # left SEL column
     pair_x = row["sel"][0] - 0.305 - 2.0
-    first = device(d, low, high, "plv", pair_x, 8.0 + IN_EXTRA, 4.0, "cc", ["fx", "ftail"], [None], top=Y_P + IN_EXTRA)
+    first = device(d, low, high, "plv", pair_x, 8.0, 4.0, "cc", ["fx", "ftail"], [None], top=Y_P)
     pad = first.gate_pad(0, "lo", 0.235)
     d.vwire("met1", pad[0], pad[1], Y_SEL_BAR, W_STUB)
     second = device(d, low, high, "plv", first.bbox()[2] + 0.27, 8.0, 4.0, "cc", ["ftail", "fout"], ["fout"], top=Y_P)

@@ -12,7 +12,7 @@ inverter, the timer's switch and sixteen natives, the reset device and the tick 
 PMOS row holds the input pair in its own n-well on ftail, directly over the cut, and then in the
 VDD well the bias pair, the phase inverters, the TIMER_TAP inverter, the 40:1 mirror and its four
 series outputs, and the tick inverters. The pair stands on two strips, both 8/4 (the input
-device was 8.3/4 for a while, section 4, and layout/refassist.py keeps IN_EXTRA for it at 0). The NMOS
+device was 8.3/4 for a while, section 4). The NMOS
 row's terminals and gates drop to a met2 channel below it, and the PMOS row's rise to a channel
 above it. Met3 risers join the two channels, and every pin leaves the bottom edge on met3. The
 22 x 22 um tail MIM stands over the upper channel at the left, and the 35 x 35 um timing MIM
