@@ -361,8 +361,8 @@ def draw_tree(d):
             d.via1(xl + offset, header)
         d.hwire("met2", xl + LINES[("n", "low")], xl + LINES[("p", "low")], HEADER_LOW, W_LINE)
         d.hwire("met2", xl + LINES[("n", "high")], xl + INV_B + 1.465, HEADER_HIGH, W_LINE)
-    # one HV marker over every column
-    d.box("hvi", XT - 0.3, Y0 - 1.6, XT + 3 * TREE_PITCH + 12.31, Y0 + 30.4)
+    # one HV marker over every column; it overlaps the substrate taps' ends by 0.18 um (hvdifftap.22)
+    d.box("hvi", XT - 0.3, Y0 - 1.68, XT + 3 * TREE_PITCH + 12.31, Y0 + 30.48)
     # wells on VREF
     d.hwire("met2", XT + 11.6, XT + 3 * TREE_PITCH + 11.6, Y0 - 3.0, W_LINE)
     return joins[(3, 0)]
