@@ -1191,12 +1191,19 @@ Every block is drawn by its own gdstk script in layout/ (``make layout`` writes 
 The kit's rules and device shapes (MOS strips, taps, vias, the res_high_po resistor and the MIM
 unit) are in layout/kit.py, which every script imports, so a script holds only its block's
 placement, matching and wiring. Each block has its own configuration in signoff/, which runs
-Magic's DRC, the kit's KLayout deck, netgen LVS and a C-only extraction, and judges one row on
+Magic's DRC, the kit's KLayout deck sky130A_mr.drc, netgen LVS and a C-only extraction, and judges one row on
 the block alone (section 4). In the sign-off run on 6ef2ef6 every block passed DRC, LVS and
 extraction, and every bench of the whole circuit simulated the seven extractions, with the
 wires between the blocks as estimated loads. Since then both rails are assembled into one
 drawn cell (section 14.1), whose extraction gives the wire loads. The blocks are listed below. The bias cell gained its KICK hold devices after that run, and its
 size is from the run of signoff/bias.toml on 79b758e, which passed DRC, LVS and output_current.
+
+sky130A_mr.drc has no rule for the least enclosure of diffusion and tap by the HV marker
+(75/20, 0.18 um); the kit's other KLayout deck, sky130A.lydrc, has it as hvdifftap.22 among its
+front-end rules, which that deck leaves off. That deck with its front-end rules on, on one
+thread, was run outside CI on build/gds/vref.gds and build/gds/orrtrimwake.gds of 7558711 and
+listed no hvdifftap.22 item. It lists items of other rules in those cells (licon.7, licon.12,
+capm.2b, capm.10, m1.3ab, m2.3ab, m3.3ab), which were not looked into. CI does not run that deck.
 
 .. list-table::
    :header-rows: 1
@@ -1359,7 +1366,7 @@ by hand; no antenna check was run).
 
 Sign-off. signoff/macro.toml (kind analog) lists the assembled cell alone, so its checks judge
 the whole drawing. In its run on commit e03df43 it ended in SIGNOFF PASS: DRC clean in Magic's
-full rules and the kit's KLayout deck, netgen matching 472 devices (two rails of 231 and ten
+full rules and the kit's KLayout deck sky130A_mr.drc, netgen matching 472 devices (two rails of 231 and ten
 antenna diodes) against top/orrtrimwake.spice with the blocks' schematics, the extraction and the
 LEF accepted. Its two rows run the wake bench on the assembled macro's flat extraction at tt:
 1.27 us for the RF rail (macro_wake) and 1.27 us for the synthesizer's rail (macro_wake_syn),

@@ -171,7 +171,7 @@ earlier run's figures, +53 / -60 mV, with the estimated wire loads).
 
 The assembled macro has its own configuration, signoff/macro.toml, which ended in SIGNOFF PASS in
 the same run on 43d5171, as in its own run on e03df43 (the drawing of section 1, unchanged since). It lists the assembled cell alone, so its DRC
-(Magic's full rules and the kit's KLayout deck) and LVS judge the whole drawing: both clean,
+(Magic's full rules and the kit's KLayout deck sky130A_mr.drc) and LVS judge the whole drawing: both clean,
 netgen matching 472 devices (the two rails and the ten antenna diodes), the LEF accepted. Its
 rows run the wake bench on the assembled macro's own flat extraction (C only) at tt, with both
 rails trimmed by one search:

@@ -19,7 +19,9 @@ between the two sides run on met3 above and below the band.
 Above the band, the ladder stands in two staggered columns of eight PMOS, each in its own
 n-well, with a dummy at both ends of each column. The tree follows to its right in four
 columns, one for each level, and each row of a level sits at the midpoint of the two rows that
-feed it. The tree's PMOS of a column share an n-well on VREF. The 40 x 40 um hold capacitor
+feed it. The tree's PMOS of a column share an n-well on VREF. One HV marker (75/20) covers
+the four columns and reaches 0.18 um beyond the ends of their substrate taps, the kit's least
+enclosure of diffusion or tap by that marker (hvdifftap.22). The 40 x 40 um hold capacitor
 covers the tree, and its bottom plate (VSS) is widened over the ladder. The trim inverters sit
 in a row along the top edge, two above each tree column, with the TRIM pins above them. VDD
 runs down the left edge, with a VSS line between it and the ladder.
@@ -60,7 +62,8 @@ capm lies between the two. Fix: the top plate is contacted by five met4 strips w
 ## Extraction
 
 `signoff run signoff/vref.toml --only drc,lvs,pex` passes (Magic's full rules, the kit's KLayout
-deck, LVS, extraction), and `signoff extract signoff/vref.toml vref` writes
+deck sky130A_mr.drc, LVS, extraction; the HV marker's enclosure is not among that deck's rules,
+see datasheet section 14), and `signoff extract signoff/vref.toml vref` writes
 build/extracted/vref.spice. The wiring capacitance of the two probed inner nets is listed below,
 summed from that netlist.
 
