@@ -42,6 +42,7 @@ PC_DIFF = 0.19              # poly licon to diffusion
 PC_PDIFF = 0.235            # poly licon to p+ diffusion
 PC_PAD = LICON + 2 * 0.08   # poly pad around a poly licon
 IMPLANT = 0.13
+HVI_ENC = 0.18              # HV marker around diffusion and tap (hvdifftap.22)
 VIA1, VIA1_ENC = 0.15, 0.085
 VIA2, VIA2_ENC = 0.2, 0.085
 VIA3 = 0.2

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
 sys.path.insert(0, str(ROOT / "layout"))
 import vref_netlist as sizes  # noqa: E402
-from kit import (END_TERM, LICON, MID_TERM, PC_DIFF, PC_PDIFF, Drawing, Mos, mim, ring,  # noqa: E402
+from kit import (END_TERM, HVI_ENC, LICON, MID_TERM, PC_DIFF, PC_PDIFF, Drawing, Mos, mim, ring,  # noqa: E402
                  strip_to, tap, via_stack, run)
 
 # ------------------------------------------------------------------------------
@@ -37,6 +37,7 @@ XT = -27.0                  # tree column 0
 TREE_PITCH = 13.6
 LADDER_X = (-32.0, -29.0)
 YI = Y0 + 35.0              # inverter row (its VSS rail)
+TREE_TAP = (Y0 - 1.5, Y0 + 30.3)  # bottom and top of each tree column's substrate tap
 KICK_Y = 17.0               # xkick diffusion bottom
 CAP_X, CAP_Y = -16.5, Y0 - 6.0
 
@@ -318,7 +319,7 @@ def draw_tree(d):
         channel = xl + 12.9
         rows = 16 >> level
         # substrate tap (VSS, up to the inverters' rail), well and well tap (VREF)
-        box = tap(d, "psdm", xl, Y0 - 1.5, xl + 0.42, Y0 + 30.3)
+        box = tap(d, "psdm", xl, TREE_TAP[0], xl + 0.42, TREE_TAP[1])
         d.box("met1", box[0], box[1], box[2], YI + 0.25)
         box = tap(d, "nsdm", xl + 11.39, Y0 - 0.6, xl + 11.81, Y0 + 29.7)
         d.box("met1", box[0], Y0 - 3.0, box[2], box[3])
@@ -361,8 +362,8 @@ def draw_tree(d):
             d.via1(xl + offset, header)
         d.hwire("met2", xl + LINES[("n", "low")], xl + LINES[("p", "low")], HEADER_LOW, W_LINE)
         d.hwire("met2", xl + LINES[("n", "high")], xl + INV_B + 1.465, HEADER_HIGH, W_LINE)
-    # one HV marker over every column; it overlaps the substrate taps' ends by 0.18 um (hvdifftap.22)
-    d.box("hvi", XT - 0.3, Y0 - 1.68, XT + 3 * TREE_PITCH + 12.31, Y0 + 30.48)
+    # one HV marker over every column, past the substrate taps' ends by the kit's enclosure
+    d.box("hvi", XT - 0.3, TREE_TAP[0] - HVI_ENC, XT + 3 * TREE_PITCH + 12.31, TREE_TAP[1] + HVI_ENC)
     # wells on VREF
     d.hwire("met2", XT + 11.6, XT + 3 * TREE_PITCH + 11.6, Y0 - 3.0, W_LINE)
     return joins[(3, 0)]

@@ -54,6 +54,12 @@ silicon does not have. At tt, 27 C, code 8 it raised PW by 7.6 mV and lowered VR
 against the schematic. Fix: the dummies sit on PW, so the lumped area is a junction at zero
 bias. VSS was not an option, because n+ on VSS in the p-well would be forward biased by PW.
 
+**HV marker short of the tree's taps.** The HV marker over the tree ran 0.1 um past the ends
+of the columns' substrate taps, against the kit's 0.18 um (hvdifftap.22); the kit's
+sky130A_mr.drc, which signoff runs, has no such rule, so only the kit's sky130A.lydrc with its
+front-end rules on showed it (8 places). Fix: the marker is drawn from the taps' ends plus
+HVI_ENC (layout/kit.py), 0.18 um.
+
 **MIM top plate as a sheet.** With met4 covering the whole capm, Magic counted the met4 to met3
 overlap (84 aF/um2) as wiring capacitance from PW to VSS, 134 fF on top of the capacitor, though
 capm lies between the two. Fix: the top plate is contacted by five met4 strips with via3 every
